@@ -1,0 +1,34 @@
+# taflay: build every netlist and layout from source, then sign off (README.md).
+PDK := ihp-sg13g2
+export PDK
+PYTHON ?= python3.11
+PY := .venv/bin/python
+JOBS ?= $(shell nproc)
+
+.PHONY: venv netlists layout benches signoff test
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+netlists: venv
+	$(PY) -m taflay.netlist.render
+
+layout: venv
+	$(PY) -m taflay.layout.build primitives blocks -j $(JOBS)
+
+benches: venv
+	$(PY) -m taflay.benches
+
+# Both runs always go; the target fails when either fails. The last line of each is its verdict.
+signoff: netlists layout benches
+	@rc=0; \
+	for cfg in signoff/primitives.toml signoff/biquad.toml; do \
+	  signoff run $$cfg || rc=1; \
+	done; exit $$rc
+
+test: venv
+	$(PY) -m pytest -q

@@ -1,0 +1,48 @@
+"""Render the bench decks from benches/templates/ into build/benches/ (architecture 7.1).
+
+`python -m taflay.benches`. Values come from design.py; signoff fills {vdd} and supplies
+models, temperature, seeds and cells.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import jinja2
+
+from taflay import design
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "benches" / "templates"
+VCM = 1.65   # V, the common-mode level of every node
+VCAS = 2.6   # V, collector cascode gate (3.4); the VDTA's replica feeds it in the biquad
+
+
+def ib_per_kelvin(section: str) -> float:
+    """The PTAT bias law of IB1 (3.3) as A/K: IB = (k/q) T x 4 gm / ratio / ideality."""
+    return design.bias(section, 0.0) / (design.T0)
+
+
+def decks() -> dict[str, dict]:
+    return {
+        "ota": dict(cell="ota", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm1")),
+        "ota2": dict(cell="ota2", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm3")),
+    }
+
+
+def write_all(out: Path) -> list[Path]:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, values in decks().items():
+        path = out / f"{name}.sp"
+        path.write_text(env.get_template(f"{name}.sp.j2").render(**values))
+        written.append(path)
+    return written
+
+
+if __name__ == "__main__":
+    for p in write_all(ROOT / "build" / "benches"):
+        print(f"wrote {p.relative_to(ROOT)}")
+    sys.exit(0)

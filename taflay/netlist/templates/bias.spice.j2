@@ -1,0 +1,9 @@
+* PMOS reference branch of IT/4: stacked diodes, so the loads see the VSD of their reference
+XMPR VBP VBP VDD VDD sg13_hv_pmos w={{ s.p_w }}u l={{ s.p_l }}u ng=1 m=1
+XMPRC VBPC VBPC VBP VDD sg13_hv_pmos w={{ s.pc_w }}u l={{ s.pc_l }}u ng=1 m=1
+* NMOS bias mirror from IB: the diode, the tail(s) of {{ ratio }} units, the reference sink
+XMB IB IB VSS VSS sg13_hv_nmos w={{ s.n_w }}u l={{ s.n_l }}u ng=1 m=1
+{%- for e in tails %}
+XMT{{ loop.index }} {{ e }} IB VSS VSS sg13_hv_nmos w={{ s.n_w }}u l={{ s.n_l }}u ng=1 m={{ ratio }}
+{%- endfor %}
+XMR VBPC IB VSS VSS sg13_hv_nmos w={{ s.n_w }}u l={{ s.n_l }}u ng=1 m=1

@@ -1,0 +1,42 @@
+# taflay
+
+An electronically tunable current-mode biquad for SG13G2 test chips: the two-VDTA
+triple-input single-output filter of "Electronically Adjustable Triple-Input Single-Output
+Filter with Voltage Differencing Transconductance Amplifier" (Jerabek, Sotner, Vrba), with every
+impedance scaled up by ten, npn13G2 pairs for each gm and sg13_hv MOS bias at 3.3 V, and the
+Python library of layout primitives it is built from.
+
+## On a fresh machine
+
+    make signoff    # build every netlist and layout from source, then sign off
+    make test       # the project's own tests
+
+`make signoff` renders the schematics (taflay/netlist), draws the layouts with batch Magic
+(taflay/layout), renders the bench decks (benches/templates) and then runs
+`signoff run signoff/primitives.toml` and `signoff run signoff/biquad.toml`.
+
+## What it needs
+
+- `signoff`, the sign-off command on PATH: it judges DRC and LVS with the kit's KLayout decks,
+  extraction and the specification's rows. The last line of each run is its verdict: only
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
+  pending list `signoff/pending`, which is printed by CI; it is not a sign-off.
+- The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
+- Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
+  pytest from requirements.txt into .venv).
+
+## Where things are
+
+| path | what |
+|---|---|
+| signoff/biquad.limits.toml, primitives.limits.toml | the specification, locked copies |
+| signoff/biquad.toml, primitives.toml | sign-off configurations: cells, benches, own rows |
+| signoff/pending | every item not built or not met yet |
+| taflay/design.py | hand analysis of the design point (eq. (8), tail currents) |
+| taflay/netlist/ | Jinja2 schematics of the cells |
+| taflay/layout/ | tcl.py (Magic), primitives/, blocks/ |
+| benches/templates/ | ngspice bench decks |
+| docs/ | studies, CI budget, review table |
+
+CI runs `.ci/run`: `make test`, then `make signoff`, with each stage's time, the pending list
+and the verdict lines.
