@@ -15,8 +15,9 @@ from pathlib import Path
 
 GRID = 0.005  # um; the kit's manufacturing grid
 KIT_GDS = "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
-# Layers a port label may sit on (signoff wants ports on metal).
-METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+# Layers a port label may sit on (signoff wants ports on metal); metal6 is TopMetal1, where
+# a MIM's top plate is.
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6")
 
 
 class LayoutError(ValueError):
@@ -109,10 +110,12 @@ def gencell(device: str, inst: str, x: float, y: float, **params) -> str:
 def place(cell_name: str, inst: str, x: float, y: float) -> str:
     """An instance of a cell from the run folder (a child, or a kit cell read from GDS).
 
-    Magic puts the instance's own origin at the box corner, so callers pass the origin.
+    The instance's own origin goes to (x, y): `child 0 0` says so, where a bare getcell
+    would put the lower-left of Magic's bounding box there instead (npn13G2's is not
+    centred on its origin, nor is a drawn cell's at (0, 0) when its corner is empty).
     """
     return (f"box {snap(x)} {snap(y)} {snap(x)} {snap(y)}\n"
-            f"getcell {cell_name}\nidentify {inst}")
+            f"getcell {cell_name} child 0 0\nidentify {inst}")
 
 
 def _post_order(cell: Cell, seen: dict[str, Cell]) -> list[Cell]:

@@ -6,6 +6,7 @@ cell of its own in both views.
 """
 from __future__ import annotations
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -45,17 +46,25 @@ def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = Non
                                                 tails=tails)
 
 
-def write_all(out: Path) -> list[Path]:
+def write_all(out: Path, size: sizing.Sizing | None = None) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for base in CELLS:
         path = out / f"{base}.spice"
-        path.write_text(render(base))
+        path.write_text(render(base, size=size))
         written.append(path)
     return written
 
 
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--sizing", choices=sorted(sizing.CANDIDATES), default=sizing.CHOSEN,
+                    help="a candidate of the OTA study (docs/studies/ota.md)")
+    args = ap.parse_args(argv)
+    for p in write_all(ROOT / "build" / "netlist", sizing.CANDIDATES[args.sizing]):
+        print(f"wrote {p.relative_to(ROOT)} ({args.sizing})")
+    return 0
+
+
 if __name__ == "__main__":
-    for p in write_all(ROOT / "build" / "netlist"):
-        print(f"wrote {p.relative_to(ROOT)}")
-    sys.exit(0)
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,89 @@
+"""The ota and ota2 benches measured on behavioural cells with known answers: a second
+computation for each figure they print (gm and its sign, delay, ON2/ON1 ratio)."""
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from taflay import benches
+
+CASES = Path(__file__).with_name("cases")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
+
+
+def run_bench(tmp_path, name, cell_text):
+    """Render the bench, feed it 3.3 V as signoff would, add the cell, run ngspice."""
+    deck = benches.write_all(tmp_path)[[p.stem for p in benches.write_all(tmp_path)].index(name)]
+    text = deck.read_text().replace("{vdd}", "3.3")
+    (tmp_path / "cell.sp").write_text(cell_text)
+    text = text.replace(".control", ".include cell.sp\n.control", 1)
+    (tmp_path / "run.sp").write_text(text)
+    out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    figures = {}
+    for line in out.stdout.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    assert out.returncode == 0, out.stdout + out.stderr
+    return figures
+
+
+def ota_cell(gm="62.1u", tau="0.5n", sense=+1):
+    text = (CASES / "ideal_ota.sp").read_text()
+    text = text.replace(".param gm=62.1u tau=0.5n", f".param gm={gm} tau={tau}")
+    if sense < 0:  # OP taken from the other side: it sinks instead of injecting
+        text = text.replace("GOP VSS OP Y VSS", "GOP OP VSS Y VSS")
+    return text
+
+
+def test_gm_and_delay_of_a_known_section(tmp_path):
+    f = run_bench(tmp_path, "ota", ota_cell())
+    assert f["gm_us"] == pytest.approx(62.1, rel=1e-3)
+    w = 2 * math.pi * 4e6
+    assert f["delay_ns"] == pytest.approx(math.atan(w * 0.5e-9) / w * 1e9, rel=1e-3)
+    assert f["offset_na"] == pytest.approx(0, abs=1e-3)
+
+
+def test_gm_just_past_the_row_is_printed_as_is(tmp_path):
+    # 65.3 uS is past ota_gm's 65.205: the bench must print it, not clip it
+    f = run_bench(tmp_path, "ota", ota_cell(gm="65.3u"))
+    assert f["gm_us"] == pytest.approx(65.3, rel=1e-3)
+
+
+def test_delay_doubles_with_tau(tmp_path):
+    a = run_bench(tmp_path, "ota", ota_cell(tau="0.5n"))["delay_ns"]
+    b = run_bench(tmp_path, "ota", ota_cell(tau="1n"))["delay_ns"]
+    assert b / a == pytest.approx(2.0, rel=2e-3)
+
+
+def test_op_sense_is_signed(tmp_path):
+    # DR-17: the output from the wrong side reads negative and fails ota_gm
+    f = run_bench(tmp_path, "ota", ota_cell(sense=-1))
+    assert f["gm_us"] == pytest.approx(-62.1, rel=1e-3)
+
+
+def ota2_cell(k, on2_sense=+1):
+    text = (CASES / "ideal_ota2.sp").read_text().replace("k=0.9", f"k={k}")
+    if on2_sense < 0:  # ON2 from pair B's side 2 (issue 5, case 1)
+        text = text.replace("GON2 ON2 VSS", "GON2 VSS ON2")
+    return text
+
+
+@pytest.mark.parametrize("k", [0.9, 1.1])
+def test_ratio_is_on2_over_on1(tmp_path, k):
+    f = run_bench(tmp_path, "ota2", ota2_cell(k))
+    assert f["ratio"] == pytest.approx(k, rel=1e-4)
+    assert f["gm_on1_us"] == pytest.approx(76.9, rel=1e-3)
+
+
+def test_ratio_is_signed(tmp_path):
+    f = run_bench(tmp_path, "ota2", ota2_cell(1.0, on2_sense=-1))
+    assert f["ratio"] == pytest.approx(-1.0, rel=1e-4)
+
+
+def test_a_cell_that_does_not_simulate_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        run_bench(tmp_path, "ota", "* garbled\n.subckt ota INP\n")
