@@ -1,5 +1,7 @@
 # taflay: build every netlist and layout from source, then sign off (README.md).
 PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK
 PYTHON ?= python3.11
 PY := .venv/bin/python

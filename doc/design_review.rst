@@ -20,5 +20,5 @@ the ota2 bench's signed ratio Re I(ON2)/I(ON1), +0.99997 at tt (docs/studies/ota
 and tests/test_benches.py::test_ratio_is_signed (a behavioural ota2 with ON2 inverted reads
 -1); the own rows ota_ratio and ota_ratio_mc (0.9441 to 1.0593) fail an inverted ON2 at every
 corner and sample. Not built yet: the lp bench's own sign rule (the real part of
-I(IOUT)/I(IN2) at 10 kHz must be positive), listed in signoff/pending as
-taflay:bench:lp_sign until the lp bench exists.
+I(IOUT)/I(IN2) at 10 kHz must be positive), written into the reason of the pending row
+biquad:spec:lp_gain* until the lp bench exists (signoff refuses new non-tool pending rows).

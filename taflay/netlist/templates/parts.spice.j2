@@ -1,4 +1,5 @@
-{#- Parts of an OTA section (architecture 4.1), shared by ota and ota2. -#}
+{#- Parts of an OTA section (architecture 4.1), shared by ota and ota2. A load of IT/2 is two
+    cascoded units, each its own series pair as the mirror primitive draws it. -#}
 {%- macro pair(qa, qb, c1, c2, e) %}
 * pair, ABBA in the layout: side 1 (Q{{ qa }}A, Q{{ qa }}B) on INP, side 2 (Q{{ qb }}A, Q{{ qb }}B) on INN
 XQ{{ qa }}A {{ c1 }} INP {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
@@ -10,6 +11,8 @@ XQ{{ qb }}B {{ c2 }} INN {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMC{{ n }} {{ out }} VCAS {{ c }} VSS sg13_hv_nmos w={{ s.cas_w }}u l={{ s.cas_l }}u ng=1 m=1
 {%- endmacro %}
 {%- macro load(n, out) %}
-XML{{ n }} XL{{ n }} VBP VDD VDD sg13_hv_pmos w={{ s.p_w }}u l={{ s.p_l }}u ng=1 m=2
-XMLC{{ n }} {{ out }} VBPC XL{{ n }} VDD sg13_hv_pmos w={{ s.pc_w }}u l={{ s.pc_l }}u ng=1 m=2
+{%- for u in "AB" %}
+XML{{ n }}{{ u }} XL{{ n }}{{ u }} VBP VDD VDD sg13_hv_pmos w={{ s.p_w }}u l={{ s.p_l }}u ng=1 m=1
+XMLC{{ n }}{{ u }} {{ out }} VBPC XL{{ n }}{{ u }} VDD sg13_hv_pmos w={{ s.pc_w }}u l={{ s.pc_l }}u ng=1 m=1
+{%- endfor %}
 {%- endmacro %}

@@ -1,0 +1,88 @@
+"""Build drawn cells with batch Magic: `python -m taflay.layout.build primitives|blocks|NAME...`.
+
+GRID is the parameter grid of signoff/primitives.toml: each cell there is one primitive's
+build() with parameters other than the OTA's. Cells build in parallel, one run folder each.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from taflay.layout import tcl
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# cell name -> (primitive module, parameters)
+GRID: dict[str, tuple[str, dict]] = {
+    # hbt_pair: the OTA's pair is ABBA with 1 dummy a side at the cell's pitch
+    "hbt_pair_d2": ("hbt_pair", {"devices": "ABBA", "dummies": 2}),
+    "hbt_pair_baab": ("hbt_pair", {"devices": "BAAB", "dummies": 0, "pitch": 7.2}),
+    # guard_ring: LVS needs a device, so each hole holds one (guard_ring.HOLE_DEVICES)
+    "ring_sub": ("guard_ring", {"kind": "substrate", "inner_w": 4.0, "inner_h": 3.0,
+                                "hole_device": "sg13_hv_nmos"}),
+    "ring_nwell": ("guard_ring", {"kind": "nwell", "inner_w": 3.5, "inner_h": 5.0,
+                                  "width": 0.6, "hole_device": "cap_cmim"}),
+    # mirror: the OTA's are a 4 x 4 nmos 1:4:1 and a cascoded 2 x 4 pmos 1:2:2
+    "mirror_n14": ("mirror", {"kind": "nmos", "w": 2.0, "l": 2.0, "ratios": [1, 4]}),
+    "mirror_p111c": ("mirror", {"kind": "pmos", "w": 2.0, "l": 2.0, "ratios": [1, 1, 1],
+                                "cascode": True}),
+    "mirror_p141": ("mirror", {"kind": "pmos", "w": 3.0, "l": 1.0, "ratios": [1, 4, 1],
+                               "dummies": 2}),
+    # the kit's shortest nmos, and tracks that rise past a narrow unit
+    "mirror_n1111c": ("mirror", {"kind": "nmos", "w": 0.5, "l": 0.45, "ratios": [1, 1, 1, 1],
+                                 "dummies": 0, "cascode": True}),
+}
+
+# cell name -> block module whose build(name) draws it; schematics come from the templates
+BLOCKS: dict[str, str] = {}
+
+
+def _build_primitive(name: str) -> str:
+    module, params = GRID[name]
+    cell = importlib.import_module(f"taflay.layout.primitives.{module}").build(name, **params)
+    tcl.run(cell, ROOT)
+    tcl.write_netlist(cell, ROOT)
+    return name
+
+
+def _build_block(name: str) -> str:
+    cell = importlib.import_module(f"taflay.layout.blocks.{BLOCKS[name]}").build(name)
+    tcl.run(cell, ROOT)
+    return name
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("what", nargs="+", help="primitives, blocks, or cell names")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    args = ap.parse_args(argv)
+    jobs = []
+    for w in args.what:
+        if w == "primitives":
+            jobs += [(_build_primitive, n) for n in GRID]
+        elif w == "blocks":
+            jobs += [(_build_block, n) for n in BLOCKS]
+        elif w in GRID:
+            jobs.append((_build_primitive, w))
+        elif w in BLOCKS:
+            jobs.append((_build_block, w))
+        else:
+            print(f"build: unknown cell or set '{w}'", file=sys.stderr)
+            return 2
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [pool.submit(f, n) for f, n in jobs]
+        failed = 0
+        for fut in futures:
+            try:
+                print(f"built {fut.result()}")
+            except Exception as e:  # every failure is reported, and the run fails
+                print(f"build: {e}", file=sys.stderr)
+                failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
