@@ -27,6 +27,10 @@ def decks() -> dict[str, dict]:
     return {
         "ota": dict(cell="ota", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm1")),
         "ota2": dict(cell="ota2", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm3")),
+        # primitives' grid (signoff/primitives.toml): a 1:4 mirror at IB1's level, a pair at
+        # the gm1 tail
+        "mirror": dict(cell="mirror_n14", iref="1.6u"),
+        "pair": dict(cell="hbt_pair_d2", vcm=VCM, it="6.4u", vc=1.5),
     }
 
 

@@ -15,8 +15,8 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 def run_bench(tmp_path, name, cell_text):
     """Render the bench, feed it 3.3 V as signoff would, add the cell, run ngspice."""
-    deck = benches.write_all(tmp_path)[[p.stem for p in benches.write_all(tmp_path)].index(name)]
-    text = deck.read_text().replace("{vdd}", "3.3")
+    benches.write_all(tmp_path)
+    text = (tmp_path / f"{name}.sp").read_text().replace("{vdd}", "3.3")
     (tmp_path / "cell.sp").write_text(cell_text)
     text = text.replace(".control", ".include cell.sp\n.control", 1)
     (tmp_path / "run.sp").write_text(text)
@@ -87,3 +87,23 @@ def test_ratio_is_signed(tmp_path):
 def test_a_cell_that_does_not_simulate_fails(tmp_path):
     with pytest.raises(AssertionError):
         run_bench(tmp_path, "ota", "* garbled\n.subckt ota INP\n")
+
+
+@pytest.mark.parametrize("k", [4, 3.95, 4.05])
+def test_mirror_ratio(tmp_path, k):
+    # 3.95 and 4.05 lie just past mirror_ratio's 3.96..4.04: printed as they are
+    cell = (CASES / "ideal_mirror.sp").read_text().replace("k=4", f"k={k}")
+    assert run_bench(tmp_path, "mirror", cell)["ratio"] == pytest.approx(k, rel=1e-6)
+
+
+@pytest.mark.parametrize("k1, k2", [(0.6, 0.4), (0.4, 0.6), (0.5, 0.5)])
+def test_pair_balance_both_orders(tmp_path, k1, k2):
+    cell = (CASES / "ideal_pair.sp").read_text().replace("k1=0.5 k2=0.5", f"k1={k1} k2={k2}")
+    f = run_bench(tmp_path, "pair", cell)
+    assert f["balance"] == pytest.approx(k1 / k2, rel=1e-6)
+    assert f["ic_ua"] == pytest.approx(6.4, rel=1e-6)
+
+
+def test_a_missing_cell_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        run_bench(tmp_path, "pair", "* no subcircuit here\n")
