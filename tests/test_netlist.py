@@ -73,3 +73,14 @@ def test_no_ideal_element_in_the_cells():
             assert name[:1] == "X", name
         body = [l for l in render.render(cell).splitlines() if l and l[0] in "RCLVIEFGHB"]
         assert body == []
+
+
+def test_hbt_sizes_are_the_drawn_device():
+    # signoff's LVS compares an npn13G2 by its emitter count only, not le and we (seen with
+    # hbt_pair_d2: le=5u we=1u matched); this stands in: every HBT of the schematics carries
+    # the drawn emitter of the kit cell that hbt_pair places
+    from taflay.layout.primitives import hbt_pair
+    for cell in render.CELLS:
+        for name, nodes in devices(render.render(cell)).items():
+            if "npn13G2" in nodes:
+                assert " ".join(nodes[nodes.index("npn13G2") + 1:]) == "Nx=1 " + hbt_pair.SPICE_PARAMS
