@@ -35,6 +35,11 @@ CALLS = {
     (("nmos", 2.0, 2.0, [1, 0]), {}, "positive integer, got 0"),
     (("pmos", 2.0, 2.0, [-1, 2]), {}, "positive integer, got -1"),
     (("nmos", 2.0, 2.0, [1, 2]), {"dummies": -1}, "dummies must be a non-negative"),
+    (("pmos", 2.0, 4.0, [1, 2]), {"cl": 1.0}, "a simple mirror has none"),
+    (("pmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cl": 0.35}, "cl 0.35 um is below the kit's"),
+    (("nmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cw": 0.4}, "cw 0.4 um is below 0.5 um"),
+    (("nmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cw": 0}, "cw must be a positive length"),
+    (("nmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cl": -1.0}, "cl must be a positive length"),
 ])
 def test_bad_parameter_raises(args, kwargs, message):
     with pytest.raises(LayoutError, match=message):
@@ -86,6 +91,20 @@ def test_schematic_has_a_line_a_unit():
     assert len(devices) == 10 and all(d[5] == "sg13_hv_pmos" for d in devices)
     assert ["GC", "GC", "G", "VDD"] in [d[1:5] for d in devices]  # the upper diode
     assert sum(d[1] == "D2" for d in devices) == 2
+
+
+@pytest.mark.parametrize("l, cl", [(4.0, 1.0), (1.0, 4.0)])
+def test_cascode_row_takes_its_own_size(l, cl):
+    """Each row's devices carry their own size, both ways round, and the pitch fits the
+    longer one, so no two units of a row overlap."""
+    cell = mirror.build("m", "pmos", 2.0, l, [1, 2], cascode=True, cw=3.0, cl=cl)
+    devices = [s.split() for s in cell.spice.splitlines() if s.startswith("X")]
+    lower = {tuple(d[6:8]) for d in devices if not d[0].startswith("XMC")}
+    upper = {tuple(d[6:8]) for d in devices if d[0].startswith("XMC")}
+    assert lower == {("w=2u", f"l={l:g}u")} and upper == {("w=3u", f"l={cl:g}u")}
+    pitch = max(l, cl) + 2 * mirror.DIFF_X + mirror.GAP
+    assert cell.width == pytest.approx(2 * mirror.NW_UNIT + 5 * pitch - mirror.GAP)
+    assert f"w 3.0 l {cl}" in cell.tcl and f"w 2.0 l {l}" in cell.tcl
 
 
 if __name__ == "__main__":

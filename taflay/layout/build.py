@@ -34,10 +34,16 @@ GRID: dict[str, tuple[str, dict]] = {
     # the kit's shortest nmos, and tracks that rise past a narrow unit
     "mirror_n1111c": ("mirror", {"kind": "nmos", "w": 0.5, "l": 0.45, "ratios": [1, 1, 1, 1],
                                  "dummies": 0, "cascode": True}),
+    # a cascode row narrower and shorter than the sources it shields (the OTA's pmos load)
+    "mirror_p12s": ("mirror", {"kind": "pmos", "w": 3.0, "l": 2.0, "ratios": [1, 2],
+                               "cascode": True, "cw": 2.0, "cl": 0.5}),
+    # cascode: the OTA's are 2 x 0.5 um rows of 2 and 4 units, 1 dummy a side
+    "cascode_n3": ("cascode", {"w": 1.0, "l": 0.6, "units": 3, "dummies": 2}),
+    "cascode_n1": ("cascode", {"w": 0.5, "l": 0.45, "units": 1, "dummies": 0}),
 }
 
 # cell name -> block module whose build(name) draws it; schematics come from the templates
-BLOCKS: dict[str, str] = {}
+BLOCKS: dict[str, str] = {"ota": "ota", "ota2": "ota"}
 
 
 def _build_primitive(name: str) -> str:

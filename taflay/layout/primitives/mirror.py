@@ -5,7 +5,9 @@ away from the rail. ratios[0] is the diode-connected reference (its drains on th
 output i has ratios[i] units in parallel on pin Di. Dummy units at the row ends have gate,
 drain and source on the rail, so LVS drops them. With cascode, a second row of the same
 kind stacks a unit on each unit: the reference is a stacked diode pair (lower gate G, upper
-gate GC, input pin GC), the outputs' upper gates sit on GC and their upper drains are Di.
+gate GC, input pin GC), the outputs' upper gates sit on GC and their upper drains are Di. The
+upper row's units are cw x cl (default W x L): a cascode needs less length than the source
+it shields.
 
 Drawn in a frame with the rail at the bottom; a pmos cell is mirrored in y, so its VDD is
 on top, and it sits in one NWell tied by an n-tap strip under the rail.
@@ -65,20 +67,27 @@ KINDS = {
 }
 
 
-def _check(name, kind, w, l, ratios, dummies, cascode):
+def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl):
     def fail(msg):
         raise LayoutError(f"mirror {name}: {msg}")
     if kind not in KINDS:
         fail(f"unknown kind {kind!r} (known: {', '.join(KINDS)})")
-    for what, v in (("w", w), ("l", l)):
+    if not isinstance(cascode, bool):
+        fail(f"cascode must be True or False, got {cascode!r}")
+    if not cascode and (cw is not None or cl is not None):
+        fail("cw and cl size the cascode row; a simple mirror has none")
+    sizes = [("w", w), ("l", l)] + [(n, v) for n, v in (("cw", cw), ("cl", cl)) if v is not None]
+    for what, v in sizes:
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
             fail(f"{what} must be a positive length in um, got {v!r}")
         if abs(v * 100 - round(v * 100)) > 1e-6:
             fail(f"{what} {v} um is not a multiple of 0.01 um (its half must be on the grid)")
-    if w < W_MIN:
-        fail(f"w {w} um is below {W_MIN} um, where the generator's unit changes shape")
-    if l < KINDS[kind].l_min:
-        fail(f"l {l} um is below the kit's {KINDS[kind].l_min} um for {KINDS[kind].device}")
+    for what, v in sizes:
+        if what[-1] == "w" and v < W_MIN:
+            fail(f"{what} {v} um is below {W_MIN} um, where the generator's unit changes shape")
+        if what[-1] == "l" and v < KINDS[kind].l_min:
+            fail(f"{what} {v} um is below the kit's {KINDS[kind].l_min} um for "
+                 f"{KINDS[kind].device}")
     if not isinstance(ratios, (list, tuple)) or len(ratios) < 2:
         fail(f"ratios must list the reference and at least one output, got {ratios!r}")
     for r in ratios:
@@ -86,8 +95,6 @@ def _check(name, kind, w, l, ratios, dummies, cascode):
             fail(f"each ratio must be a positive integer, got {r!r} in {list(ratios)}")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         fail(f"dummies must be a non-negative integer, got {dummies!r}")
-    if not isinstance(cascode, bool):
-        fail(f"cascode must be True or False, got {cascode!r}")
 
 
 def order(ratios: list[int]) -> list[int]:
@@ -187,12 +194,15 @@ def _row(units: list[_Unit], groups: list, tracks: list[Rect]) -> list[Rect]:
 
 
 def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: int = 1,
-          cascode: bool = False) -> Cell:
-    """A mirror of `kind` units, W x L um each, in the ratios, with `dummies` at each end."""
-    _check(name, kind, w, l, ratios, dummies, cascode)
+          cascode: bool = False, cw: float | None = None, cl: float | None = None) -> Cell:
+    """A mirror of `kind` units, W x L um each, in the ratios, with `dummies` at each end;
+    with `cascode`, a stacked row of cw x cl units (default W x L)."""
+    _check(name, kind, w, l, ratios, dummies, cascode, cw, cl)
+    cw, cl = (w if cw is None else cw), (l if cl is None else cl)
     k = KINDS[kind]
     groups = [None] * dummies + order(list(ratios)) + [None] * dummies
-    pitch = snap(l + 2 * DIFF_X + GAP)
+    # both rows share the pitch and the drain edge, so a unit's columns line up
+    pitch = snap(max(l, cl) + 2 * DIFF_X + GAP)
     width = snap(2 * k.margin + len(groups) * pitch - GAP)
     tap_top = snap(k.tap_inset + TAP_H)
     rail_top = snap(tap_top + 0.05)
@@ -213,7 +223,7 @@ def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: 
     else:
         g_track = _track(0, y0, width)
         y1 = snap(y0 + w + ROW_GAP)
-        upper = [_Unit(u.x, y1, w, l) for u in lower]
+        upper = [_Unit(u.x, y1, cw, cl) for u in lower]
         tracks = [_track(i, y1, width) for i in range(n + 1)]
         rects += _row(lower, groups, [g_track])
         rects += _row(upper, groups, tracks)
@@ -240,7 +250,7 @@ def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: 
     tcl = "\n".join([_devices(k, rows, groups, height), paint_all(rects),
                      ports(pins, list(pins))])
     return Cell(name, tcl, width, height, pins,
-                _spice(name, k, w, l, list(ratios), groups, cascode, list(pins)))
+                _spice(name, k, (w, l, cw, cl), list(ratios), groups, cascode, list(pins)))
 
 
 def _rail(k: Kind, width: float, tap_top: float, rail_top: float) -> list[Rect]:
@@ -274,12 +284,15 @@ def _devices(k: Kind, rows: list[list[_Unit]], groups: list, height: float) -> s
     return "\n".join(out)
 
 
-def _spice(name, k, w, l, ratios, groups, cascode, pins) -> str:
+def _spice(name, k, sizes, ratios, groups, cascode, pins) -> str:
     """One kit device line a unit; dummies are left out, as LVS drops them."""
+    w, l, cw, cl = sizes
     size = f"w={w:g}u l={l:g}u ng=1 m=1"
+    csize = f"w={cw:g}u l={cl:g}u ng=1 m=1"
     rail = k.rail
     lines = [f"* mirror {name}: {k.device} {w:g} x {l:g} um, ratios "
-             f"{':'.join(map(str, ratios))}, {'cascoded' if cascode else 'simple'}; "
+             f"{':'.join(map(str, ratios))}, "
+             f"{f'cascoded by {cw:g} x {cl:g} um' if cascode else 'simple'}; "
              f"units {' '.join('d' if g is None else str(g) for g in groups)}",
              f".subckt {name} {' '.join(pins)}"]
     for i, g in enumerate(groups):
@@ -291,5 +304,5 @@ def _spice(name, k, w, l, ratios, groups, cascode, pins) -> str:
         else:
             mid, d = ("G", "GC") if g == 0 else (f"N{i}", f"D{g}")
             lines.append(f"XM{i} {mid} G {rail} {rail} {k.device} {size}")
-            lines.append(f"XMC{i} {d} GC {mid} {rail} {k.device} {size}")
+            lines.append(f"XMC{i} {d} GC {mid} {rail} {k.device} {csize}")
     return "\n".join(lines + [f".ends {name}"]) + "\n"

@@ -17,8 +17,9 @@ Python library of layout primitives it is built from.
 
 ## What it needs
 
-- `signoff`, the sign-off command on PATH: it judges DRC and LVS with the kit's KLayout decks,
-  extraction and the specification's rows. The last line of each run is its verdict: only
+- `signoff`, the sign-off command on PATH: it judges DRC with the kit's KLayout deck, LVS by
+  Magic's extraction and netgen, extraction, and the specification's rows on the extracted
+  cells. The last line of each run is its verdict: only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list `signoff/pending`, which is printed by CI; it is not a sign-off.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
@@ -34,9 +35,9 @@ Python library of layout primitives it is built from.
 | signoff/pending | every item not built or not met yet |
 | taflay/design.py | hand analysis of the design point (eq. (8), tail currents) |
 | taflay/netlist/ | Jinja2 schematics of the cells |
-| taflay/layout/ | tcl.py (Magic), primitives/, blocks/ |
+| taflay/layout/ | tcl.py (Magic); primitives/ hbt_pair, mirror, guard_ring, cascode; blocks/ ota (ota, ota2) |
 | benches/templates/ | ngspice bench decks |
-| docs/ | studies, CI budget, review table |
+| docs/ | studies/ota.md (the OTA study and its scripts), ci-budget.md, review.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, with each stage's time, the pending list
 and the verdict lines.

@@ -107,10 +107,51 @@ Candidate **small** (taflay/sizing.py, CHOSEN). Both meet every row with wide ma
 a quarter of the gate area and 0.07 ns less delay, and its spreads (gm 1.7 %, ratio 0.9 %)
 leave lp_gain_mc, f0_nominal_mc and q_butterworth_mc their margins: f0 goes as
 sqrt(gm1 gm2) (eq. (8)), about 1.2 % sigma against ±15 %, and Q as (G2/gm4) sqrt(gm1/gm2),
-about 2 % against ±10 %. The figures are on the schematic; the extracted ones stand in
-signoff's report of each CI run.
+about 2 % against ±10 %. Sections 5 and 6 are on the schematic; section 8 repeats the runs on
+the drawn and extracted cells.
 
-## 8. Open
+## 8. The extracted cells
+
+The cells ota (53.08 x 40.56 um, 2153 um^2) and ota2 (65.32 x 64.95 um, 4243 um^2) are drawn
+by taflay/layout/blocks/ota.py from the primitives with the chosen sizing, clean in DRC and
+LVS in `signoff run signoff/biquad.toml`, and extracted with wiring capacitance (parasitics
+"c"). Run S5 is `docs/studies/ota_layout.sh` at the five corners and S6 the same script with
+30 mismatch samples at tt (the tree of the commit that adds this section, 2026-12-24, 8 cores,
+42 s); signoff's own run of the rows in CI gives the same corner values.
+
+| figure | tt | slow_hot | slow_cold | fast_cold | fast_hot | run |
+|---|---|---|---|---|---|---|
+| ota.gm_us (uS) | 62.089 | 61.321 | 62.139 | 62.532 | 61.729 | S5 |
+| ota.delay_ns (ns) | 0.717 | 0.794 | 0.758 | 0.590 | 0.625 | S5 |
+| ota.offset_na (nA) | -6.5 | -24.3 | -13.9 | 8.3 | -4.1 | S5 |
+| ota2.ratio | 0.99997 | 0.99998 | 0.99998 | 0.99993 | 0.99992 | S5 |
+| ota2.ratio, least of 30 samples | 0.96803 | 0.96915 | 0.96771 | 0.96729 | 0.96878 | S6 |
+| ota2.ratio, greatest of 30 samples | 1.0203 | 1.0177 | 1.0213 | 1.0221 | 1.0182 | S6 |
+| ota2.ratio, sigma of 30 samples | 0.0121 | 0.0107 | 0.0126 | 0.0130 | 0.0110 | S6 |
+
+| figure, 30 samples at tt | least | greatest | sigma | mean | run |
+|---|---|---|---|---|---|
+| ota.gm_us (uS) | 59.904 | 64.443 | 1.08 | 62.214 | S6 |
+| ota.delay_ns (ns) | 0.698 | 0.737 | 0.0098 | 0.717 | S6 |
+| ota.offset_na (nA) | -391.4 | 246.2 | 155 | -63.0 | S6 |
+| ota2.ratio | 0.96803 | 1.0203 | 0.0119 | 1.0020 | S6 |
+
+gm and the offset at the corners are the schematic's to the last digit: the wiring adds
+capacitance, not resistance (parasitics "c"), and the figures are read at 10 kHz. The delay
+grows by 0.37 to 0.54 ns to 0.59..0.79 ns, still under the 1.1 ns row (28 % left at
+slow_hot). The extracted netlist of that run puts 30 fF of wiring on the tail node E1 (the
+tail's track, the pair's emitter strap and the line between them) and 13 fF on each collector
+node, which the collector cascode's 1/gm turns into lag; a single-ended drive moves E1 by
+half the input. A biquad layout that shortens these wires (the tail under the pair, one
+strap) buys the delay back; the bp bench will show what the delay costs in f0 and Q (DR-1).
+The ratio's spread over samples is wider than on the schematic (sigma 1.2 % against 0.89 %).
+The extracted netlist holds other instances (four drawn tail units, each its own device,
+where the schematic has one m = 4 instance), so its samples are other draws; 30 samples
+estimate a sigma to about ±13 %, so the difference is larger than that, and its cause is not
+established by these runs. The least of 150 samples is 0.96729 (-0.29 dB), inside
+lp_gain's ±0.5 dB; the own row ota_ratio_mc judges the extracted cell in every CI run.
+
+## 9. Open
 
 - The biquad-level consequences (f0, Q, LP gain over mismatch) are the bp and lp benches' work
   (pending rows of biquad:spec:*).
