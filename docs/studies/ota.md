@@ -131,10 +131,15 @@ LVS in `signoff run signoff/biquad.toml`, and extracted with wiring capacitance 
 
 | figure, 30 samples at tt | least | greatest | sigma | mean | run |
 |---|---|---|---|---|---|
-| ota.gm_us (uS) | 59.904 | 64.443 | 1.08 | 62.214 | S6 |
-| ota.delay_ns (ns) | 0.698 | 0.737 | 0.0098 | 0.717 | S6 |
-| ota.offset_na (nA) | -391.4 | 246.2 | 155 | -63.0 | S6 |
-| ota2.ratio | 0.96803 | 1.0203 | 0.0119 | 1.0020 | S6 |
+| ota.gm_us (uS) | 59.904 | 64.443 | 1.09 | 62.214 | S6 |
+| ota.delay_ns (ns) | 0.698 | 0.737 | 0.0099 | 0.717 | S6 |
+| ota.offset_na (nA) | -391.4 | 246.2 | 158 | -63.0 | S6 |
+| ota2.ratio | 0.96803 | 1.0203 | 0.0121 | 1.0020 | S6 |
+
+Least, greatest and sigma are signoff's summary line; the mean is the script's average of
+the samples' run logs. The script's own sigma (over n, not n - 1) reads 1.08, 0.0098, 155 and
+0.0119, a factor sqrt(29/30) under signoff's, as it should: a second computation of the same
+samples.
 
 gm and the offset at the corners are the schematic's to the last digit: the wiring adds
 capacitance, not resistance (parasitics "c"), and the figures are read at 10 kHz. The delay
