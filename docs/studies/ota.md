@@ -163,3 +163,9 @@ lp_gain's ±0.5 dB; the own row ota_ratio_mc judges the extracted cell in every 
 - The VCE of each HBT is the vce check's (issue 3). An uncommitted first version of the ota
   bench printed the pair's VCE at the corners of S1: 0.48 V (slow_hot) to 0.67 V (fast_cold),
   inside 0.3 to 1.0 V; the vce check will judge it on the biquad.
+- Area. The drawn ota takes 2,153 um^2 and ota2 4,243 um^2 (section 8). Two VDTAs built from
+  them (vdta1 two ota sections, vdta2 an ota2 and an ota) come to about 10,700 um^2 against
+  the plan's 7,000 (architecture 6); with the plan's other parts (cap array 15,500, R1 and R2
+  1,000, routing and rings 4,000) that is 31,200 um^2, over the 30,000 um^2 of the stretch row
+  `area`. The tail mirror in one row (61 um wide in ota2, wider than its pairs) and the band
+  gaps are where to fold it; the biquad layout issue decides.
