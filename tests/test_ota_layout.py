@@ -23,8 +23,7 @@ def kit_devices(spice: str, skip_dummies: bool = True) -> Counter:
         if not line.startswith("X"):
             continue
         w = line.split()
-        model = next(t for t in w[1:] if not re.match(r"\w+$", t) or t.startswith(("sg13",
-                                                                                 "npn")))
+        model = next(t for t in w[1:] if t.startswith(("sg13_", "npn13G2")))
         nodes = w[1:w.index(model)]
         if skip_dummies and model == "npn13G2" and len(set(nodes[:3])) == 1:
             continue

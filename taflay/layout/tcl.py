@@ -14,6 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 GRID = 0.005  # um; the kit's manufacturing grid
+VIA = 0.20  # a Via1..Via3 square; Magic cuts one 0.19 um via in it
+VIA_END = 0.15  # metal runs this far past a via's centre: 0.05 past it (V1.c1, V2.c1, V3.c1)
 KIT_GDS = "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 # Layers a port label may sit on (signoff wants ports on metal); metal6 is TopMetal1, where
 # a MIM's top plate is.
@@ -70,6 +72,13 @@ class Cell:
         if net not in self.pins or not self.pins[net]:
             raise LayoutError(f"cell {self.name} has no pin {net}")
         return self.pins[net][0]
+
+
+def via(layer: str, x: float, y: float) -> Rect:
+    """A via centred at (x, y), no wider than a column. No pad of its own: two pads on one
+    column would leave a notch between them (M2.b)."""
+    h = VIA / 2
+    return Rect(layer, snap(x - h), snap(y - h), snap(x + h), snap(y + h))
 
 
 def box(r: Rect) -> str:

@@ -20,7 +20,7 @@ from __future__ import annotations
 from taflay import design, sizing
 from taflay.layout import tcl
 from taflay.layout.primitives import cascode, guard_ring, hbt_pair, mirror
-from taflay.layout.tcl import Cell, LayoutError, Rect, snap
+from taflay.layout.tcl import VIA, VIA_END, Cell, LayoutError, Rect, snap, via
 from taflay.netlist import render
 
 BAND_GAP = 1.0  # between bands: NWell to the next band's N+ and ThickGateOx, and M3 spacing
@@ -28,8 +28,6 @@ SPINE = 1.0  # width of the VSS and VDD spines
 SIDE_GAP = 1.0  # spine to the widest band
 LINE_W = 0.3  # Metal4 line
 LINE_PITCH = 0.8
-VIA = 0.2  # Via1..Via3, as in the primitives; a line runs VIA_END past its last via
-VIA_END = 0.15
 PAD = 0.2  # half side of a Metal2 or Metal3 pad in a via stack (0.16 um2, over M2.d/M3.d)
 RING_W = 0.5  # tap width of both rings
 
@@ -145,11 +143,6 @@ def _cut_last(r: Rect) -> bool:
     return r.layer.startswith("via")  # Metal painted over a via in Magic would replace it
 
 
-def _via(layer: str, x: float, y: float) -> Rect:
-    h = VIA / 2
-    return Rect(layer, snap(x - h), snap(y - h), snap(x + h), snap(y + h))
-
-
 def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
            ports: list[str], height: float) -> dict[str, list[Rect]]:
     """One Metal4 line a net: the centre group over the cascode row (its tracks are the
@@ -170,7 +163,7 @@ def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
                 if not r.x0 + VIA / 2 <= x <= r.x1 - VIA / 2:
                     raise LayoutError(f"net {net}: line at x={x} misses a track "
                                       f"{r.x0}..{r.x1}")
-                plan.rects.append(_via("via3", x, r.cy))
+                plan.rects.append(via("via3", x, r.cy))
                 ys.append(r.cy)
             else:  # VDD's: the load's rail, on Metal1
                 plan.rects += _stack(x, r.cy)
@@ -190,7 +183,7 @@ def _stack(x: float, y: float) -> list[Rect]:
     """Via1, Via2 and Via3 on one spot, Metal1 below to Metal4 above, with pads between."""
     pads = [Rect(m, snap(x - PAD), snap(y - PAD), snap(x + PAD), snap(y + PAD))
             for m in ("metal2", "metal3")]
-    return pads + [_via(v, x, y) for v in ("via1", "via2", "via3")]
+    return pads + [via(v, x, y) for v in ("via1", "via2", "via3")]
 
 
 def _supplies(plan: _Plan, c: dict[str, Cell], rings: list, width: float,
@@ -216,7 +209,7 @@ def _supplies(plan: _Plan, c: dict[str, Cell], rings: list, width: float,
         rects += [Rect("metal1", SPINE, snap(ym - 0.25), snap(xa + 0.2), snap(ym + 0.25)),
                   Rect("metal2", snap(xa - 0.2), snap(ym - 0.2), snap(xb + 0.2),
                        snap(ym + 0.2)),
-                  _via("via1", xa, ym), _via("via1", xb, ym)]
+                  via("via1", xa, ym), via("via1", xb, ym)]
         # VDD: Metal1 from the spine to the n-well ring's right side
         rects.append(Rect("metal1", snap(x + w.width - guard_ring.CLEAR - RING_W / 2),
                           snap(ym - 0.25), snap(width - SPINE), snap(ym + 0.25)))

@@ -16,9 +16,9 @@ drain and source columns.
 from __future__ import annotations
 
 from taflay.layout.primitives.mirror import (DIFF_X, GAP, KINDS, POLY_END, STRIP, TAP_GAP,
-                                            TAP_H, VIA, VIA_END, W_MIN, _column, _rail, _tie,
-                                            _track, _Unit, _via)
-from taflay.layout.tcl import Cell, LayoutError, Rect, gencell, paint_all, ports, snap
+                                            TAP_H, W_MIN, _column, _rail, _tie, _track, _Unit)
+from taflay.layout.tcl import (VIA, VIA_END, Cell, LayoutError, Rect, gencell, paint_all,
+                               ports, snap, via)
 
 KIND = KINDS["nmos"]
 CUTS = ("psc", "via1", "via2")
@@ -71,7 +71,7 @@ def build(name: str, w: float, l: float, units: int, dummies: int = 1) -> Cell:
             continue
         for side in ("D", "S"):
             t = pins[f"{side}{g}"][0]
-            rects += [_column(u, side, u.y, snap(t.cy + VIA_END)), _via("via2", u.cx(side), t.cy)]
+            rects += [_column(u, side, u.y, snap(t.cy + VIA_END)), via("via2", u.cx(side), t.cy)]
     rects += _gate_stub(active[0], snap((s0 + s1) / 2), tracks[0])
     rects = sorted(rects, key=lambda r: r.layer in CUTS)  # cuts last, over their metal
 
@@ -93,7 +93,7 @@ def _gate_stub(u: _Unit, strip_y: float, track: Rect) -> list[Rect]:
     lo, hi = sorted((strip_y, track.cy))
     stub = Rect("metal2", snap(x - VIA / 2), snap(lo - VIA_END), snap(x + VIA / 2),
                 snap(hi + VIA_END))
-    return [stub, _via("via1", x, strip_y), _via("via2", x, track.cy)]
+    return [stub, via("via1", x, strip_y), via("via2", x, track.cy)]
 
 
 def _spice(name, w, l, groups, pins) -> str:

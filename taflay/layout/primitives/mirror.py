@@ -21,7 +21,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from taflay.layout.tcl import Cell, LayoutError, Rect, gencell, paint_all, ports, snap
+from taflay.layout.tcl import (VIA_END, Cell, LayoutError, Rect, gencell, paint_all, ports,
+                               snap, via)
 
 # Offsets of the generator's unit from its gate's edges (read from its output, 8.3.629):
 # diffusion, contact column Metal1 and contact column Metal2 reach past the gate in x.
@@ -43,8 +44,6 @@ JOG = (0.75, 1.05)  # cascode joints (Metal2), past the lower diffusion in y
 TRACK0 = 0.25  # first track, over the diffusion
 TRACK_W = 0.30
 TRACK_PITCH = 0.60
-VIA = 0.20  # a Via1 or Via2 as wide as a column; strips, tracks and column ends enclose
-VIA_END = 0.15  # a column runs this far past a via's centre: 0.05 past it (V1.c1, V2.c1)
 CUTS = ("psc", "nsc", "via1", "via2")
 W_MIN = 0.50  # narrower units dogbone, and the columns move
 
@@ -113,13 +112,6 @@ def order(ratios: list[int]) -> list[int]:
     return row
 
 
-def _via(layer: str, x: float, y: float) -> Rect:
-    """A via centred at (x, y), on a column. No wider pad: two pads on one column would
-    leave a notch between them (M2.b)."""
-    h = VIA / 2
-    return Rect(layer, snap(x - h), snap(y - h), snap(x + h), snap(y + h))
-
-
 @dataclass
 class _Unit:
     """A unit's place: left edge of its diffusion, bottom of its diffusion."""
@@ -184,10 +176,10 @@ def _row(units: list[_Unit], groups: list, tracks: list[Rect]) -> list[Rect]:
         x, ends = u.cx("D"), []
         if g == 0:
             ends.append(snap((s0 + s1) / 2))
-            rects.append(_via("via1", x, ends[-1]))
+            rects.append(via("via1", x, ends[-1]))
         if g < len(tracks):
             ends.append(tracks[g].cy)
-            rects.append(_via("via2", x, tracks[g].cy))
+            rects.append(via("via2", x, tracks[g].cy))
         if ends:
             rects.append(_column(u, "D", u.y, snap(max(ends) + VIA_END)))
     return rects
