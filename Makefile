@@ -1,6 +1,9 @@
 # taflay: build every netlist and layout from source, then sign off (README.md).
 PDK := ihp-sg13g2
-PDK_ROOT ?= /opt/pdk
+# PDK_ROOT is the machine's: the folder that holds ihp-sg13g2
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; set it to the folder that holds the ihp-sg13g2 kit)
+endif
 export PDK_ROOT
 export PDK
 PYTHON ?= python3.11

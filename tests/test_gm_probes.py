@@ -12,13 +12,14 @@ import pytest
 from taflay import benches
 from taflay.netlist import render
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
 FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
 PROBES = ["xq1a", "xq1b", "xq2a", "xq2b"]
 
 
 def test_four_probes_give_the_bench_gm(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: no kit to simulate with"
     assert (KIT / ".spiceinit").exists(), "the kit's .spiceinit is missing"
     shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
     deck = [p for p in benches.write_all(tmp_path) if p.stem == "ota"][0].read_text()
