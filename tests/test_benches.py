@@ -47,10 +47,20 @@ def test_gm_and_delay_of_a_known_section(tmp_path):
     assert f["offset_na"] == pytest.approx(0, abs=1e-3)
 
 
-def test_gm_just_past_the_row_is_printed_as_is(tmp_path):
-    # 65.3 uS is past ota_gm's 65.205: the bench must print it, not clip it
-    f = run_bench(tmp_path, "ota", ota_cell(gm="65.3u"))
-    assert f["gm_us"] == pytest.approx(65.3, rel=1e-3)
+@pytest.mark.parametrize("gm", [58.9, 65.3])
+def test_gm_just_past_the_row_is_printed_as_is(tmp_path, gm):
+    # 58.9 and 65.3 uS lie just past ota_gm's 58.995..65.205: printed, not clipped
+    f = run_bench(tmp_path, "ota", ota_cell(gm=f"{gm}u"))
+    assert f["gm_us"] == pytest.approx(gm, rel=1e-4)
+    assert not 58.995 <= f["gm_us"] <= 65.205
+
+
+def test_delay_just_past_the_row_is_printed_as_is(tmp_path):
+    # a 1.11 ns pole lags 1.1097 ns at 4 MHz, just past ota_delay's 1.1 ns
+    f = run_bench(tmp_path, "ota", ota_cell(tau="1.11n"))
+    w = 2 * math.pi * 4e6
+    assert f["delay_ns"] == pytest.approx(math.atan(w * 1.11e-9) / w * 1e9, rel=1e-4)
+    assert f["delay_ns"] > 1.1
 
 
 def test_delay_doubles_with_tau(tmp_path):
@@ -72,10 +82,12 @@ def ota2_cell(k, on2_sense=+1):
     return text
 
 
-@pytest.mark.parametrize("k", [0.9, 1.1])
+@pytest.mark.parametrize("k", [0.9, 1.1, 0.944, 1.0595])
 def test_ratio_is_on2_over_on1(tmp_path, k):
+    # 0.944 and 1.0595 lie just past ota_ratio's 0.9441..1.0593
     f = run_bench(tmp_path, "ota2", ota2_cell(k))
-    assert f["ratio"] == pytest.approx(k, rel=1e-4)
+    assert f["ratio"] == pytest.approx(k, rel=1e-5)
+    assert not 0.9441 <= f["ratio"] <= 1.0593
     assert f["gm_on1_us"] == pytest.approx(76.9, rel=1e-3)
 
 
@@ -84,9 +96,6 @@ def test_ratio_is_signed(tmp_path):
     assert f["ratio"] == pytest.approx(-1.0, rel=1e-4)
 
 
-def test_a_cell_that_does_not_simulate_fails(tmp_path):
-    with pytest.raises(AssertionError):
-        run_bench(tmp_path, "ota", "* garbled\n.subckt ota INP\n")
 
 
 @pytest.mark.parametrize("k", [4, 3.95, 4.05])
@@ -96,14 +105,19 @@ def test_mirror_ratio(tmp_path, k):
     assert run_bench(tmp_path, "mirror", cell)["ratio"] == pytest.approx(k, rel=1e-6)
 
 
-@pytest.mark.parametrize("k1, k2", [(0.6, 0.4), (0.4, 0.6), (0.5, 0.5)])
+@pytest.mark.parametrize("k1, k2", [(0.6, 0.4), (0.4, 0.6), (0.5, 0.5),
+                                    (0.5025, 0.4975), (0.4975, 0.5025)])
 def test_pair_balance_both_orders(tmp_path, k1, k2):
+    # the last two lie just past pair_balance's 0.99..1.01, one each way
     cell = (CASES / "ideal_pair.sp").read_text().replace("k1=0.5 k2=0.5", f"k1={k1} k2={k2}")
     f = run_bench(tmp_path, "pair", cell)
     assert f["balance"] == pytest.approx(k1 / k2, rel=1e-6)
     assert f["ic_ua"] == pytest.approx(6.4, rel=1e-6)
 
 
-def test_a_missing_cell_fails(tmp_path):
+@pytest.mark.parametrize("bench, cell", [("ota", "ota"), ("ota2", "ota2"),
+                                         ("mirror", "mirror_n14"), ("pair", "hbt_pair_d2")])
+@pytest.mark.parametrize("text", ["* no subcircuit here\n", "* garbled\n.subckt {cell} X\n"])
+def test_a_missing_or_garbled_cell_fails(tmp_path, bench, cell, text):
     with pytest.raises(AssertionError):
-        run_bench(tmp_path, "pair", "* no subcircuit here\n")
+        run_bench(tmp_path, bench, text.format(cell=cell))
