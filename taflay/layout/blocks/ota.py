@@ -165,9 +165,11 @@ def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
                                       f"{r.x0}..{r.x1}")
                 plan.rects.append(via("via3", x, r.cy))
                 ys.append(r.cy)
-            else:  # VDD's: the load's rail, on Metal1
+            elif net == "VDD":  # the load's rail, on Metal1
                 plan.rects += _stack(x, r.cy)
                 ys.append(r.cy)
+            else:
+                raise LayoutError(f"net {net}: no way down to its {r.layer} pin")
         if not ys:
             raise LayoutError(f"net {net} has no track to land on")
         lo, hi = (0.0, height) if net in ports else (snap(min(ys) - VIA_END),
