@@ -1,0 +1,196 @@
+# ==========================================================================================
+# tests/test_vce.py: the VCE check on netlists with known answers
+# ==========================================================================================
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from taflay.checks import vce
+
+ROOT      = Path(__file__).resolve().parents[1]
+CASES     = Path(__file__).with_name("cases")
+FIGURE    = re.compile(r"^(\w+)\s*=\s*(\S+)$", re.MULTILINE)
+SUMMARY   = re.compile(r"^vce: max (\S+) V at (\S+), min (\S+) V at (\S+)$", re.MULTILINE)
+COUNT     = re.compile(r"^vce: checked (\d+) npn13G2, skipped (\d+) dummies$", re.MULTILINE)
+TOLERANCE = 1e-3   # V
+LIBRARIES = (
+    ("cornerHBT",   "hbt_typ"),
+    ("cornerMOShv", "mos_tt"),
+    ("cornerRES",   "res_typ"),
+    ("cornerCAP",   "cap_typ"),
+)
+
+
+@pytest.fixture
+def header(tmp_path):
+    """The typical corner's models, as signoff's header gives them."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set: no kit models for the VCE check")
+    models = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models / name}.lib {section}" for name, section in LIBRARIES]
+    path = tmp_path / "header.spice"
+    path.write_text("\n".join(lines + [".temp 27", ""]))
+    return path
+
+
+def run_check(tmp_path, header, netlist, top="biquad"):
+    """The check as signoff runs it: from the project's root, with its variables."""
+    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header),
+               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt",
+               SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_SEED="")
+    env.pop("SPICE_USERINIT_DIR", None)
+    run = subprocess.run([sys.executable, "-m", "taflay.checks.vce", top], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    return run, dict(FIGURE.findall(run.stdout))
+
+
+def passed(run, figures):
+    assert run.returncode == 0, run.stderr
+    high, high_name, low, low_name = SUMMARY.search(run.stdout).groups()
+    assert float(high) == float(figures["vce_max_v"])
+    assert float(low) == float(figures["vce_min_v"])
+    return float(high), high_name, float(low), low_name
+
+
+# ------------------------------------------------------------------------------------------
+# Known voltages
+# ------------------------------------------------------------------------------------------
+def test_known(tmp_path, header):
+    run, figures = run_check(tmp_path, header, CASES / "vce_known.spice")
+    high, high_name, low, low_name = passed(run, figures)
+    assert high == pytest.approx(0.9, abs=TOLERANCE)
+    assert high_name == "x1.xq1"
+    assert low == pytest.approx(0.45, abs=TOLERANCE)
+    assert low_name == "x1.xq2"
+    assert COUNT.search(run.stdout).groups() == ("3", "1")
+
+
+@pytest.mark.parametrize("case", ["vce_pair_ab", "vce_pair_ba"])
+def test_order(tmp_path, header, case):
+    run, figures = run_check(tmp_path, header, CASES / f"{case}.spice")
+    high, high_name, low, low_name = passed(run, figures)
+    assert (high_name, low_name) == ("xqa", "xqb")
+    assert high == pytest.approx(0.7, abs=TOLERANCE)
+    assert low == pytest.approx(0.5, abs=TOLERANCE)
+
+
+def test_past_limits(tmp_path, header):
+    run, figures = run_check(tmp_path, header, CASES / "vce_limits.spice")
+    high, high_name, low, low_name = passed(run, figures)
+    assert (high, high_name) == (pytest.approx(1.005, abs=TOLERANCE / 10), "xqh")
+    assert (low, low_name) == (pytest.approx(0.295, abs=TOLERANCE / 10), "xql")
+
+    rows = tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())["spec"]
+    rows = {row["name"]: row for row in rows}
+    assert high > rows["vce_max"]["max"]
+    assert low < rows["vce_min"]["min"]
+
+
+# ------------------------------------------------------------------------------------------
+# Failures print no figure
+# ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, top, message", [
+    ("absent",           "biquad",   "cannot read the netlist"),
+    ("vce_unterminated", "biquad",   "end of netlist inside .subckt biquad"),
+    ("vce_few_nodes",    "biquad",   "x1 has 3 nodes, pair has 4 ports"),
+    ("vce_none",         "biquad",   "no npn13G2 to check"),
+    ("vce_dummies",      "biquad",   "no npn13G2 to check"),
+    ("vce_known",        "notthere", "no .subckt notthere"),
+])
+def test_fails(tmp_path, header, case, top, message):
+    run, figures = run_check(tmp_path, header, CASES / f"{case}.spice", top)
+    assert run.returncode != 0
+    assert figures == {}
+    assert message.lower() in run.stderr.lower()
+
+
+def test_failed_simulation(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib absent.lib hbt_typ\n")
+    run, figures = run_check(tmp_path, header, CASES / "vce_known.spice")
+    assert run.returncode != 0
+    assert figures == {}
+    assert "vce: error" in run.stderr
+
+
+def test_time_out(tmp_path, header, monkeypatch):
+    monkeypatch.setattr(vce, "TIMEOUT", 1e-3)
+    cells = vce.parse((CASES / "vce_known.spice").read_text())
+    hbts = vce.flatten(cells, "biquad")
+    text = vce.deck(hbts, "biquad", list(vce.NETS), header, CASES / "vce_known.spice", 3.3)
+    with pytest.raises(vce.VceError, match="ran past"):
+        vce.simulate(tmp_path, text)
+
+
+# ------------------------------------------------------------------------------------------
+# Parser and deck
+# ------------------------------------------------------------------------------------------
+def test_flat():
+    cells = vce.parse((CASES / "vce_flat.spice").read_text())
+    assert vce.flatten(cells, "biquad") == [
+        vce.Hbt("x26", "vss", "vss", "vss"),
+        vce.Hbt("x28", "xdut.x1_x1_c2", "vcm", "xdut.x1_x1_e1"),
+        vce.Hbt("x30", "xdut.x1_x1_c1", "in2", "xdut.x1_x1_e1"),
+        vce.Hbt("x31", "xdut.x2_cr", "vcm", "xdut.x2_er"),
+    ]
+
+
+def test_hierarchy():
+    cells = vce.parse((CASES / "vce_known.spice").read_text())
+    assert vce.flatten(cells, "biquad") == [
+        vce.Hbt("x1.xq1", "xdut.c1", "vcm", "xdut.e1"),
+        vce.Hbt("x1.xq2", "xdut.x1.ci", "vcm", "xdut.e1"),
+        vce.Hbt("xqt", "xdut.ct", "xdut.bt", "xdut.et"),
+        vce.Hbt("xqd", "vss", "vss", "vss"),
+    ]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt top A\nXQ1 A A npn13G2\n.ends\n", "has 2 nodes"),
+    (".subckt top A\nX1 npn13G2\n.ends\n", "too few nodes"),
+    (".subckt top A\nQ1 A A\n.ends\n", "not understood"),
+    (".subckt top A\n.include cells.spice\n.ends\n", "unexpected card"),
+    ("+ A B\n", "continuation"),
+    (".ends\n", "outside any .subckt"),
+    ("R1 A B 1k\n", "outside any .subckt"),
+])
+def test_garbled(text, message):
+    with pytest.raises(vce.VceError, match=message):
+        vce.flatten(vce.parse(text), "top")
+
+
+def test_ports():
+    ports = [net.lower() for net in reversed(vce.NETS)]
+    assert vce.connect(ports) == list(reversed(vce.NETS))
+    with pytest.raises(vce.VceError, match="does not drive: vbias"):
+        vce.connect(ports + ["vbias"])
+    with pytest.raises(vce.VceError, match="lacks ports the deck drives: IOUT"):
+        vce.connect([p for p in ports if p != "iout"])
+
+
+def test_values():
+    hbts = [vce.Hbt("xqa", "a", "b", "c"), vce.Hbt("xqb", "d", "b", "c")]
+    assert vce.values("vce0 = 7.0e-01\nvce1 = 5.0e-01\n", hbts) == [0.7, 0.5]
+    with pytest.raises(vce.VceError, match="no VCE for xqb"):
+        vce.values("vce0 = 7.0e-01\nvce1 = nan\n", hbts)
+    with pytest.raises(vce.VceError, match="no VCE for xqb"):
+        vce.values("vce0 = 7.0e-01\n", hbts)
+    with pytest.raises(vce.VceError, match="printed no VCE"):
+        vce.values("Error: no such vector\n", hbts)
+
+
+def test_deck(tmp_path):
+    hbts = [vce.Hbt("xqa", "xdut.c", "vcm", "0")]
+    text = vce.deck(hbts, "biquad", list(vce.NETS), tmp_path / "h", tmp_path / "n", 3.3)
+    assert f".include {ROOT / 'benches' / 'bias_source.sp'}" in text
+    assert "XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad" in text
+    assert "VOUT IOUT VCM  0" in text
+    assert ".options rshunt=1e12" in text
+    assert "v(in3)=1.65" in text
+    assert "let vce0 = v(xdut.c) - 0" in text
