@@ -19,14 +19,40 @@ class Sizing:
     pc_l: float
     cas_w: float    # NMOS collector cascode at VCAS
     cas_l: float
+    shift_w: float  # NMOS diode of the VCAS replica: VCAS over its emitter node
+    shift_l: float
 
 
 CANDIDATES = {
-    "small": Sizing(n_w=4.0, n_l=4.0, p_w=2.0, p_l=4.0, pc_w=2.0, pc_l=1.0, cas_w=2.0, cas_l=0.5),
-    "large": Sizing(n_w=8.0, n_l=8.0, p_w=4.0, p_l=8.0, pc_w=4.0, pc_l=2.0, cas_w=4.0, cas_l=0.5),
+    "small": Sizing(n_w=4.0, n_l=4.0, p_w=2.0, p_l=4.0, pc_w=2.0, pc_l=1.0, cas_w=2.0, cas_l=0.5,
+                    shift_w=0.5, shift_l=8.0),
+    "large": Sizing(n_w=8.0, n_l=8.0, p_w=4.0, p_l=8.0, pc_w=4.0, pc_l=2.0, cas_w=4.0, cas_l=0.5,
+                    shift_w=0.5, shift_l=8.0),
 }
 CHOSEN = "small"
 
 
 def chosen() -> Sizing:
     return CANDIDATES[CHOSEN]
+
+
+@dataclass(frozen=True)
+class Resistors:
+    w: float        # rppd width, both resistors
+    l1: float       # R1 = 1/G1, 13.00 kohm at tt
+    l2: float       # R2 = 1/G2, 25.58 kohm at tt
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    side: float     # cap_cmim unit, square
+    unit_ff: float  # its model capacitance at tt, sidewall included
+    units1: int     # C1
+    units2: int     # C2
+
+
+# rppd at tt is 258.5 ohm/sq over the width plus 35 ohm a head (the kit's model), so these
+# lengths give 13.001 and 25.580 kohm; tests/test_passives.py simulates both.
+RESISTORS = Resistors(w=1.0, l1=50.33, l2=99.295)
+# 1.5 fF/um2 and 40 aF/um of sidewall: an 8.11 um square is 99.96 fF.
+CAPACITORS = Capacitors(side=8.11, unit_ff=100, units1=82, units2=47)

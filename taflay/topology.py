@@ -376,3 +376,75 @@ def sensed(sense: str, table: Table = TABLE) -> Table:
 def output_names(table: Table = TABLE) -> tuple[str, ...]:
     return tuple(output.name for output in table.outputs) + (table.pin.source.name,)
 
+
+# ------------------------------------------------------------------------------------------
+# The table that a schematic wires
+# ------------------------------------------------------------------------------------------
+# An OTA cell's output pins: OP injects +gm (vINP - vINN) into its net, the others sink it.
+OTA_OUTPUTS = {"op": +1, "on": -1, "on1": -1, "on2": -1}
+# biquad net -> node of the table; an output on VDD is one the filter does not use
+SCHEMATIC_NODES = {"n1": "N1", "in2": "N2", "in1": "N3", "in3": "N4", "vcm": "VCM",
+                   "vss": "VSS", "iout": "IOUT"}
+SCHEMATIC_PASSIVES = {"xr1": ("G1", "conductance"), "xr2": ("G2", "conductance"),
+                      "xc1": ("C1", "capacitor"), "xc2": ("C2", "capacitor")}
+
+
+def from_schematic(text: str, vdtas: Mapping[str, tuple[str, str]],
+                   top: str = "biquad") -> Table:
+    """The node table wired by a biquad netlist: each VDTA's sections (X1, X2, whose gm
+    `vdtas` names) and the passives XR1, XR2, XC1 and XC2 of the top."""
+    from taflay.checks.vce import VceError, instance, parse
+
+    try:
+        cells = parse(text)
+    except VceError as error:
+        raise TopologyError(f"the schematic cannot be read: {error}") from None
+    if top not in cells:
+        raise TopologyError(f"no .subckt {top} in the schematic")
+
+    def node(net: str, where: str) -> str:
+        if net not in SCHEMATIC_NODES:
+            raise TopologyError(f"{where} is on net {net!r}, which is no node of the table")
+        return SCHEMATIC_NODES[net]
+
+    outputs, passives, pin = [], [], None
+    for number, tokens in cells[top].instances:
+        nodes, model = instance(number, tokens)
+        name = tokens[0].lower()
+        if model in vdtas:
+            vdta = cells[model]
+            nets = dict(zip(vdta.ports, nodes))
+            for inner_number, inner in vdta.instances:
+                pins, cell = instance(inner_number, inner)
+                index = inner[0].lower()
+                if index not in ("x1", "x2") or cell not in cells:
+                    continue
+                gm = vdtas[model][int(index[1]) - 1]
+                wires = {p: nets.get(n, "") for p, n in zip(cells[cell].ports, pins)}
+                where = f"{name}.{index}"
+                plus, minus = node(wires["inp"], where), node(wires["inn"], where)
+                for port, sign in OTA_OUTPUTS.items():
+                    if port not in wires or wires[port] == "vdd":
+                        continue
+                    output = Output(f"{where}.{port}", node(wires[port], where), sign, gm,
+                                    plus, minus)
+                    if output.node == "IOUT":
+                        if pin is not None:
+                            raise TopologyError(f"two outputs drive IOUT: {output.name}")
+                        pin = Pin("IOUT", output, "into")
+                    else:
+                        outputs.append(output)
+        elif name in SCHEMATIC_PASSIVES:
+            value, kind = SCHEMATIC_PASSIVES[name]
+            ends = [node(n, name) for n in nodes[:2]]
+            inner = [n for n in ends if n not in REFERENCES]
+            reference = [n for n in ends if n in REFERENCES]
+            if len(inner) != 1 or len(reference) != 1:
+                raise TopologyError(f"{name} joins {ends[0]} and {ends[1]}, not a node and "
+                                    f"a reference")
+            passives.append(Passive(value, kind, inner[0], reference[0]))
+    if pin is None:
+        raise TopologyError("no output drives IOUT")
+    inputs = tuple(Input(p.upper(), node(p, p.upper())) for p in ("in1", "in2", "in3"))
+    return Table(nodes=TABLE.nodes, outputs=tuple(outputs), passives=tuple(passives),
+                 inputs=inputs, pin=pin)

@@ -1,8 +1,8 @@
 """Render the cells' schematics from the Jinja2 templates: `python -m taflay.netlist.render`.
 
-Each section's tail ratio comes from design.TAIL_RATIO, and a cell is named by it (DR-10): the
-default 1:4 keeps the plain name, another ratio gives NAME_tN, so a patched section becomes a
-cell of its own in both views.
+Each section's tail ratio comes from design.TAIL_RATIO, and a cell is named by it: the default
+1:4 keeps the plain name, another ratio gives NAME_tN, so a patched section becomes a cell of
+its own in both views. A VDTA's or the biquad's file holds every subcircuit below it.
 """
 from __future__ import annotations
 
@@ -18,11 +18,16 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = Path(__file__).with_name("templates")
 DEFAULT_RATIO = 4
 
-# cell -> (template, section whose tail ratio it takes, tail nodes)
+# OTA cell -> (template, section whose tail ratio it takes by default, tail nodes)
 CELLS = {
     "ota": ("ota.spice.j2", "gm1", ["E1"]),
     "ota2": ("ota2.spice.j2", "gm3", ["E1", "E2"]),
 }
+# section -> the OTA cell that realises it
+SECTIONS = {"gm1": "ota", "gm2": "ota", "gm3": "ota2", "gm4": "ota"}
+# VDTA -> its sections, section 1 (Z outputs) then section 2 (X outputs)
+VDTAS = {"vdta1": ("gm1", "gm2"), "vdta2": ("gm3", "gm4")}
+TOP = "biquad"
 
 
 def _env() -> jinja2.Environment:
@@ -34,7 +39,16 @@ def cell_name(base: str, ratio: int) -> str:
     return base if ratio == DEFAULT_RATIO else f"{base}_t{ratio}"
 
 
+def section_cell(section: str) -> str:
+    """The OTA cell of a section at its tail ratio: ota, ota2, or ota_t8 for a 1:8 tail."""
+    if section not in SECTIONS:
+        raise design.DesignError(f"unknown section {section!r}; sections are "
+                                 f"{', '.join(SECTIONS)}")
+    return cell_name(SECTIONS[section], design.ratio(section))
+
+
 def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = None) -> str:
+    """One OTA cell, at `ratio` or its default section's."""
     if base not in CELLS:
         raise ValueError(f"unknown cell {base!r}; cells are {', '.join(CELLS)}")
     template, section, tails = CELLS[base]
@@ -46,12 +60,45 @@ def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = Non
                                                 tails=tails)
 
 
+def _section(section: str, size: sizing.Sizing | None) -> str:
+    return render(SECTIONS[section], design.ratio(section), size)
+
+
+def render_vdta(name: str, size: sizing.Sizing | None = None, children: bool = True) -> str:
+    """A VDTA from its two sections' cells and the VCAS replica."""
+    if name not in VDTAS:
+        raise ValueError(f"unknown VDTA {name!r}; VDTAs are {', '.join(VDTAS)}")
+    first, second = VDTAS[name]
+    kids = list(dict.fromkeys([_section(first, size), _section(second, size)]))
+    return _env().get_template(f"{name}.spice.j2").render(
+        name=name, s=size or sizing.chosen(), section1=section_cell(first),
+        section2=section_cell(second), children="".join(kids) if children else "")
+
+
+def render_biquad(size: sizing.Sizing | None = None) -> str:
+    kids = [_section(sec, size) for sec in SECTIONS]
+    kids += [render_vdta(v, size, children=False) for v in VDTAS]
+    return _env().get_template(f"{TOP}.spice.j2").render(
+        children="".join(dict.fromkeys(kids)), vdta1="vdta1", vdta2="vdta2",
+        r=sizing.RESISTORS, c=sizing.CAPACITORS)
+
+
+def schematics(size: sizing.Sizing | None = None) -> dict[str, str]:
+    """cell -> its schematic file's text, for every cell that the build draws."""
+    out = {base: render(base, size=size) for base in CELLS}
+    for section in SECTIONS:
+        out.setdefault(section_cell(section), _section(section, size))
+    out |= {v: render_vdta(v, size) for v in VDTAS}
+    out[TOP] = render_biquad(size)
+    return out
+
+
 def write_all(out: Path, size: sizing.Sizing | None = None) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for base in CELLS:
-        path = out / f"{base}.spice"
-        path.write_text(render(base, size=size))
+    for cell, text in schematics(size).items():
+        path = out / f"{cell}.spice"
+        path.write_text(text)
         written.append(path)
     return written
 

@@ -1,0 +1,43 @@
+# ==========================================================================================
+# tests/ngspice.py: one batch ngspice run on the kit's models
+# ==========================================================================================
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = KIT / "models"
+FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+CORNERS = {"tt": ("tt", "typ"), "slow": ("ss", "wcs"), "fast": ("ff", "bcs")}
+
+
+def header(corner: str = "tt", temp: float = 27) -> str:
+    """The kit's corner libraries for MOS, HBT, resistors and capacitors."""
+    mos, other = CORNERS[corner]
+    return "\n".join([f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+                      f".lib {MODELS}/cornerHBT.lib hbt_{other}",
+                      f".lib {MODELS}/cornerRES.lib res_{other}",
+                      f".lib {MODELS}/cornerCAP.lib cap_{other}",
+                      f".temp {temp}"])
+
+
+def run(folder: Path, deck: str) -> dict[str, float]:
+    """Run `deck` in `folder` and return every `name = number` it prints."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: no kit to simulate with"
+    assert (KIT / ".spiceinit").exists(), "the kit's .spiceinit is missing"
+    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    figures = {}
+    for line in out.stdout.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                continue
+    return figures

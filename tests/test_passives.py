@@ -1,0 +1,77 @@
+# ==========================================================================================
+# tests/test_passives.py: R1, R2 and the capacitor unit against their hand values
+# ==========================================================================================
+import pytest
+
+from taflay import design, sizing
+from taflay.netlist import render
+from tests import ngspice
+
+R = sizing.RESISTORS
+C = sizing.CAPACITORS
+
+
+def resistors(tmp_path, corner="tt") -> dict[str, float]:
+    deck = f"""* R1 and R2 of the biquad
+{ngspice.header(corner)}
+V1 A1 0 1
+V2 A2 0 1
+XR1 A1 0 0 rppd w={R.w}u l={R.l1}u m=1 b=0
+XR2 A2 0 0 rppd w={R.w}u l={R.l2}u m=1 b=0
+.control
+op
+let r1 = -1 / i(v1)
+let r2 = -1 / i(v2)
+print r1 r2
+.endc
+.end
+"""
+    return ngspice.run(tmp_path, deck)
+
+
+def test_r1_r2_at_tt_are_the_design_point(tmp_path):
+    f = resistors(tmp_path)
+    assert f["r1"] == pytest.approx(1 / design.G1, rel=0.01)
+    assert f["r2"] == pytest.approx(1 / design.G2, rel=0.01)
+    # closer still: 13.00 and 25.58 kohm to four digits
+    assert round(f["r1"] / 1e3, 2) == 13.00
+    assert round(f["r2"] / 1e3, 2) == 25.58
+
+
+def test_r1_and_r2_are_not_swapped(tmp_path):
+    # R2 is about twice R1: a swapped or halved resistor misses 1 % by far
+    f = resistors(tmp_path)
+    assert f["r2"] / f["r1"] == pytest.approx(design.G1 / design.G2, rel=0.01)
+
+
+def test_resistor_corners_move_the_sheet(tmp_path):
+    tt = resistors(tmp_path)
+    slow = resistors(tmp_path, "slow")
+    # 286 against 260 ohm/sq at the slow corner
+    assert slow["r1"] / tt["r1"] == pytest.approx(286 / 260, rel=0.01)
+
+
+def test_capacitor_unit_is_a_tenth_of_a_picofarad(tmp_path):
+    deck = f"""* one cap_cmim unit
+{ngspice.header()}
+V1 A 0 dc 0 ac 1
+XC1 A 0 cap_cmim w={C.side}u l={C.side}u
+.control
+ac lin 1 1meg 1meg
+let c_ff = 1e15 * abs(imag(i(v1))) / (2 * pi * 1e6)
+print c_ff
+.endc
+.end
+"""
+    f = ngspice.run(tmp_path, deck)
+    # hand value: 1.5 fF/um2 of area and 0.04 fF/um of perimeter
+    hand = 1.5 * C.side ** 2 + 0.04 * 4 * C.side
+    assert f["c_ff"] == pytest.approx(hand, rel=0.005)
+    assert f["c_ff"] == pytest.approx(C.unit_ff, rel=0.005)
+
+
+def test_capacitor_counts_are_c1_and_c2():
+    assert C.units1 * C.unit_ff * 1e-15 == pytest.approx(design.C1)
+    assert C.units2 * C.unit_ff * 1e-15 == pytest.approx(design.C2)
+    text = render.render_biquad()
+    assert f"m={C.units1}\n" in text and f"m={C.units2}\n" in text
