@@ -43,7 +43,7 @@ GRID: dict[str, tuple[str, dict]] = {
 }
 
 # cell name -> block module whose build(name) draws it; schematics come from the templates
-BLOCKS: dict[str, str] = {"ota": "ota", "ota2": "ota"}
+BLOCKS: dict[str, str] = {"ota": "ota", "ota2": "ota", "vdta1": "vdta", "vdta2": "vdta"}
 
 
 def _build_primitive(name: str) -> str:

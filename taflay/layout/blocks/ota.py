@@ -76,12 +76,13 @@ class _Plan:
             self.taps.setdefault(net, []).extend(r.moved(x, y) for r in cell.pins[pin])
 
 
-def build(base: str) -> Cell:
-    """Draw the section `base` (ota or ota2) at its tail ratio from design.TAIL_RATIO."""
+def build(base: str, section: str | None = None) -> Cell:
+    """Draw the section cell `base` (ota or ota2) at the tail ratio that design.TAIL_RATIO
+    gives `section` (default: the cell's own section, gm1 or gm3)."""
     if base not in render.CELLS:
         raise LayoutError(f"unknown OTA section {base!r}; sections are {', '.join(render.CELLS)}")
-    _, section, tails = render.CELLS[base]
-    ratio = design.ratio(section)
+    _, default, tails = render.CELLS[base]
+    ratio = design.ratio(section or default)
     name = render.cell_name(base, ratio)
     c = children(name, base, ratio)
     loads, units = _outputs(base)
@@ -146,8 +147,8 @@ def _cut_last(r: Rect) -> bool:
 def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
            ports: list[str], height: float) -> dict[str, list[Rect]]:
     """One Metal4 line a net: the centre group over the cascode row (its tracks are the
-    shortest), the others alternately left and right of it. VDD's line (ota2's unloaded
-    cascode) drops to the load's rail through a via stack."""
+    shortest), the others alternately left and right of it. A supply's line (ota2's unloaded
+    cascode on VDD) drops to its rail through a via stack."""
     xs = {}
     n = len(centre)
     for k, net in enumerate(centre):
@@ -165,7 +166,7 @@ def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
                                       f"{r.x0}..{r.x1}")
                 plan.rects.append(via("via3", x, r.cy))
                 ys.append(r.cy)
-            elif net == "VDD":  # the load's rail, on Metal1
+            elif net in ("VDD", "VSS") and r.layer == "metal1":  # a supply rail
                 plan.rects += _stack(x, r.cy)
                 ys.append(r.cy)
             else:

@@ -1,0 +1,58 @@
+# ==========================================================================================
+# tests/test_faults.py: each planted fault applies and keeps its views consistent
+# ==========================================================================================
+import os
+import shutil
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def patched(tmp_path: Path, fault: str) -> Path:
+    """A copy of the package with the fault's patch applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "taflay", copy / "taflay",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "tests", copy / "tests", ignore=shutil.ignore_patterns("__pycache__"))
+    out = subprocess.run(["patch", "-p1", "--forward", "-i", str(FAULTS / f"{fault}.patch")],
+                         cwd=copy, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout + out.stderr
+    return copy
+
+
+def run(copy: Path, code: str) -> str:
+    out = subprocess.run([sys.executable, "-c", textwrap.dedent(code)], cwd=copy,
+                         capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert out.returncode == 0, out.stdout + out.stderr
+    return out.stdout
+
+
+@pytest.mark.parametrize("fault", sorted(p.stem for p in FAULTS.glob("*.patch")))
+def test_patch_says_it_is_a_deliberate_test_bug(fault):
+    assert (FAULTS / f"{fault}.patch").read_text().lower().startswith("deliberate test bug")
+
+
+def test_cascode_removed_drops_one_cascode_in_both_views(tmp_path):
+    copy = patched(tmp_path, "cascode_removed")
+    out = run(copy, """
+        from taflay.netlist import render
+        from taflay.layout.blocks import ota
+        from tests.test_ota_layout import kit_devices, layout_devices
+        text = render.render("ota")
+        print("cascodes", sum(l.startswith("XMC") for l in text.splitlines()))
+        print("q1a", next(l for l in text.splitlines() if l.startswith("XQ1A")).split()[1])
+        print("views", layout_devices(ota.build("ota")) == kit_devices(text))
+    """)
+    assert out.split("\n")[:3] == ["cascodes 1", "q1a ON", "views True"]
+
+
+def test_clean_design_keeps_both_cascodes():
+    from taflay.netlist import render
+    text = render.render("ota")
+    assert sum(l.startswith("XMC") for l in text.splitlines()) == 2
