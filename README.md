@@ -33,11 +33,14 @@ Python library of layout primitives it is built from.
 | signoff/biquad.limits.toml, primitives.limits.toml | the specification, locked copies |
 | signoff/biquad.toml, primitives.toml | sign-off configurations: cells, benches, own rows |
 | signoff/pending | every item not built or not met yet |
-| taflay/design.py | hand analysis of the design point (eq. (8), tail currents) |
-| taflay/netlist/ | Jinja2 schematics of the cells |
-| taflay/layout/ | tcl.py (Magic); primitives/ hbt_pair, mirror, guard_ring, cascode; blocks/ ota (ota, ota2) |
-| benches/templates/ | ngspice bench decks |
-| docs/ | studies/ota.md (the OTA study and its scripts), ci-budget.md, review.md |
+| taflay/design.py, sizing.py | hand analysis of the design point (eq. (8), tail currents); device sizes |
+| taflay/topology.py | the filter's node table solved against eqs. (2) to (7), and the table a schematic wires |
+| taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad |
+| taflay/layout/ | tcl.py (Magic); primitives/ hbt_pair, mirror, guard_ring, cascode; blocks/ ota (ota, ota2), vdta (vdta1, vdta2) |
+| taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
+| benches/templates/, benches/bias_source.sp | ngspice bench decks; the biquad's bias currents IB1 to IB4 |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| docs/ | studies/ota.md and vdta.md (the studies and their scripts), ci-budget.md, review.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, with each stage's time, the pending list
 and the verdict lines.

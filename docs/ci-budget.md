@@ -10,34 +10,36 @@ projects the finished biquad from the measured cost of one simulation.
 
 ## 2. Runs
 
-Run B1 is `docs/ci-budget.sh` on 8 cores and run B2 `taskset -c 0,1 docs/ci-budget.sh` (two
-cores; the Makefile's JOBS follows `nproc`, which honours taskset), both from an empty build/
-with the .venv present, on the tree committed with this note, 2026-12-24. The seconds
-of each check inside a sign-off run are signoff's own (build/signoff/NAME/report.json): B2's
-runs for two cores, run B3 (both `signoff run` again at once after B2, 8 cores) for eight. The
-test stage is `make test` timed by the shell in B3's session: 2.4 s on 8 cores and on two
-(pytest runs one process).
+Each run is `docs/ci-budget.sh` from an empty build/ with the .venv present: on 8 cores, or
+under `taskset -c 0,1` on two (the Makefile's JOBS follows `nproc`, which honours taskset).
+Runs B1 and B2 measured the tree with ota and ota2 (commit b8a28c8, 8 and 2 cores); runs B4
+and B5 measure the tree that adds vdta1, vdta2, the biquad schematic, the vce bench and the
+cascode_removed fault (the commit that changes this note, 8 and 2 cores). The seconds of
+each check inside a sign-off run are signoff's own (build/signoff/NAME/report.json of the
+same run; B3, both `signoff run` again after B2 on 8 cores, gave B1's).
 
 ## 3. Measured stages
 
-| stage | 8 cores (B1) | 2 cores (B2) |
-|---|---|---|
-| make netlists | 0.2 s | 0.2 s |
-| make layout (11 grid cells, ota, ota2; batch Magic) | 2.4 s | 7.3 s |
-| make benches | 0.1 s | 0.2 s |
-| signoff run signoff/primitives.toml | 7.8 s | 11.7 s |
-| signoff run signoff/biquad.toml | 8.1 s | 22.7 s |
-| total of `make signoff` | 18.6 s | 42.0 s |
-
-| check inside the run | primitives, 8 cores (B3) | primitives, 2 cores (B2) | biquad, 8 cores (B3) | biquad, 2 cores (B2) |
+| stage | B1, 8 cores | B2, 2 cores | B4, 8 cores | B5, 2 cores |
 |---|---|---|---|---|
-| drc (KLayout deck) | 5.6 s | 10.9 s | 5.8 s | 9.3 s |
-| lvs (Magic extraction, netgen) | 0.9 s | 4.4 s | 0.8 s | 1.0 s |
-| pex | 0.9 s | 4.4 s | 0.8 s | 0.9 s |
-| spec (ngspice) | 1.1 s | 9.0 s | 7.1 s | 22.0 s |
+| make netlists | 0.2 s | 0.2 s | 0.5 s | 0.5 s |
+| make layout (batch Magic) | 2.4 s | 7.3 s | 4.8 s | 10.0 s |
+| make benches | 0.1 s | 0.2 s | 0.1 s | 0.1 s |
+| signoff run signoff/primitives.toml | 7.8 s | 11.7 s | 7.3 s | 12.6 s |
+| signoff run signoff/biquad.toml | 8.1 s | 22.7 s | 15.7 s | 34.5 s |
+| total of `make signoff` | 18.6 s | 42.0 s | 28.4 s | 57.7 s |
 
-The biquad's spec check is 40 ngspice runs (ota at five corners, ota2 at five corners, ota2's
-30 mismatch samples at tt): 22.0 s on two cores is 1.1 core-seconds a run.
+The biquad's checks in B4 and B5 took these times.
+
+| check in signoff/biquad.toml | B4, 8 cores | B5, 2 cores |
+|---|---|---|
+| drc (KLayout deck: ota, ota2, vdta1, vdta2) | 10.2 s | 13.5 s |
+| lvs (Magic extraction, netgen) | 1.8 s | 10.7 s |
+| pex | 1.7 s | 10.7 s |
+| spec (ngspice: ota, ota2 and vce at five corners, ota2's 30 samples) | 10.9 s | 28.1 s |
+| faults (cascode_removed: netlists rebuilt, vce at five corners) | 4.1 s | 5.8 s |
+
+The test stage, `make test`, is not part of these runs; pytest runs in one process.
 
 ## 4. Projection for the finished biquad
 
@@ -59,6 +61,7 @@ projection is replaced by a measured table when the biquad is drawn (build order
 
 ## 5. Open
 
-- The fault check's real cost is unknown until the first [[fault]] exists (issue 3).
+- A fault that rebuilds a layout costs more than cascode_removed, which rebuilds only
+  the netlists because the biquad has no layout yet.
 - DRC of a full cap array may not scale with area as assumed; the first biquad layout run
   will show it.
