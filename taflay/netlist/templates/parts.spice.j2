@@ -1,5 +1,8 @@
-{#- Parts of an OTA section (architecture 4.1), shared by ota and ota2. A load of IT/2 is two
-    cascoded units, each its own series pair as the mirror primitive draws it. -#}
+{#- ========================================================================================
+    parts.spice.j2: parts shared by the sections and the VDTAs
+    ========================================================================================
+    A load of IT/2 is two cascoded units, each its own series pair as the mirror primitive
+    draws it. -#}
 {%- macro pair(qa, qb, c1, c2, e) %}
 * pair, ABBA in the layout: side 1 (Q{{ qa }}A, Q{{ qa }}B) on INP, side 2 (Q{{ qb }}A, Q{{ qb }}B) on INN
 XQ{{ qa }}A {{ c1 }} INP {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
