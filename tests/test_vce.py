@@ -194,3 +194,32 @@ def test_deck(tmp_path):
     assert ".options rshunt=1e12" in text
     assert "v(in3)=1.65" in text
     assert "let vce0 = v(xdut.c) - 0" in text
+
+
+# ------------------------------------------------------------------------------------------
+# The biquad schematic, against a deck of its own
+# ------------------------------------------------------------------------------------------
+def test_biquad_against_direct_probes(tmp_path, header):
+    """The check's two named devices, read again by a deck that names their nodes itself."""
+    from taflay.netlist import render
+    netlist = tmp_path / "biquad.spice"
+    netlist.write_text(render.render_biquad())
+    run, figures = run_check(tmp_path, header, netlist)
+    high, high_name, low, low_name = passed(run, figures)
+    assert COUNT.search(run.stdout).groups() == ("28", "0")
+    # the replica's pair in VDTA2 and VDTA1's section 2, side 1
+    assert (high_name, low_name) == ("x2.xqra", "x1.x2.xq1a")
+
+    deck = (tmp_path / "run" / vce.DECK).read_text()
+    probes = ("let high = v(xdut.x2.cr) - v(xdut.x2.er)\n"
+              "let low = v(xdut.x1.x2.c1) - v(xdut.x1.x2.e1)\nprint high low\n")
+    deck = deck[:deck.index("op\n") + 3] + probes + ".endc\n.end\n"
+    (tmp_path / "direct").mkdir()
+    (tmp_path / "direct" / "direct.sp").write_text(deck)
+    vce.spiceinit(tmp_path / "direct")
+    out = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path / "direct",
+                         capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK="ihp-sg13g2"))
+    direct = dict(FIGURE.findall(out.stdout))
+    assert float(direct["high"]) == pytest.approx(high, abs=TOLERANCE)
+    assert float(direct["low"]) == pytest.approx(low, abs=TOLERANCE)
