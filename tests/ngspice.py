@@ -15,6 +15,7 @@ CORNERS = {"tt": ("tt", "typ"), "slow": ("ss", "wcs"), "fast": ("ff", "bcs")}
 
 def header(corner: str = "tt", temp: float = 27) -> str:
     """The kit's corner libraries for MOS, HBT, resistors and capacitors."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: no kit models"
     mos, other = CORNERS[corner]
     return "\n".join([f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
                       f".lib {MODELS}/cornerHBT.lib hbt_{other}",

@@ -70,7 +70,7 @@ def test_delay_doubles_with_tau(tmp_path):
 
 
 def test_op_sense_is_signed(tmp_path):
-    # DR-17: the output from the wrong side reads negative and fails ota_gm
+    # an output from the wrong side reads negative and fails ota_gm
     f = run_bench(tmp_path, "ota", ota_cell(sense=-1))
     assert f["gm_us"] == pytest.approx(-62.1, rel=1e-3)
 

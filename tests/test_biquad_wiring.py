@@ -67,3 +67,10 @@ def test_an_output_on_an_unknown_net_is_an_error():
 def test_a_garbled_schematic_is_an_error():
     with pytest.raises(topology.TopologyError, match="cannot be read"):
         table(render.render_biquad().replace(".ends biquad", ""))
+
+
+def test_a_schematic_without_the_top_is_an_error():
+    text = render.render_biquad().replace(".subckt biquad ", ".subckt other ")
+    text = text.replace(".ends biquad", ".ends other")
+    with pytest.raises(topology.TopologyError, match="no .subckt biquad"):
+        table(text)

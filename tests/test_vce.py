@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from taflay.checks import vce
+from tests import ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).with_name("cases")
@@ -18,24 +19,13 @@ FIGURE    = re.compile(r"^(\w+)\s*=\s*(\S+)$", re.MULTILINE)
 SUMMARY   = re.compile(r"^vce: max (\S+) V at (\S+), min (\S+) V at (\S+)$", re.MULTILINE)
 COUNT     = re.compile(r"^vce: checked (\d+) npn13G2, skipped (\d+) dummies$", re.MULTILINE)
 TOLERANCE = 1e-3   # V
-LIBRARIES = (
-    ("cornerHBT",   "hbt_typ"),
-    ("cornerMOShv", "mos_tt"),
-    ("cornerRES",   "res_typ"),
-    ("cornerCAP",   "cap_typ"),
-)
 
 
 @pytest.fixture
 def header(tmp_path):
     """The typical corner's models, as signoff's header gives them."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        pytest.fail("PDK_ROOT is not set: no kit models for the VCE check")
-    models = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [f".lib {models / name}.lib {section}" for name, section in LIBRARIES]
     path = tmp_path / "header.spice"
-    path.write_text("\n".join(lines + [".temp 27", ""]))
+    path.write_text(ngspice.header() + "\n")
     return path
 
 
