@@ -16,7 +16,7 @@ Fix: ON2 is pair B's side-1 collector (the INP side, like ON1), and pair B's sid
 goes to VDD through its cascode (taflay/netlist/templates/ota2.spice.j2).
 
 Shown by: tests/test_netlist.py::test_ota2_on2_is_pair_b_side_1 (the schematic);
-the ota2 bench's signed ratio Re I(ON2)/I(ON1), +0.99997 at tt (docs/studies/ota.md, run S1),
+the ota2 bench's signed ratio Re I(ON2)/I(ON1), +0.99997 at tt (doc/studies/ota.md, run S1),
 and tests/test_benches.py::test_ratio_is_signed (a behavioural ota2 with ON2 inverted reads
 -1); the own rows ota_ratio and ota_ratio_mc (0.9441 to 1.0593) fail an inverted ON2 at every
 corner and sample. Not built yet: the lp bench's own sign rule (the real part of

@@ -1,6 +1,6 @@
 """Device sizes of the OTA sections, shared by the templates and the layout blocks.
 
-Candidates of the OTA study (docs/studies/ota.md); CHOSEN is the one the cells use. Sizes in
+Candidates of the OTA study (doc/studies/ota.md); CHOSEN is the one the cells use. Sizes in
 um. A bias mirror unit carries IB (the IB diode, the PMOS reference sink) or IB x ratio as
 ratio units (the tail); a PMOS load of IT/2 is two units of the IT/4 reference branch.
 """

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # ==========================================================================================
-# docs/studies/vdta.sh: the VDTA study's VCE runs on the biquad schematic
+# doc/studies/vdta.sh: the VDTA study's VCE runs on the biquad schematic
 # ==========================================================================================
-# Usage: docs/studies/vdta.sh > build/studies/vdta.txt   (from the project's root, after make venv)
+# Usage: doc/studies/vdta.sh > build/studies/vdta.txt   (from the project's root, after make venv)
 set -euo pipefail
 export PDK=ihp-sg13g2
 make --no-print-directory netlists benches >/dev/null

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The OTA study's runs (docs/studies/ota.md): each candidate sizing of taflay/sizing.py at
+# The OTA study's runs (doc/studies/ota.md): each candidate sizing of taflay/sizing.py at
 # the five corners and with 30 fixed-seed mismatch samples at tt, on the schematic.
-# Usage: docs/studies/ota.sh > build/studies/ota.txt   (from the project's root, after make venv)
+# Usage: doc/studies/ota.sh > build/studies/ota.txt   (from the project's root, after make venv)
 set -euo pipefail
 export PDK=ihp-sg13g2
 .venv/bin/python -m taflay.benches >/dev/null

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# The CI budget's runs (docs/ci-budget.md): each stage of `make signoff` timed from an empty
+# The CI budget's runs (doc/ci-budget.md): each stage of `make signoff` timed from an empty
 # build/, on the cores this shell may use (nproc honours taskset, and so does the Makefile's
 # JOBS). Usage, from the project's root after make venv:
-#   docs/ci-budget.sh                      all cores
-#   taskset -c 0,1 docs/ci-budget.sh       two cores
+#   doc/ci-budget.sh                      all cores
+#   taskset -c 0,1 doc/ci-budget.sh       two cores
 set -euo pipefail
 export PDK=ihp-sg13g2
 rm -rf build && mkdir -p build

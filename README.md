@@ -40,7 +40,7 @@ Python library of layout primitives it is built from.
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
 | benches/templates/, benches/bias_source.sp | ngspice bench decks; the biquad's bias currents IB1 to IB4 |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| docs/ | studies/ota.md and vdta.md (the studies and their scripts), ci-budget.md, review.md |
+| doc/ | studies/ota.md and vdta.md (the studies and their scripts), ci-budget.md, review.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, with each stage's time, the pending list
 and the verdict lines.

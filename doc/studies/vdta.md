@@ -37,7 +37,7 @@ row. The replica draws 1.5 IB from VDD, 2.5 uA for vdta1 at tt.
 
 ## 3. Results
 
-Run V1 is `docs/studies/vdta.sh` on the commit that adds this note (ngspice 45, the kit's
+Run V1 is `doc/studies/vdta.sh` on the commit that adds this note (ngspice 45, the kit's
 ihp-sg13g2 0.3.0 models), the vce check on the biquad schematic at the five corners. It
 checked 28 npn13G2 at each corner and found no dummy. The greatest VCE is always in VDTA2's
 replica pair (x2.xqra) and the least always in VDTA1's section 2 (x1.x2.xq1a).

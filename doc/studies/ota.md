@@ -29,7 +29,7 @@ a 0.5 ns pole, a flipped output, ratios 0.9 and 1.1 and -1); tests/test_gm_probe
 against the four devices' gm probes, g1 g2 / (g1 + g2) (DR-4).
 
 Every figure below names its run. Run S0 is `signoff sim signoff/biquad.toml ota --corner tt
---schematic` with IDEALITY = 1 in taflay/design.py (the tree just before commit 9533527). Runs S1 to S4 are `docs/studies/ota.sh`
+--schematic` with IDEALITY = 1 in taflay/design.py (the tree just before commit 9533527). Runs S1 to S4 are `doc/studies/ota.sh`
 (commit dd41251 with this script, ngspice 45, the kit's ihp-sg13g2 0.3.0 models, schematic,
 2026-12-24): S1 candidate small at the corners, S2 small with 30 mismatch samples (seeds 1 to
 30, tt; for ota2 also at each corner, as signoff runs the mismatch row there), S3 and S4 the
@@ -115,7 +115,7 @@ the drawn and extracted cells.
 The cells ota (53.08 x 40.56 um, 2153 um^2) and ota2 (65.32 x 64.95 um, 4243 um^2) are drawn
 by taflay/layout/blocks/ota.py from the primitives with the chosen sizing, clean in DRC and
 LVS in `signoff run signoff/biquad.toml`, and extracted with wiring capacitance (parasitics
-"c"). Run S5 is `docs/studies/ota_layout.sh` at the five corners and S6 the same script with
+"c"). Run S5 is `doc/studies/ota_layout.sh` at the five corners and S6 the same script with
 30 mismatch samples at tt (the tree of the commit that adds this section, 2026-12-24, 8 cores,
 42 s); signoff's own run of the rows in CI gives the same corner values.
 

@@ -10,7 +10,7 @@ projects the finished biquad from the measured cost of one simulation.
 
 ## 2. Runs
 
-Each run is `docs/ci-budget.sh` from an empty build/ with the .venv present: on 8 cores, or
+Each run is `doc/ci-budget.sh` from an empty build/ with the .venv present: on 8 cores, or
 under `taskset -c 0,1` on two (the Makefile's JOBS follows `nproc`, which honours taskset).
 Runs B1 and B2 measured the tree with ota and ota2 (commit b8a28c8, 8 and 2 cores); runs B4
 and B5 measure the tree that adds vdta1, vdta2, the biquad schematic, the vce bench and the
