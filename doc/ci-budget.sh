@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# The CI budget's runs (doc/ci-budget.md): each stage of `make signoff` timed from an empty
-# build/, on the cores this shell may use (nproc honours taskset, and so does the Makefile's
-# JOBS). Usage, from the project's root after make venv:
+# ==========================================================================================
+# doc/ci-budget.sh: each stage of make signoff timed from an empty build
+# ==========================================================================================
+# The CI budget's runs (doc/ci-budget.md), on the cores this shell may use: nproc honours
+# taskset, and so does the Makefile's JOBS. Usage, from the project's root after make venv:
 #   doc/ci-budget.sh                      all cores
 #   taskset -c 0,1 doc/ci-budget.sh       two cores
 set -euo pipefail

@@ -1,8 +1,8 @@
-"""Render the bench decks from benches/templates/ into build/benches/ (architecture 7.1).
-
-`python -m taflay.benches`. Values come from design.py; signoff fills {vdd} and supplies
-models, temperature, seeds and cells.
-"""
+# ==========================================================================================
+# taflay/benches.py: bench decks from benches/templates into build/benches
+# ==========================================================================================
+"""Values come from design.py. The sign-off tool fills {vdd} and supplies the models,
+temperature, seeds and cells."""
 from __future__ import annotations
 
 import sys
@@ -12,14 +12,14 @@ import jinja2
 
 from taflay import design
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT      = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "templates"
-VCM = 1.65   # V, the common-mode level of every node
-VCAS = 2.6   # V, collector cascode gate (3.4); the VDTA's replica feeds it in the biquad
+VCM       = 1.65   # V, the common-mode level of every node
+VCAS      = 2.6    # V, collector cascode gate; the VDTA's replica feeds it in the biquad
 
 
 def ib_per_kelvin(section: str) -> float:
-    """The PTAT bias law of IB1 (3.3) as A/K: IB = (k/q) T x 4 gm / ratio / ideality."""
+    """The PTAT bias law of IB1 as A/K: IB = (k/q) T x 4 gm / ratio / ideality."""
     return design.bias(section, 0.0) / (design.T0)
 
 

@@ -1,10 +1,9 @@
-"""Hand analysis of the biquad's design point (architecture 3.1).
-
-The filter paper's section 3 values with every impedance scaled up by ten; eq. (8) gives f0 and
-Q. Each output of a section is one collector of an npn13G2 pair, so gm = Ic / 2VT with
-Ic = IT/2, and the tail is IT = 4 VT gm (eq. 3.1-1 below). Hand numbers are exact functions of
-these constants; the one simulated number, IDEALITY, names the run that measured it.
-"""
+# ==========================================================================================
+# taflay/design.py: hand analysis of the biquad's design point
+# ==========================================================================================
+"""Each output of a section is one collector of an npn13G2 pair, so gm = Ic / 2VT with
+Ic = IT/2, and the tail is IT = 4 VT gm. Hand numbers are exact functions of the constants
+below. The one simulated number, IDEALITY, names the run that measured it."""
 from __future__ import annotations
 
 import math
@@ -13,7 +12,7 @@ from dataclasses import dataclass
 K_OVER_Q = 8.617333262e-5  # V/K, Boltzmann constant over the elementary charge
 T0 = 273.15                # K at 0 C
 
-# Filter paper, section 3, impedances scaled up by ten (architecture 3.1).
+# Filter paper, section 3, impedances scaled up by ten; eq. (8) gives f0 and Q
 GM1 = 62.1e-6   # S
 GM2 = 62.1e-6   # S
 GM3 = 76.9e-6   # S, equal to G1 by design
@@ -23,8 +22,7 @@ G2 = 39.1e-6    # S, R2 = 1/G2
 C1 = 8.2e-12    # F
 C2 = 4.7e-12    # F
 
-# Tail mirror ratio (IB diode : tail) of each section; one value a section, so that a
-# patch can change gm4's alone (DR-10).
+# Tail mirror ratio (IB diode : tail), one value a section, so that gm4's can change alone
 TAIL_RATIO = {"gm1": 4, "gm2": 4, "gm3": 4, "gm4": 4}
 SECTION_GM = {"gm1": GM1, "gm2": GM2, "gm3": GM3, "gm4": GM4}
 
@@ -67,7 +65,7 @@ def q(gm1=GM1, gm2=GM2, gm4=GM4, g2=G2, c1=C1, c2=C2) -> float:
 
 
 def tail(gm: float, temp_c: float) -> float:
-    """Tail current IT = 4 VT gm (3.1-1), in A: each output is one collector at IT/2."""
+    """Tail current IT = 4 VT gm, in A: each output is one collector at IT/2."""
     return 4 * vt(temp_c) * _positive("gm", gm)
 
 
@@ -99,5 +97,5 @@ class Row:
 
 
 def tail_table(temps=(0.0, 27.0, 85.0)) -> list[Row]:
-    """The tail-current table of architecture 3.1 (hand values, ideality 1)."""
+    """Tail currents of gm1, gm3 and gm4 at each temperature: hand values, ideality 1."""
     return [Row(t, vt(t), tail(GM1, t), tail(GM3, t), tail(GM4, t)) for t in temps]

@@ -1,9 +1,9 @@
-"""Device sizes of the OTA sections, shared by the templates and the layout blocks.
-
-Candidates of the OTA study (doc/studies/ota.md); CHOSEN is the one the cells use. Sizes in
-um. A bias mirror unit carries IB (the IB diode, the PMOS reference sink) or IB x ratio as
-ratio units (the tail); a PMOS load of IT/2 is two units of the IT/4 reference branch.
-"""
+# ==========================================================================================
+# taflay/sizing.py: device sizes shared by the templates and the layout
+# ==========================================================================================
+"""Sizes in um. CHOSEN is the candidate of the OTA study (doc/studies/ota.md) that the cells
+use. A bias mirror unit carries IB, so a tail of IB x ratio is ratio units, and a PMOS load
+of IT/2 is two units of the IT/4 reference branch."""
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,5 +1,6 @@
-"""The ota and ota2 benches measured on behavioural cells with known answers: a second
-computation for each figure they print (gm and its sign, delay, ON2/ON1 ratio)."""
+# ==========================================================================================
+# tests/test_benches.py: the benches on behavioural cells with known answers
+# ==========================================================================================
 import math
 import re
 import subprocess
@@ -77,7 +78,7 @@ def test_op_sense_is_signed(tmp_path):
 
 def ota2_cell(k, on2_sense=+1):
     text = (CASES / "ideal_ota2.sp").read_text().replace("k=0.9", f"k={k}")
-    if on2_sense < 0:  # ON2 from pair B's side 2 (issue 5, case 1)
+    if on2_sense < 0:  # ON2 taken from pair B's side 2
         text = text.replace("GON2 ON2 VSS", "GON2 VSS ON2")
     return text
 

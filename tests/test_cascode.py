@@ -1,8 +1,6 @@
-"""cascode: bad parameters raise; a small row draws the committed Tcl; pins reach both
-sides on metal; the schematic has a line an active unit, each on its own drain and source.
-
-Regenerate the expected Tcl after a deliberate change: .venv/bin/python -m tests.test_cascode
-"""
+# ==========================================================================================
+# tests/test_cascode.py: the cascode row's parameters, Tcl, pins and schematic
+# ==========================================================================================
 import pytest
 
 from taflay.layout.primitives import cascode
@@ -56,5 +54,6 @@ def test_schematic_has_a_line_an_active_unit():
     assert all(d[5:8] == ["sg13_hv_nmos", "w=2u", "l=0.5u"] for d in devices)
 
 
+# rewrite the committed case after a deliberate change
 if __name__ == "__main__":
     tclcase.write(CALLS, "test_cascode")

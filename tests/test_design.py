@@ -1,4 +1,6 @@
-"""The hand analysis against the numbers of architecture 3.1, to four digits."""
+# ==========================================================================================
+# tests/test_design.py: the hand analysis against tabulated hand values
+# ==========================================================================================
 import pytest
 
 from taflay import design as d
@@ -28,7 +30,7 @@ def test_bias_is_tail_over_ratio():
 
 
 def test_ratio_is_per_section(monkeypatch):
-    # DR-10: gm4's ratio moves alone
+    # gm4's ratio moves alone
     monkeypatch.setitem(d.TAIL_RATIO, "gm4", 8)
     assert d.ratio("gm4") == 8
     assert d.ratio("gm1") == d.ratio("gm2") == d.ratio("gm3") == 4

@@ -1,8 +1,6 @@
-"""guard_ring: bad parameters raise; one small ring of each kind draws the committed Tcl;
-the hole lies where hole_origin says, clear of every ring layer.
-
-Regenerate the expected Tcl after a deliberate change: .venv/bin/python -m tests.test_guard_ring
-"""
+# ==========================================================================================
+# tests/test_guard_ring.py: the guard ring's parameters, Tcl and hole
+# ==========================================================================================
 import pytest
 
 from taflay.layout.primitives import guard_ring
@@ -78,5 +76,6 @@ def test_hole_device_sits_in_the_hole_and_joins_the_schematic():
         assert h <= r.x0 < r.x1 <= h + 4.0 and h <= r.y0 < r.y1 <= h + 3.0
 
 
+# rewrite the committed cases after a deliberate change
 if __name__ == "__main__":
     tclcase.write(CALLS, "test_guard_ring")

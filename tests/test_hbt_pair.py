@@ -1,8 +1,6 @@
-"""hbt_pair: bad parameters raise; one small case's Tcl equals its committed file; Magic
-places each npn13G2 by its origin under its own name.
-
-Regenerate the expected Tcl after a deliberate change: .venv/bin/python -m tests.test_hbt_pair
-"""
+# ==========================================================================================
+# tests/test_hbt_pair.py: the HBT pair's parameters, Tcl, schematic and placement
+# ==========================================================================================
 import re
 
 import pytest
@@ -93,5 +91,6 @@ def test_magic_places_each_device_by_its_origin(tmp_path):
     assert (tmp_path / "build" / "gds" / f"{cell.name}.gds").exists()
 
 
+# rewrite the committed case after a deliberate change
 if __name__ == "__main__":
     tclcase.write({EXPECTED: (CALL, small_case)}, "test_hbt_pair")

@@ -1,8 +1,6 @@
-"""mirror: bad parameters raise; a small nmos 1:2 draws the committed Tcl; the order is
-common-centroid; pins reach both sides of the cell; the schematic has a line a unit.
-
-Regenerate the expected Tcl after a deliberate change: .venv/bin/python -m tests.test_mirror
-"""
+# ==========================================================================================
+# tests/test_mirror.py: the mirror's parameters, Tcl, order, pins and schematic
+# ==========================================================================================
 import pytest
 
 from taflay.layout.primitives import mirror
@@ -98,5 +96,6 @@ def test_cascode_row_takes_its_own_size(l, cl):
     assert f"w 3.0 l {cl}" in cell.tcl and f"w 2.0 l {l}" in cell.tcl
 
 
+# rewrite the committed case after a deliberate change
 if __name__ == "__main__":
     tclcase.write(CALLS, "test_mirror")

@@ -1,5 +1,6 @@
-"""The rendered OTA schematics: four probe-named HBTs a pair, output senses (DR-4, DR-17,
-issue 5 case 1) and the per-section tail ratio (DR-10)."""
+# ==========================================================================================
+# tests/test_netlist.py: the rendered OTA schematics, output senses and tail ratios
+# ==========================================================================================
 import re
 
 import pytest
@@ -27,7 +28,7 @@ def test_ota_pair_is_four_named_hbts():
 
 
 def test_op_is_side_2_collector():
-    # DR-17: OP's cascode source is side 2's collector (the INN side)
+    # OP's cascode source is side 2's collector (the INN side)
     d = devices(render.render("ota"))
     c2 = d["XQ2A"][0]
     assert d["XMC2"][:3] == ["OP", "VCAS", c2]
@@ -35,7 +36,7 @@ def test_op_is_side_2_collector():
 
 
 def test_ota2_on2_is_pair_b_side_1():
-    # issue 5, case 1: ON2 sinks like ON1 (side 1, INP); pair B's side 2 goes to VDD
+    # ON2 sinks like ON1 (side 1, INP); pair B's side 2 goes to VDD
     d = devices(render.render("ota2"))
     assert d["XQ3A"][1] == "INP" and d["XQ4A"][1] == "INN"
     by_drain = {v[0]: v for k, v in d.items() if k.startswith("XMC")}

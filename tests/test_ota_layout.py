@@ -1,9 +1,8 @@
-"""blocks/ota: the drawn sections hold the schematic's devices, ports in the schematic's
-order, a line on every track it must join, and follow the tail ratio (DR-10).
-
-The device count here is the layout's own bookkeeping (the children's subcircuits times
-their instances), a quick guard while editing; LVS by `signoff run` is the judge.
-"""
+# ==========================================================================================
+# tests/test_ota_layout.py: the drawn OTA sections against their schematics
+# ==========================================================================================
+# The device count here is the layout's own bookkeeping (the children's subcircuits times
+# their instances), a quick guard while editing. LVS by `signoff run` is the judge.
 import re
 from collections import Counter
 

@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
-# The OTA study's runs (doc/studies/ota.md): each candidate sizing of taflay/sizing.py at
-# the five corners and with 30 fixed-seed mismatch samples at tt, on the schematic.
+# ==========================================================================================
+# doc/studies/ota.sh: the OTA study's runs on the schematic
+# ==========================================================================================
+# Each candidate sizing of taflay/sizing.py at the five corners, and with 30 fixed-seed
+# mismatch samples at tt (doc/studies/ota.md).
 # Usage: doc/studies/ota.sh > build/studies/ota.txt   (from the project's root, after make venv)
 set -euo pipefail
 export PDK=ihp-sg13g2

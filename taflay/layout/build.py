@@ -1,8 +1,7 @@
-"""Build drawn cells with batch Magic: `python -m taflay.layout.build primitives|blocks|NAME...`.
-
-GRID is the parameter grid of signoff/primitives.toml: each cell there is one primitive's
-build() with parameters other than the OTA's. Cells build in parallel, one run folder each.
-"""
+# ==========================================================================================
+# taflay/layout/build.py: drawn cells built with batch Magic, in parallel
+# ==========================================================================================
+"""Build drawn cells with batch Magic, one run folder each."""
 from __future__ import annotations
 
 import argparse
@@ -15,7 +14,8 @@ from taflay.layout import tcl
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# cell name -> (primitive module, parameters)
+# cell name -> (primitive module, parameters). The grid of signoff/primitives.toml: each cell
+# is one primitive's build() with parameters other than the OTA's.
 GRID: dict[str, tuple[str, dict]] = {
     # hbt_pair: the OTA's pair is ABBA with 1 dummy a side at the cell's pitch
     "hbt_pair_d2": ("hbt_pair", {"devices": "ABBA", "dummies": 2}),

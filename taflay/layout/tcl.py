@@ -1,10 +1,6 @@
-"""The one module that knows Magic's commands: rectangles, cells and the batch run.
-
-Every primitive and block returns a Cell: the Tcl that draws it (run with the cell loaded for
-editing), its size in um, its pins as rectangles on metal, its SPICE subcircuit, and the cells
-it instances. `run` builds the children first, then the top, in one run folder, and copies
-the GDS to build/gds/NAME.gds.
-"""
+# ==========================================================================================
+# taflay/layout/tcl.py: Magic's commands, the Cell record and the batch run
+# ==========================================================================================
 from __future__ import annotations
 
 import os
@@ -13,9 +9,9 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-GRID = 0.005  # um; the kit's manufacturing grid
-VIA = 0.20  # a Via1..Via3 square; Magic cuts one 0.19 um via in it
-VIA_END = 0.15  # metal runs this far past a via's centre: 0.05 past it (V1.c1, V2.c1, V3.c1)
+GRID    = 0.005  # um, the kit's manufacturing grid
+VIA     = 0.20   # a Via1..Via3 square; Magic cuts one 0.19 um via in it
+VIA_END = 0.15   # metal runs this far past a via's centre: 0.05 past it (V1.c1, V2.c1, V3.c1)
 KIT_GDS = "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 # Layers a port label may sit on (signoff wants ports on metal); metal6 is TopMetal1, where
 # a MIM's top plate is.
@@ -59,6 +55,7 @@ class Rect:
 
 @dataclass
 class Cell:
+    """A drawn cell. Its Tcl runs with the cell loaded for editing."""
     name: str
     tcl: str
     width: float

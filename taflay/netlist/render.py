@@ -1,9 +1,8 @@
-"""Render the cells' schematics from the Jinja2 templates: `python -m taflay.netlist.render`.
-
-Each section's tail ratio comes from design.TAIL_RATIO, and a cell is named by it: the default
-1:4 keeps the plain name, another ratio gives NAME_tN, so a patched section becomes a cell of
-its own in both views. A VDTA's or the biquad's file holds every subcircuit below it.
-"""
+# ==========================================================================================
+# taflay/netlist/render.py: the cells' schematics from the Jinja2 templates
+# ==========================================================================================
+"""Render the cells' schematics into build/netlist. A VDTA's or the biquad's file holds every
+subcircuit below it."""
 from __future__ import annotations
 
 import argparse
@@ -16,6 +15,8 @@ from taflay import design, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = Path(__file__).with_name("templates")
+# A tail ratio other than 1:4 names the cell NAME_tN, so that a patched section becomes a cell
+# of its own in both views.
 DEFAULT_RATIO = 4
 
 # OTA cell -> (template, section whose tail ratio it takes by default, tail nodes)

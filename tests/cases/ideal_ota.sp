@@ -1,4 +1,7 @@
-* Behavioural OTA section for the bench tests (ideal elements: tests only, never a cell).
+* ==========================================================================================
+* ideal_ota.sp: behavioural OTA section for the bench tests
+* ==========================================================================================
+* Ideal elements: tests only, never a cell.
 * OP injects +GM (vINP - vINN) after a single pole of time constant TAU; ON sinks the same.
 .subckt ota INP INN OP ON IB VCAS VDD VSS
 .param gm=62.1u tau=0.5n

@@ -1,4 +1,7 @@
-* Behavioural ota2 for the bench tests (ideal elements: tests only, never a cell).
+* ==========================================================================================
+* ideal_ota2.sp: behavioural ota2 for the bench tests
+* ==========================================================================================
+* Ideal elements: tests only, never a cell.
 * ON1 sinks GM vINP; ON2 sinks K GM vINP, so ON2/ON1 = K.
 .subckt ota2 INP INN OP ON1 ON2 IB VCAS VDD VSS
 .param gm=76.9u k=0.9

@@ -1,5 +1,8 @@
-* Behavioural pair for the bench tests (ideal elements: tests only, never a cell): the tail
-* comes from B1 through VBE; side 1 sinks K1 of it, side 2 K2.
+* ==========================================================================================
+* ideal_pair.sp: behavioural HBT pair for the bench tests
+* ==========================================================================================
+* Ideal elements: tests only, never a cell. The tail comes from B1 through VBE; side 1 sinks
+* K1 of it, side 2 K2.
 .subckt hbt_pair_d2 C1 C2 B1 B2 E VSS
 .param k1=0.5 k2=0.5
 VBE B1 E 0.75

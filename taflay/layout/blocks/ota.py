@@ -1,20 +1,6 @@
-"""OTA sections ota and ota2 (architecture, 4.1 and 6): primitives placed in bands and wired
-by straight metal, no device drawn here.
-
-Bands from the bottom, each cell centred on one vertical axis, BAND_GAP um apart:
-
-    tail      nmos mirror 1:ratio(:ratio):1 from IB: the diode, the tail(s) E1 (E2), the
-              PMOS reference sink VBPC
-    pair(s)   hbt_pair ABBA, one dummy a side, in a substrate ring in an n-well ring
-    cascodes  the collector cascodes at VCAS, a unit each collector
-    load      cascoded pmos mirror 1:2:2(:2) from VBP/VBPC: OP, ON (ON1, ON2)
-
-Every primitive's pins are full-width Metal3 tracks, so a net is one vertical Metal4 line with
-a Via3 on each track of that net; a line crosses other tracks without touching them. A port
-line runs the block's full height, so the VDTA reaches it at either edge; an internal line
-runs between its vias. VSS and VDD are Metal1 spines at the left and right edges, with a stub
-to each rail and ring (a Metal2 bridge over the n-well ring to the substrate ring inside).
-"""
+# ==========================================================================================
+# taflay/layout/blocks/ota.py: OTA sections ota and ota2 placed from primitives
+# ==========================================================================================
 from __future__ import annotations
 
 from taflay import design, sizing
@@ -23,13 +9,13 @@ from taflay.layout.primitives import cascode, guard_ring, hbt_pair, mirror
 from taflay.layout.tcl import VIA, VIA_END, Cell, LayoutError, Rect, snap, via
 from taflay.netlist import render
 
-BAND_GAP = 1.0  # between bands: NWell to the next band's N+ and ThickGateOx, and M3 spacing
-SPINE = 1.0  # width of the VSS and VDD spines
-SIDE_GAP = 1.0  # spine to the widest band
-LINE_W = 0.3  # Metal4 line
+BAND_GAP   = 1.0  # between bands: NWell to the next band's N+ and ThickGateOx, and M3 spacing
+SPINE      = 1.0  # width of the VSS and VDD spines
+SIDE_GAP   = 1.0  # spine to the widest band
+LINE_W     = 0.3  # Metal4 line
 LINE_PITCH = 0.8
-PAD = 0.2  # half side of a Metal2 or Metal3 pad in a via stack (0.16 um2, over M2.d/M3.d)
-RING_W = 0.5  # tap width of both rings
+PAD        = 0.2  # half side of a Metal2 or Metal3 pad in a via stack (0.16 um2, over M2.d/M3.d)
+RING_W     = 0.5  # tap width of both rings
 
 
 def _outputs(base: str) -> tuple[list[str], list[tuple[str, str]]]:
@@ -147,8 +133,10 @@ def _cut_last(r: Rect) -> bool:
 def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
            ports: list[str], height: float) -> dict[str, list[Rect]]:
     """One Metal4 line a net: the centre group over the cascode row (its tracks are the
-    shortest), the others alternately left and right of it. A supply's line (ota2's unloaded
-    cascode on VDD) drops to its rail through a via stack."""
+    shortest), the others alternately left and right of it. Every primitive's pins are
+    full-width Metal3 tracks, so a line lands on its own net's tracks by a Via3 and crosses
+    the others untouched. A supply's line (ota2's unloaded cascode on VDD) drops to its rail
+    through a via stack."""
     xs = {}
     n = len(centre)
     for k, net in enumerate(centre):
@@ -173,6 +161,7 @@ def _lines(plan: _Plan, x_axis: float, centre: list[str], outer: list[str],
                 raise LayoutError(f"net {net}: no way down to its {r.layer} pin")
         if not ys:
             raise LayoutError(f"net {net} has no track to land on")
+        # a port's line runs the full height, so the VDTA reaches it at either edge
         lo, hi = (0.0, height) if net in ports else (snap(min(ys) - VIA_END),
                                                      snap(max(ys) + VIA_END))
         line = Rect("metal4", snap(x - LINE_W / 2), lo, snap(x + LINE_W / 2), hi)

@@ -1,18 +1,6 @@
-"""Cascode row: sg13_hv_nmos units on one common gate, each unit's drain and source its own
-net (architecture, 4.1: the collector cascodes at VCAS).
-
-Units come from Magic's kit generator, W x L, gate contact on the side away from the rail,
-and are drawn on the mirror primitive's frame (taflay.layout.primitives.mirror): a contacted
-p-tap under a VSS rail at the bottom, the row above it, Metal3 tracks over the row. Unit i
-(1..units, left to right) is a transistor from pin Si to pin Di with its gate on G; its body
-is the substrate, tied by the rail's tap. Dummy units at the row ends have gate, drain and
-source on VSS, so LVS drops them.
-
-Pins, all full-width strips from the cell's left edge to its right one: VSS on Metal1 along
-the bottom edge; G, D1, S1, D2, S2, ... on Metal3 tracks in that order away from the rail.
-The gate strip reaches G through a Metal2 stub over the first unit's gate, between its
-drain and source columns.
-"""
+# ==========================================================================================
+# taflay/layout/primitives/cascode.py: NMOS cascodes on one gate, each on its own nets
+# ==========================================================================================
 from __future__ import annotations
 
 from taflay.layout.primitives.mirror import (DIFF_X, GAP, KINDS, POLY_END, STRIP, TAP_GAP,

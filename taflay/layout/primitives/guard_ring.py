@@ -1,15 +1,9 @@
-"""Guard ring: a closed loop of contacted tap diffusion with Metal1 on top (architecture, 5).
-
-kind "substrate": p-tap (Magic psd / psc) on VSS, outside NWell.
-kind "nwell":     n-tap (nsd / nsc) inside a loop of NWell, on VDD.
-
-Drawn by taflay itself, not by the kit's ring generator. The cell's lower-left is (0, 0);
-the hole, inner_w x inner_h um, starts at (hole_origin(width), hole_origin(width)) for both
-kinds, so a block nests a child by placing the child's box there, and a ring inside a ring
-by the same offset. The tap keeps CLEAR um from the hole and from the cell's box, and the
-NWell CLEAR - NW_E, so a child inside the hole and a neighbour outside the box need no rule
-of their own against the ring.
-"""
+# ==========================================================================================
+# taflay/layout/primitives/guard_ring.py: a closed loop of contacted tap under Metal1
+# ==========================================================================================
+"""Drawn here, not by the kit's ring generator. The tap keeps CLEAR um from the hole and from
+the cell's box, and the NWell CLEAR - NW_E, so a child in the hole and a neighbour outside the
+box need no rule of their own against the ring."""
 from __future__ import annotations
 
 from taflay.layout.tcl import Cell, LayoutError, Rect, gencell, paint_all, ports, snap
@@ -17,8 +11,8 @@ from taflay.layout.tcl import Cell, LayoutError, Rect, gencell, paint_all, ports
 # um from the box (hole or cell) to the tap diffusion. The nwell kind sets it: its NWell
 # reaches NW_E past the diffusion, and NWell keeps 0.62 um from an hv device's N+ Activ
 # (NW.d1); 0.62 + 0.24 = 0.86 also keeps the diffusion 0.54 um from an hv device's box,
-# past which ThickGateOx reaches 0.27 um (TGO.b, notes/magic-on-sg13g2.md). The substrate
-# kind uses the same offsets so that rings nest by one formula.
+# past which ThickGateOx reaches 0.27 um (TGO.b). The substrate kind uses the same offsets
+# so that rings nest by one formula.
 CLEAR = 0.86
 NW_E = 0.24  # NWell enclosure of the n-tap (NW.e)
 CNT_ENC = 0.07  # diffusion enclosure of a contact (Cnt.c); Metal1 covers the diffusion

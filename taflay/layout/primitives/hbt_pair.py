@@ -1,23 +1,8 @@
-"""HBT pair: four npn13G2 in one common-centroid row, shorted dummies at both ends
-(architecture, 4.1 and 5).
-
-The devices are the kit's npn13G2 cell read from sg13g2_pr.gds (tcl.script reads it with
-`gds readonly true`), placed by their origin, the emitter's centre. Side 1 ('A') is
-Q1A, Q1B with bases on B1 and collectors on C1; side 2 ('B') is Q2A, Q2B on B2 and C2; the
-four emitters are E. Dummies QD1.. have collector, base and emitter on VSS.
-
-Rows of the cell, from the bottom (y in um, cell's lower-left at (0, 0)):
-
-    VSS    Metal1 over a p-tap strip: ties the substrate, which is every npn13G2's bn
-    B2, B1 Metal3 straps; Metal2 risers come down from the bases
-    E      Metal3 strap; Metal3 risers come down from the emitters' Metal2
-    devices
-    C1, C2 Metal3 straps; Metal2 risers go up from the collectors
-
-Every strap runs the cell's full width, so each pin reaches the left and right sides of the
-box (VSS also the bottom, C2 the top); a riser crosses a strap of another net only on the
-other metal, and meets its own strap through a via.
-"""
+# ==========================================================================================
+# taflay/layout/primitives/hbt_pair.py: four npn13G2 in one common-centroid row
+# ==========================================================================================
+"""The devices are the kit's npn13G2 cell read from sg13g2_pr.gds (tcl.script reads it with
+`gds readonly true`), placed by their origin, the emitter's centre."""
 from __future__ import annotations
 
 from taflay.layout.tcl import Cell, LayoutError, Rect, paint_all, place, ports, snap
@@ -124,6 +109,7 @@ def build(name: str, devices: str = "ABBA", dummies: int = 1,
             "B2": [strap(y_b2)], "E": [strap(y_e)],
             "VSS": [Rect("metal1", 0.0, 0.0, width, VSS_H)]}
 
+    # p-tap under VSS: the substrate is every npn13G2's bn
     tap = Rect("psd", TAP_IN, TAP_IN, snap(width - TAP_IN), snap(VSS_H - TAP_IN))
     rects = [tap, Rect("psc", snap(tap.x0 + CNT_ENC), snap(tap.y0 + CNT_ENC),
                        snap(tap.x1 - CNT_ENC), snap(tap.y1 - CNT_ENC))]
@@ -142,7 +128,7 @@ def build(name: str, devices: str = "ABBA", dummies: int = 1,
 
 def _wires(ox: float, oy: float, c: Rect, b: Rect, e: Rect) -> list[Rect]:
     """Risers of one active device, origin (ox, oy), to its collector, base and emitter
-    straps."""
+    straps. A riser crosses another net's strap only on the other metal."""
     def via2(strap: Rect) -> Rect:
         return Rect("via2", snap(ox - VIA2_HALF), snap(strap.y0 + STRAP_IN),
                     snap(ox + VIA2_HALF), snap(strap.y1 - STRAP_IN))

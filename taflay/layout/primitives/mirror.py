@@ -1,22 +1,9 @@
-"""Bias current mirror: a row of sg13_hv MOS units in common-centroid order (architecture, 5).
-
-Units come from Magic's kit generator, one instance each, W x L, gate contact on the side
-away from the rail. ratios[0] is the diode-connected reference (its drains on the gate G);
-output i has ratios[i] units in parallel on pin Di. Dummy units at the row ends have gate,
-drain and source on the rail, so LVS drops them. With cascode, a second row of the same
-kind stacks a unit on each unit: the reference is a stacked diode pair (lower gate G, upper
-gate GC, input pin GC), the outputs' upper gates sit on GC and their upper drains are Di. The
-upper row's units are cw x cl (default W x L): a cascode needs less length than the source
-it shields.
-
-Drawn in a frame with the rail at the bottom; a pmos cell is mirrored in y, so its VDD is
-on top, and it sits in one NWell tied by an n-tap strip under the rail.
-
-Pins, all full-width strips from the cell's left edge to its right one: the rail on Metal1
-along the rail's edge, G, GC and D1..Dn as Metal3 tracks over the rows (0.3 um wide, 0.6 um
-apart; G over the lower row, GC and D1..Dn over the upper row, in that order away from the
-rail). The cell's box is its (0, 0)..(width, height); ThickGateOx and NWell stay inside.
-"""
+# ==========================================================================================
+# taflay/layout/primitives/mirror.py: a common-centroid current mirror of MOS units
+# ==========================================================================================
+"""Drawn with the rail at the bottom; a pmos cell is then mirrored in y, so its VDD is on top.
+With cascode the reference is a stacked diode pair whose input pin is GC, not G. ThickGateOx
+and NWell stay inside the cell's box."""
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,3 +1,6 @@
+{#- ========================================================================================
+    bias.spice.j2: a section's bias mirror and PMOS reference branch
+    ======================================================================================== -#}
 * PMOS reference branch of IT/4: stacked diodes, so the loads see the VSD of their reference
 XMPR VBP VBP VDD VDD sg13_hv_pmos w={{ s.p_w }}u l={{ s.p_l }}u ng=1 m=1
 XMPRC VBPC VBPC VBP VDD sg13_hv_pmos w={{ s.pc_w }}u l={{ s.pc_l }}u ng=1 m=1
