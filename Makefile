@@ -1,4 +1,6 @@
-# taflay: build every netlist and layout from source, then sign off (README.md).
+# ==========================================================================================
+# Makefile: build every netlist and layout from source, then sign off
+# ==========================================================================================
 PDK := ihp-sg13g2
 # PDK_ROOT is the machine's: the folder that holds ihp-sg13g2
 ifeq ($(strip $(PDK_ROOT)),)
@@ -10,7 +12,7 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv netlists layout benches signoff test
+.PHONY: venv netlists layout benches signoff klvs test
 
 venv: .venv/.done
 
@@ -34,6 +36,10 @@ signoff: netlists layout benches
 	for cfg in signoff/primitives.toml signoff/biquad.toml; do \
 	  signoff run $$cfg || rc=1; \
 	done; exit $$rc
+
+# The kit's KLayout LVS deck on every drawn cell, one run folder each under build/klvs
+klvs: netlists layout
+	$(PY) -m taflay.checks.klvs -j $(JOBS)
 
 test: venv
 	$(PY) -m pytest -q

@@ -1,24 +1,166 @@
-Cases of the second review of the plan that held
-================================================
+.. ========================================================================================
+.. doc/design_review.rst: every review case of the plan, with its cover
+.. ========================================================================================
 
-Each case below was found by reading the plan (issue 5) and held when simulated; the fix is
-in the design and a row or test keeps it fixed.
+Design review cases
+===================
 
-1. ota2's second z- output from the wrong collector
----------------------------------------------------
+1. Scope
+--------
 
-Architecture 4.1 sent pair B's side-1 collector to VDD, so ON2 could only be side 2's
-collector, which injects +gm3 v(N3) out of IOUT where eq. (2)-(4) need -gm3 v(N3): every
-response inverted, with every magnitude row still passing, since IOUT lies outside both
-loops.
+The plan of the biquad ("taflay, architecture of the current-mode TISO VDTA biquad on
+SG13G2") had two reviews. The first, by reading before any code, found DR-1 to DR-17. The
+second read the plan against the first transistor-level sections and found one case, SR-1.
+Each case below keeps its failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Where the cover is not built yet, the last column names the
+build step that will add it. tests/test_design_review.py reads this table and fails when a
+case lacks a column or names a test that does not exist.
 
-Fix: ON2 is pair B's side-1 collector (the INP side, like ON1), and pair B's side-2 collector
-goes to VDD through its cascode (taflay/netlist/templates/ota2.spice.j2).
+Severity is high where a binding row, a sign-off check or a planted fault would be judged
+wrongly, medium where a budget, a stretch row or a margin is at stake, and low where the case
+concerns a later release.
 
-Shown by: tests/test_netlist.py::test_ota2_on2_is_pair_b_side_1 (the schematic);
-the ota2 bench's signed ratio Re I(ON2)/I(ON1), +0.99997 at tt (doc/studies/ota.md, run S1),
-and tests/test_benches.py::test_ratio_is_signed (a behavioural ota2 with ON2 inverted reads
--1); the own rows ota_ratio and ota_ratio_mc (0.9441 to 1.0593) fail an inverted ON2 at every
-corner and sample. Not built yet: the lp bench's own sign rule (the real part of
-I(IOUT)/I(IN2) at 10 kHz must be positive), written into the reason of the pending row
-biquad:spec:lp_gain* until the lp bench exists (signoff refuses new non-tool pending rows).
+2. Cases
+--------
+
+Runs are named by their document: S1 to S6 by "The OTA section study" and B1 to B5 by "CI
+budget". The table follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - DR-1. Single-pole sections at 40 MHz move f0 to 1.92 to 1.97 MHz at the fast corners,
+       and Q to 0.77 to 0.94 at k = 2.5.
+     - high
+     - No signal mirror: the outputs are the pair's collectors through cascodes. Own row
+       ota_delay holds the section's excess delay to 1.1 ns, and f0 is centred with the
+       measured excess phase.
+     - The ota bench's delay_ns at every corner on the extracted ota, judged by ota_delay in
+       every CI run; the OTA section study, runs S1 (schematic) and S5 (extracted). Build step 4
+       adds the bp and tune benches at fast_cold with k = 2.5.
+   * - DR-2. f0 and Q read from the peak sample are quantised: an exact BP at 1.679 MHz reads
+       1.778 MHz and Q 0.744, and an f0 of 1.34 MHz passes.
+     - high
+     - f0 = sqrt(fl fu) and Q = f0 / (fu - fl) from interpolated -3 dB crossings.
+     - Build step 4: the bp bench validated on the ideal biquad at 1.679 MHz, at each k and
+       with C at +10 % and -10 %, each within 1 %.
+   * - DR-3. The z2- output drives -gm3 v(N3) out of the pin, so I(IOUT) counted out of the
+       pin is the negative of eqs. (2) to (4).
+     - high
+     - I(IOUT) is counted positive into the pin in every bench and model.
+     - tests/test_topology.py::test_table_passes, ::test_sense_out_of_pin_fails,
+       ::test_single_flip_fails and ::test_magnitude_check_misses_flip;
+       tests/test_biquad_wiring.py::test_schematic_table_is_the_proven_table.
+   * - DR-4. One schematic device a side against two drawn gives an LVS size error, and two
+       a side make a fit read half the section gm.
+     - high
+     - Four instances a pair (Q1A, Q1B, Q2A, Q2B), one a drawn device; a section's gm is
+       g1 g2 / (g1 + g2) of its sides.
+     - tests/test_netlist.py::test_ota_pair_is_four_named_hbts;
+       tests/test_gm_probes.py::test_four_probes_give_the_bench_gm;
+       tests/test_ota_layout.py::test_layout_holds_the_schematic_devices; LVS of ota and ota2
+       in every sign-off run.
+   * - DR-5. At slow_hot C is 10 % high, so a fit against eq. (8) with the design C reads
+       f0 10 % low on a perfect circuit.
+     - medium
+     - The fit takes G1 and G2 from the operating point and C1 and C2 at the corner, against
+       the general eq. (7).
+     - Build step 6: the fit bench at the five corners on the schematic, and a test with a
+       planted C error that must fail.
+   * - DR-6. A ring check that accepts either ring, or the kit cell's own ring, passes when an
+       hbt_pair's n-well ring is deleted.
+     - high
+     - Each HBT sits in a p-tap ring outside NWell inside an n-tap ring; the kit cell's ring
+       does not count.
+     - tests/test_guard_ring.py::test_hole_and_box_are_clear_of_the_ring (the rings drawn).
+       Build step 5 adds the ring check with each ring kind deleted in turn and the
+       guard_ring_deleted fault.
+   * - DR-7. ``noise i(vs)`` stops ngspice 45 with "bad syntax", so the noise bench cannot run.
+     - medium
+     - .noise on the voltage of a 1 V/A CCVS that senses I(IOUT).
+     - Build step 6: the noise bench on the ideal biquad prints noise.out_na.
+   * - DR-8. Six fault copies rebuilding the biquad take an estimated 70 to 100 minutes on two
+       cores, over the 60-minute CI budget.
+     - medium
+     - The VDTAs are listed only until the biquad layout covers them; a fault build remakes
+       the patched cell and the top; the tuning bench is one deck a corner.
+     - The CI budget, runs B1 and B2 (every stage on 8 and on 2 cores) and B4 and B5 (with
+       the VDTAs and cascode_removed). Build step 5 measures the biquad's layout stages.
+   * - DR-9. Three outputs a section and a copy of IB for cascode bias draw 73 to 82 uA at
+       fast_hot against the 80 uA row.
+     - high
+     - No spare output copies, one shared replica a VDTA; the budget is 67 uA at fast_hot.
+     - Build step 4: the op bench's idd_ua at the five corners.
+   * - DR-10. The gm4_tail_doubled patch as first written doubles every tail, which gives f0
+       4.5 MHz and Q 0.25 instead of halving Q.
+     - high
+     - A tail ratio a section in taflay/design.py; cells are named by their ratio; the patch
+       moves gm4 alone from 1:4 to 1:8.
+     - tests/test_design.py::test_ratio_is_per_section;
+       tests/test_netlist.py::test_tail_ratio_names_the_cell;
+       tests/test_vdta.py::test_gm4_section_follows_its_own_ratio and
+       ::test_layout_builds_the_patched_section. Build step 4 adds the fault run, where
+       spec:q_butterworth must fail.
+   * - DR-11. N2 swings 80 to 90 mV with compression; THD is 3 % at 27 C and 6 % at 0 C; at
+       k = 0.40 a 2 uA input clips; noise is 7 to 11 nA.
+     - medium
+     - A swing budget on N2, the input range stated in proportion to k, THD also at
+       k = 0.40. Both stretch rows are expected to stay unmet.
+     - Build steps 6 and 7: the thd and noise benches and their study.
+   * - DR-12. With ideal input sources the LP and BP PSRR set-ups are the same circuit.
+     - high
+     - The driven input has a Norton source of 1 Mohm to VCM.
+     - Build step 4: the psrr bench, whose two rows must differ.
+   * - DR-13. With IB1 and IB2 following VT/R too, the biquad alone draws about 76 uA at
+       fast_hot, leaving 4 uA for the reference and the DACs.
+     - low
+     - None in release 1: the supply of the bias tile is an open question of release 2.
+     - Build step 8: the bias tile's own review.
+   * - DR-14. The cmim sidewall makes an 8.2 um unit 102.2 fF (f0 -1 %), and MIM spacing puts
+       the array near 15,500 um^2.
+     - medium
+     - The unit is sized for 0.1 pF with its sidewall term (8.11 um); the area budget is
+       26,500 um^2.
+     - tests/test_passives.py::test_capacitor_unit_is_a_tenth_of_a_picofarad (one unit in
+       ngspice at tt against the hand value, within 0.5 %). Build step 3 adds the cap_array
+       primitive and its area.
+   * - DR-15. The f0 margin at the fast corners is 3.5 %, not the 5 % first stated.
+     - medium
+     - The margin is stated as it is, and the f0 window is centred.
+     - Build step 4: the bp bench at fast_cold and fast_hot.
+   * - DR-16. A MOS signal mirror cannot be both fast and matched at 1.6 uA: a 1 % match
+       costs a pole of a few MHz.
+     - high
+     - Outputs from the pair's collectors through cascodes; MOS mirrors carry bias only;
+       VDTA2's two z- outputs come from two pairs whose tail ratio sets the LP gain.
+     - Own rows ota_ratio and ota_ratio_mc on the extracted ota2 in every CI run;
+       the OTA section study, runs S2 (schematic) and S6 (extracted). Build step 4 adds
+       lp_gain_mc.
+   * - DR-17. With OP taken from side 1's collector each section injects -gm (vINP - vINN),
+       the DC loop turns positive and the operating point latches with LP at -62.6 dB.
+     - high
+     - OP is side 2's collector and ON side 1's.
+     - tests/test_netlist.py::test_op_is_side_2_collector;
+       tests/test_benches.py::test_op_sense_is_signed; own row ota_gm, signed, in every CI
+       run.
+   * - SR-1. With pair B's side-1 collector on VDD, ota2's ON2 can only be side 2's collector,
+       which injects +gm3 v(N3) where eqs. (2) to (4) need -gm3 v(N3): every response is
+       inverted while every magnitude row passes.
+     - high
+     - ON2 is pair B's side-1 collector, like ON1; pair B's side 2 goes to VDD through its
+       cascode.
+     - tests/test_netlist.py::test_ota2_on2_is_pair_b_side_1;
+       tests/test_benches.py::test_ratio_is_signed; the ota2 bench's signed ratio, +0.99997
+       at tt in the OTA section study, run S1; own rows ota_ratio and ota_ratio_mc. Build step 4
+       adds the lp bench's signed own row lp_ratio.
+
+3. Left to the designers
+------------------------
+
+The plan leaves these open, which is not a fault: the mirror sizes and their mismatch (the
+OTA study), the VCM value, the cascode bias details, and the cap unit's exact size and grid.

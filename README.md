@@ -22,9 +22,12 @@ Python library of layout primitives it is built from.
   cells. The last line of each run is its verdict: only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list `signoff/pending`, which is printed by CI; it is not a sign-off.
+- `make klvs`, the stand-in for the kit's KLayout LVS deck, which signoff does not run: the
+  deck's run_lvs.py on every drawn cell, a verdict line each. Its tool row in signoff/pending
+  says what the deck does with our netlists and layouts as given.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
 - Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
-  pytest from requirements.txt into .venv).
+  pytest from requirements.txt into .venv, and klayout for the checks on GDS).
 
 ## Where things are
 
@@ -40,7 +43,8 @@ Python library of layout primitives it is built from.
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
 | benches/templates/, benches/bias_source.sp | ngspice bench decks; the biquad's bias currents IB1 to IB4 |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | studies/ota.md and vdta.md (the studies and their scripts), ci-budget.md, review.md |
+| taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
+| doc/ | design_review.rst (every review case and its cover), studies/ (the studies and their scripts), ci-budget.md |
 
-CI runs `.ci/run`: `make test`, then `make signoff`, with each stage's time, the pending list
-and the verdict lines.
+CI runs `.ci/run`: `make test`, then `make signoff` and `make klvs`, with each stage's time,
+the pending list and the verdict lines.

@@ -1,4 +1,4 @@
-# CI budget (DR-8)
+# CI budget
 
 ## 1. Question
 

@@ -1,10 +1,11 @@
-# The OTA section study (architecture 3.9, DR-1, DR-16)
+# The OTA section study
 
 ## 1. Question
 
 The transconductor of every gm of the filter is one npn13G2 pair whose outputs are its
 collectors, through sg13_hv NMOS cascodes at VCAS, loaded by cascoded sg13_hv PMOS sources of
-IT/2 (architecture 4.1). MOS mirrors carry bias only: the tail (IB x ratio), the PMOS reference
+IT/2 (section 4.1 of the plan, "taflay, architecture of the current-mode TISO VDTA biquad on
+SG13G2"). MOS mirrors carry bias only: the tail (IB x ratio), the PMOS reference
 branch and its load copies. This study sizes those bias devices: it compares two sizings at
 the five corners and over 30 fixed-seed mismatch samples at each, for the section's gm, its
 excess delay, the DC offset current at OP, and the ON2/ON1 ratio of `ota2` (the filter's LP
@@ -51,7 +52,7 @@ units each (three in `ota2`).
 ## 4. Ideality
 
 With IDEALITY = 1 the section reads gm = 60.729 uS at tt (run S0), 2.21 % under gm1 = 62.1 uS:
-the kit's npn13G2 at 1.6 uA a device gives less than Ic/VT (architecture 3.1 expected about
+the kit's npn13G2 at 1.6 uA a device gives less than Ic/VT (the plan's section 3.1 expected about
 2.5 %). design.py takes IDEALITY = 60.729 / 62.1 = 0.97792 and raises each tail by its inverse;
 this is the only simulated number in design.py.
 
@@ -165,7 +166,7 @@ lp_gain's ±0.5 dB; the own row ota_ratio_mc judges the extracted cell in every 
   inside 0.3 to 1.0 V; the vce check will judge it on the biquad.
 - Area. The drawn ota takes 2,153 um^2 and ota2 4,243 um^2 (section 8). Two VDTAs built from
   them (vdta1 two ota sections, vdta2 an ota2 and an ota) come to about 10,700 um^2 against
-  the plan's 7,000 (architecture 6); with the plan's other parts (cap array 15,500, R1 and R2
+  the plan's 7,000 (its section 6); with the plan's other parts (cap array 15,500, R1 and R2
   1,000, routing and rings 4,000) that is 31,200 um^2, over the 30,000 um^2 of the stretch row
   `area`. The tail mirror in one row (61 um wide in ota2, wider than its pairs) and the band
   gaps are where to fold it; the biquad layout issue decides.
