@@ -2,7 +2,7 @@
 # ==========================================================================================
 # doc/ci-budget.sh: each stage of make signoff timed from an empty build
 # ==========================================================================================
-# The CI budget's runs (doc/ci-budget.md), on the cores this shell may use: nproc honours
+# The runs of the CI budget, on the cores this shell may use: nproc honours
 # taskset, and so does the Makefile's JOBS. Usage, from the project's root after make venv:
 #   doc/ci-budget.sh                      all cores
 #   taskset -c 0,1 doc/ci-budget.sh       two cores

@@ -27,8 +27,8 @@ TAIL_RATIO = {"gm1": 4, "gm2": 4, "gm3": 4, "gm4": 4}
 SECTION_GM = {"gm1": GM1, "gm2": GM2, "gm3": GM3, "gm4": GM4}
 
 # gm of the kit's npn13G2 pair over the ideal IT / 4VT at the design tail, tt, 27 C:
-# 60.729 uS / 62.1 uS. Simulated, not hand: the ota bench with ideality 1, run S1 of
-# doc/studies/ota.md (table 1). bias() raises every tail by 1/IDEALITY.
+# 60.729 uS / 62.1 uS. Simulated, not hand: the ota bench with ideality 1, run S0 of
+# the OTA section study (section 4). bias() raises every tail by 1/IDEALITY.
 IDEALITY = 0.97792
 
 

@@ -1,7 +1,7 @@
 # ==========================================================================================
 # taflay/sizing.py: device sizes shared by the templates and the layout
 # ==========================================================================================
-"""Sizes in um. CHOSEN is the candidate of the OTA study (doc/studies/ota.md) that the cells
+"""Sizes in um. CHOSEN is the candidate of the OTA section study that the cells
 use. A bias mirror unit carries IB, so a tail of IB x ratio is ratio units, and a PMOS load
 of IT/2 is two units of the IT/4 reference branch."""
 from __future__ import annotations

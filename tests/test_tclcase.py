@@ -59,7 +59,7 @@ def test_a_case_without_its_note_fails(cases):
 
 def test_a_build_with_a_comment_line_fails(cases):
     def build():
-        return SimpleNamespace(tcl="# drawn by hand\n" + BUILD().tcl)
+        return SimpleNamespace(tcl="# a comment line\n" + BUILD().tcl)
     with pytest.raises(AssertionError, match="starting with #"):
         tclcase.check(CASE, CALL, build, MODULE)
 

@@ -3,7 +3,7 @@
 # doc/studies/ota.sh: the OTA study's runs on the schematic
 # ==========================================================================================
 # Each candidate sizing of taflay/sizing.py at the five corners, and with 30 fixed-seed
-# mismatch samples at tt (doc/studies/ota.md).
+# mismatch samples at tt.
 # Usage: doc/studies/ota.sh > build/studies/ota.txt   (from the project's root, after make venv)
 set -euo pipefail
 export PDK=ihp-sg13g2

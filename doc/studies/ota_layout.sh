@@ -3,7 +3,7 @@
 # doc/studies/ota_layout.sh: the OTA study's runs on the extracted layouts
 # ==========================================================================================
 # S5 the chosen sizing at the five corners, S6 with 30 fixed-seed mismatch samples at tt
-# (doc/studies/ota.md, section 8).
+# (the OTA section study, section 8).
 # Usage: doc/studies/ota_layout.sh > build/studies/ota_layout.txt
 #   (from the project's root, after make netlists layout benches)
 set -euo pipefail

@@ -107,7 +107,7 @@ def write_all(out: Path, size: sizing.Sizing | None = None) -> list[Path]:
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--sizing", choices=sorted(sizing.CANDIDATES), default=sizing.CHOSEN,
-                    help="a candidate of the OTA study (doc/studies/ota.md)")
+                    help="a candidate of the OTA section study")
     args = ap.parse_args(argv)
     for p in write_all(ROOT / "build" / "netlist", sizing.CANDIDATES[args.sizing]):
         print(f"wrote {p.relative_to(ROOT)} ({args.sizing})")
