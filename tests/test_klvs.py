@@ -241,3 +241,21 @@ def test_a_device_on_the_wrong_collector_fails(drawn):
     assert moved != text
     good, detail = _run(drawn, "pair_d2", moved)
     assert good is False and detail.startswith("no match: ")
+
+
+def test_outputs_swapped_in_the_layout_labels_fail(drawn, tmp_path):
+    layout = db.Layout()
+    layout.read(str(drawn / "build" / "gds" / "ota.gds"))
+    top, swapped = layout.cell("ota"), 0
+    for layer in layout.layer_indexes():
+        for shape in top.shapes(layer).each(db.Shapes.STexts):
+            name = shape.text.string
+            if name in ("OP", "ON"):
+                shape.text = db.Text("ON" if name == "OP" else "OP", shape.text.trans)
+                swapped += 1
+    assert swapped >= 2
+    gds = tmp_path / "ota.gds"
+    layout.write(str(gds))
+    good, detail = klvs.check("ota", gds, drawn / "build" / "netlist" / "ota.spice",
+                              tmp_path / "run")
+    assert good is False, detail
