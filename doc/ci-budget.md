@@ -2,7 +2,7 @@
 
 ## 1. Question
 
-The design review (DR-8) estimated 70 to 100 minutes for CI on two cores once six fault copies
+The design review (case DR-8) estimated 70 to 100 minutes for CI on two cores once six fault copies
 re-check the biquad, and set a budget of 50 minutes measured with `taskset -c 0,1`. This note
 measures each stage of `make signoff` as the project stands (primitive grid, ota and ota2
 drawn, extracted and held to their own rows) on this machine's 8 cores and on two, and
@@ -40,6 +40,11 @@ The biquad's checks in B4 and B5 took these times.
 | faults (cascode_removed: netlists rebuilt, vce at five corners) | 4.1 s | 5.8 s |
 
 The test stage, `make test`, is not part of these runs; pytest runs in one process.
+
+The kit's LVS stand-in, `make klvs`, runs after `make signoff` in CI on the layouts it built.
+Run B6 timed it alone on a clean clone of commit 70a89f9, after that clone's CI: 11 s on 8
+cores (the CI log's stage time) and 37.9 s on two (`taskset -c 0,1 make -o layout -o netlists
+klvs`), 15 cells.
 
 ## 4. Projection for the finished biquad
 
