@@ -1,11 +1,10 @@
 # ==========================================================================================
 # taflay/checks/klvs.py: the kit's KLayout LVS deck on every drawn cell
 # ==========================================================================================
-"""Stand-in for the kit's LVS deck, which signoff does not run. The deck reads devices only
-from CDL lines (M, Q, R, C), names a net after every label of the hierarchy in its default
-flat mode, and purges shorted dummies from the layout side alone; each cell therefore gets a
-CDL copy of its schematic without shorted dummies and a GDS copy with labels in the top cell
-only, in a run folder of its own."""
+"""The kit's deck reads devices only from CDL lines (M, Q, R, C), names a net after every
+label of the hierarchy in its default flat mode, and purges shorted dummies from the layout
+side alone. It is therefore given copies: the schematic in CDL without shorted dummies, and
+the GDS with labels in the top cell only."""
 from __future__ import annotations
 
 import argparse
@@ -21,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 PENDING_KEY = "taflay:tool:kit_lvs"
 DECK_FAULT = "through the deck's fault:"
-TIMEOUT_S = 900  # a flat run of the largest cell takes about 10 s
+TIMEOUT_S = 900  # vdta2, the largest cell, takes about 10 s
 
 # kit model -> CDL element letter
 KIT_DEVICES = {
