@@ -187,11 +187,19 @@ def check_table(table: Table) -> None:
 # Nodal solve
 # ------------------------------------------------------------------------------------------
 def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABLE,
-          values: Mapping[str, float] = DESIGN) -> complex:
-    """The complex I(IOUT) in A at frequency in Hz, counted as the pin's sense says."""
+          values: Mapping[str, float] = DESIGN,
+          loads: Mapping[str, float] | None = None) -> complex:
+    """The complex I(IOUT) in A at frequency in Hz, counted as the pin's sense says. loads
+    are conductances in S from a node to small-signal ground, such as a bench's source."""
     frequency = _positive("frequency", frequency)
     values = check_values(values)
     check_table(table)
+    loads = dict(loads or {})
+    for node, conductance in loads.items():
+        if node not in table.nodes:
+            raise TopologyError(f"load on unknown node {node!r}; nodes are "
+                                f"{', '.join(table.nodes)}")
+        _positive(f"load on {node}", conductance)
     names = {entry.name: entry.node for entry in table.inputs}
     for name in currents:
         if name not in names:
@@ -205,6 +213,8 @@ def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABL
         value = values[passive.name]
         admittance = s * value if passive.kind == "capacitor" else value
         matrix[index[passive.node], index[passive.node]] += admittance
+    for node, conductance in loads.items():
+        matrix[index[node], index[node]] += conductance
     for output in table.outputs:
         gm = output.sign * values[output.gm]
         row = index[output.node]

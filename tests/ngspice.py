@@ -10,6 +10,7 @@ from pathlib import Path
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
 FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+ERROR = re.compile(r"^\s*error\b|\bfailed!", re.IGNORECASE | re.MULTILINE)
 CORNERS = {"tt": ("tt", "typ"), "slow": ("ss", "wcs"), "fast": ("ff", "bcs")}
 
 
@@ -24,8 +25,9 @@ def header(corner: str = "tt", temp: float = 27) -> str:
                       f".temp {temp}"])
 
 
-def run(folder: Path, deck: str) -> dict[str, float]:
-    """Run `deck` in `folder` and return every `name = number` it prints."""
+def output(folder: Path, deck: str) -> str:
+    """Run `deck` in folder and return what ngspice printed. An error line voids the run,
+    as it voids a sign-off run."""
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: no kit to simulate with"
     assert (KIT / ".spiceinit").exists(), "the kit's .spiceinit is missing"
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
@@ -33,12 +35,24 @@ def run(folder: Path, deck: str) -> dict[str, float]:
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                          text=True, timeout=300, env=dict(os.environ, PDK="ihp-sg13g2"))
     assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
-    figures = {}
-    for line in out.stdout.splitlines():
+    error = ERROR.search(out.stdout + out.stderr)
+    assert not error, f"ngspice reported an error: {error.group(0)!r}\n" + out.stdout[-2000:]
+    return out.stdout
+
+
+def figures(text: str) -> dict[str, float]:
+    """Every `name = number` line of ngspice's output."""
+    found = {}
+    for line in text.splitlines():
         m = FIGURE.match(line.strip())
         if m:
             try:
-                figures[m.group(1)] = float(m.group(2))
+                found[m.group(1)] = float(m.group(2))
             except ValueError:
                 continue
-    return figures
+    return found
+
+
+def run(folder: Path, deck: str) -> dict[str, float]:
+    """Run `deck` in `folder` and return every `name = number` it prints."""
+    return figures(output(folder, deck))

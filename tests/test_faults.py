@@ -56,3 +56,27 @@ def test_clean_design_keeps_both_cascodes():
     from taflay.netlist import render
     text = render.render("ota")
     assert sum(l.startswith("XMC") for l in text.splitlines()) == 2
+
+
+def test_gm4_tail_doubled_patches_gm4_alone(tmp_path):
+    copy = patched(tmp_path, "gm4_tail_doubled")
+    out = run(copy, """
+        from taflay import design
+        from taflay.netlist import render
+        text = render.render_biquad()
+        print("sections", [render.section_cell(s) for s in render.SECTIONS])
+        print("tails", sorted(l.split()[-1] for l in text.splitlines() if l.startswith("XMT")))
+        print("q", round(design.q(gm4=2 * design.GM4), 4))
+    """)
+    assert out.split("\n")[:3] == [
+        "sections ['ota', 'ota', 'ota2', 'ota_t8']",
+        "tails ['m=4', 'm=4', 'm=4', 'm=8']",
+        "q 0.3528",
+    ]
+
+
+def test_clean_design_has_no_patched_cell():
+    from taflay.netlist import render
+    text = render.render_biquad()
+    assert "ota_t8" not in text
+    assert all(l.split()[-1] == "m=4" for l in text.splitlines() if l.startswith("XMT"))

@@ -24,8 +24,8 @@ def small_case():
     (dict(devices="ABBAA"), "odd length"),
     (dict(devices="ABAB"), "not common-centroid"),
     (dict(devices="AABB"), "not common-centroid"),
-    (dict(devices="ABBAABBA"), "two A and two B"),
-    (dict(devices="AAAA"), "two A and two B"),
+    (dict(devices="AAAA"), "as many A as B"),
+    (dict(devices="ABBAABBAABBAABBAABBA"), "more than 8 devices a side"),
     (dict(devices="ACCA"), "other than A and B"),
     (dict(dummies=-1), "dummies must be"),
     (dict(dummies=1.5), "dummies must be"),
@@ -56,6 +56,26 @@ def test_schematic_names_every_device_in_row_order():
         "XQ1B C1 B1 E VSS npn13G2 le=0.9u we=0.07u",
         "XQD2 VSS VSS VSS VSS npn13G2 le=0.9u we=0.07u",
     ]
+
+
+@pytest.mark.parametrize("per_side, devices", [(2, "ABBA"), (4, "ABBAABBA"),
+                                               (8, "ABBAABBAABBAABBA")])
+def test_pattern_is_common_centroid(per_side, devices):
+    assert hbt_pair.pattern(per_side) == devices
+    spice = hbt_pair.build("p", devices=devices, dummies=0).spice.splitlines()
+    assert sum(line.startswith("XQ") for line in spice) == 2 * per_side
+
+
+@pytest.mark.parametrize("per_side", [0, 1, 3, 2.0, True, "2"])
+def test_pattern_of_a_bad_count_raises(per_side):
+    with pytest.raises(LayoutError, match="devices a side must be"):
+        hbt_pair.pattern(per_side)
+
+
+def test_four_a_side_are_named_in_row_order():
+    spice = hbt_pair.build("p", devices="ABBAABBA", dummies=0).spice.splitlines()
+    names = [line.split()[0] for line in spice if line.startswith("X")]
+    assert names == ["XQ1A", "XQ2A", "XQ2B", "XQ1B", "XQ1C", "XQ2C", "XQ2D", "XQ1D"]
 
 
 def test_every_pin_reaches_both_sides_of_the_box():

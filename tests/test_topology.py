@@ -95,3 +95,19 @@ def test_bad_drive():
         t.solve(1e6, {"IN1": math.nan})
     with pytest.raises(t.TopologyError, match="frequency must be positive"):
         t.solve(0.0, {"IN1": 1.0})
+
+
+def test_a_load_on_n4_is_a_larger_g2():
+    # a bench's conductance on N4 adds to G2 in eq. (3)
+    values = dict(t.DESIGN, G2=t.DESIGN["G2"] + 1e-6)
+    for f in (1e5, 1.6e6, 1e7):
+        loaded = t.solve(f, {"IN3": 1.0}, loads={"N4": 1e-6})
+        assert loaded == pytest.approx(t.bandpass(2j * math.pi * f, values), rel=1e-9)
+
+
+@pytest.mark.parametrize("loads, word", [({"N9": 1e-6}, "unknown node"),
+                                         ({"N2": -1e-6}, "positive"),
+                                         ({"N2": "1u"}, "real number")])
+def test_a_bad_load_raises(loads, word):
+    with pytest.raises(t.TopologyError, match=word):
+        t.solve(1e6, {"IN2": 1.0}, loads=loads)

@@ -196,7 +196,8 @@ def test_biquad_against_direct_probes(tmp_path, header):
     netlist.write_text(render.render_biquad())
     run, figures = run_check(tmp_path, header, netlist)
     high, high_name, low, low_name = passed(run, figures)
-    assert COUNT.search(run.stdout).groups() == ("28", "0")
+    # five ota pairs of four, ota2's two pairs of eight, two replicas of four
+    assert COUNT.search(run.stdout).groups() == ("36", "0")
     # the replica's pair in VDTA2 and VDTA1's section 2, side 1
     assert (high_name, low_name) == ("x2.xqra", "x1.x2.xq1a")
 

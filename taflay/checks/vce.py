@@ -12,6 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from taflay import benches
 from taflay.benches import VCM
 
 ROOT        = Path(__file__).resolve().parents[2]
@@ -177,8 +178,7 @@ def probe(node: str) -> str:
 def deck(hbts: list[Hbt], top: str, nets: list[str], header: Path, netlist: Path,
          vdd: float) -> str:
     """An operating point of top that prints vceN for the Nth of hbts."""
-    nodeset = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
-                       [f"v(in{n})={VCM}" for n in range(1, 4)])
+    nodeset = benches.NODESET + " " + benches.hbt_start(hbts)
     lines = [
         f"* vce: the operating point of every npn13G2 in {top}",
         f".include {header}",
@@ -193,7 +193,7 @@ def deck(hbts: list[Hbt], top: str, nets: list[str], header: Path, netlist: Path
         f"XDUT {' '.join(nets)} {top}",
         "",
         "* ngspice finds no operating point from its own start, but does with these two lines",
-        ".options rshunt=1e12",
+        f".options rshunt={benches.RSHUNT}",
         f".nodeset {nodeset}",
         "",
         ".control",

@@ -22,6 +22,8 @@ GRID: dict[str, tuple[str, dict]] = {
     # hbt_pair: the OTA's pair is ABBA with 1 dummy a side at the cell's pitch
     "hbt_pair_d2": ("hbt_pair", {"devices": "ABBA", "dummies": 2}),
     "hbt_pair_baab": ("hbt_pair", {"devices": "BAAB", "dummies": 0, "pitch": 7.2}),
+    # ota2's pairs are ABBAABBA with 1 dummy a side; this row has none
+    "hbt_pair_a4": ("hbt_pair", {"devices": "ABBAABBA", "dummies": 0}),
     # guard_ring: LVS needs a device, so each hole holds one (guard_ring.HOLE_DEVICES)
     "ring_sub": ("guard_ring", {"kind": "substrate", "inner_w": 4.0, "inner_h": 3.0,
                                 "hole_device": "sg13_hv_nmos"}),

@@ -24,6 +24,9 @@ CELLS = {
     "ota": ("ota.spice.j2", "gm1", ["E1"]),
     "ota2": ("ota2.spice.j2", "gm3", ["E1", "E2"]),
 }
+# npn13G2 devices a side of each pair. ota2's ON2/ON1 is the filter's LP gain, and the pairs'
+# offset difference lowers it as the square: four a side halve its variance.
+PER_SIDE = {"ota": 2, "ota2": 4}
 # section -> the OTA cell that realises it
 SECTIONS = {"gm1": "ota", "gm2": "ota", "gm3": "ota2", "gm4": "ota"}
 # VDTA -> its sections, section 1 (Z outputs) then section 2 (X outputs)
@@ -58,7 +61,7 @@ def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = Non
         raise design.DesignError(f"tail ratio must be a positive integer, got {r!r}")
     s = size or sizing.chosen()
     return _env().get_template(template).render(name=cell_name(base, r), ratio=r, s=s,
-                                                tails=tails)
+                                                tails=tails, per_side=PER_SIDE[base])
 
 
 def _section(section: str, size: sizing.Sizing | None) -> str:

@@ -33,7 +33,8 @@ def children(name: str, base: str, ratio: int) -> dict[str, Cell]:
     s = sizing.chosen()
     npairs = len(render.CELLS[base][2])
     loads, units = _outputs(base)
-    pair = hbt_pair.build(f"{name}_pair", devices="ABBA", dummies=1)
+    pair = hbt_pair.build(f"{name}_pair", devices=hbt_pair.pattern(render.PER_SIDE[base]),
+                          dummies=1)
     sub = guard_ring.build(f"{name}_sub", "substrate", pair.width, pair.height, RING_W)
     well = guard_ring.build(f"{name}_well", "nwell", sub.width, sub.height, RING_W)
     return {

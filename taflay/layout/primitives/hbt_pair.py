@@ -8,6 +8,7 @@ from __future__ import annotations
 from taflay.layout.tcl import Cell, LayoutError, Rect, paint_all, place, ports, snap
 
 DEVICE = "npn13G2"
+NAMES = "ABCDEFGH"  # a side's devices, Q1A, Q1B, ... in the order of the row
 # The cell's GDS box from its origin. Magic's box is 0.07 um smaller on each side (it omits
 # the pSD ring), so pitch by this one.
 DEV_X0, DEV_Y0, DEV_X1, DEV_Y1 = -3.35, -3.33, 3.35, 3.78
@@ -51,8 +52,11 @@ def _check(name: str, devices: str, dummies: int, pitch: float):
     if len(devices) % 2:
         raise LayoutError(f"hbt_pair {name}: pattern '{devices}' has odd length "
                           f"{len(devices)}; a common centroid needs an even row")
-    if devices.count("A") != 2 or devices.count("B") != 2:
-        raise LayoutError(f"hbt_pair {name}: pattern '{devices}' must hold two A and two B")
+    if devices.count("A") != devices.count("B"):
+        raise LayoutError(f"hbt_pair {name}: pattern '{devices}' must hold as many A as B")
+    if devices.count("A") > len(NAMES):
+        raise LayoutError(f"hbt_pair {name}: pattern '{devices}' holds more than "
+                          f"{len(NAMES)} devices a side")
     if devices != devices[::-1]:
         raise LayoutError(f"hbt_pair {name}: pattern '{devices}' is not common-centroid "
                           f"(it must read the same from both ends)")
@@ -72,12 +76,21 @@ def _check(name: str, devices: str, dummies: int, pitch: float):
                           f"{DEV_W} (abutted) or at least {snap(DEV_W + PSD_B)}")
 
 
+def pattern(per_side: int) -> str:
+    """The common-centroid row of per_side devices a side: ABBA, ABBAABBA, ..."""
+    if not isinstance(per_side, int) or isinstance(per_side, bool) or per_side < 2 \
+            or per_side % 2:
+        raise LayoutError(f"hbt_pair: devices a side must be an even whole number >= 2, "
+                          f"got {per_side!r}")
+    return "ABBA" * (per_side // 2)
+
+
 def _row(devices: str, dummies: int) -> list[tuple[str, str | None]]:
     """(instance, side) from left to right; side None for a dummy."""
     row: list[tuple[str, str | None]] = []
     count = {"A": 0, "B": 0}
     for d in devices:
-        row.append((f"Q{1 if d == 'A' else 2}{'AB'[count[d]]}", d))
+        row.append((f"Q{1 if d == 'A' else 2}{NAMES[count[d]]}", d))
         count[d] += 1
     left = [(f"QD{i + 1}", None) for i in range(dummies)]
     right = [(f"QD{dummies + i + 1}", None) for i in range(dummies)]

@@ -3,12 +3,14 @@
     ========================================================================================
     A load of IT/2 is two cascoded units, each its own series pair as the mirror primitive
     draws it. -#}
-{%- macro pair(qa, qb, c1, c2, e) %}
-* pair, ABBA in the layout: side 1 (Q{{ qa }}A, Q{{ qa }}B) on INP, side 2 (Q{{ qb }}A, Q{{ qb }}B) on INN
-XQ{{ qa }}A {{ c1 }} INP {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQ{{ qa }}B {{ c1 }} INP {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQ{{ qb }}A {{ c2 }} INN {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQ{{ qb }}B {{ c2 }} INN {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
+{%- macro pair(qa, qb, c1, c2, e, per_side) %}
+* pair, common-centroid in the layout: side 1 (Q{{ qa }}A ...) on INP, side 2 (Q{{ qb }}A ...) on INN
+{%- for u in "ABCDEFGH"[:per_side] %}
+XQ{{ qa }}{{ u }} {{ c1 }} INP {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
+{%- endfor %}
+{%- for u in "ABCDEFGH"[:per_side] %}
+XQ{{ qb }}{{ u }} {{ c2 }} INN {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
+{%- endfor %}
 {%- endmacro %}
 {%- macro cascode(n, out, c) %}
 XMC{{ n }} {{ out }} VCAS {{ c }} VSS sg13_hv_nmos w={{ s.cas_w }}u l={{ s.cas_l }}u ng=1 m=1

@@ -1,0 +1,28 @@
+{#- ========================================================================================
+    filter.sp.j2: the biquad's bench set-up and its BP measurement
+    ======================================================================================== -#}
+{%- macro dut(ripple=none) %}
+VDD  VDD  0    dc {vdd}{% if ripple %} ac {{ ripple }}{% endif %}
+VSS  VSS  0    0
+VCM  VCM  0    {{ vcm }}
+* I(IOUT) counted into the pin: i(vout) flows from VCM into IOUT
+VOUT VCM  IOUT 0
+XB   IB1 IB2 IB3 IB4 VDD VSS bias_source
+XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad
+.include $ROOT/benches/bias_source.sp
+
+* ngspice finds no operating point from its own start, but does with these two lines
+.options rshunt={{ rshunt }}
+.nodeset {{ nodeset }}
+{%- endmacro %}
+
+{#- The -3 dB crossings about the peak, each interpolated by meas; f0 in MHz and Q -#}
+{%- macro bandpass() %}
+let m = mag(i(vout))
+meas ac peak max m
+let edge = peak / sqrt(2)
+meas ac fl when m=edge rise=1
+meas ac fu when m=edge fall=1
+let f0_mhz = sqrt(fl * fu) / 1e6
+let q = sqrt(fl * fu) / (fu - fl)
+{%- endmacro %}

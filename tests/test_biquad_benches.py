@@ -1,0 +1,322 @@
+# ==========================================================================================
+# tests/test_biquad_benches.py: the biquad's benches on the behavioural biquad
+# ==========================================================================================
+# tests/cases/ideal_biquad.sp holds eqs. (2) to (7) with ideal elements, so every figure has
+# a hand value: eq. (8) for f0 and Q, a nodal solve (taflay/topology.py) for the currents.
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from taflay import benches, design, sizing, topology
+from tests import ngspice
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = Path(__file__).with_name("cases")
+IDEAL  = (CASES / "ideal_biquad.sp").read_text()
+PARAMS = ".param gm1=62.1u gm2=62.1u gm3=76.9u gm4=73.2u g1=76.9u g2=39.1u c1=8.2p c2=4.7p kout=1"
+TUNE   = re.compile(r"^tune: k (\S+) f0 (\S+) MHz q (\S+)$", re.MULTILINE)
+VDD    = 3.3
+
+
+def limits() -> dict[str, dict]:
+    """Every row of the specification and of the project's configuration, by name."""
+    rows = {}
+    for name in ("biquad.limits.toml", "biquad.toml"):
+        for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+ROWS = limits()
+
+
+def inside(row: str, value: float) -> bool:
+    r = ROWS[row]
+    return r.get("min", -math.inf) <= value <= r.get("max", math.inf)
+
+
+def cell(scale_c=1.0, scale_gm4=1.0, kout=1.0, extra="") -> str:
+    """The ideal biquad with both capacitors and gm4 scaled, the z2- output scaled by kout
+    and `extra` lines added inside it."""
+    line = (f".param gm1={design.GM1} gm2={design.GM2} gm3={design.GM3} "
+            f"gm4={design.GM4 * scale_gm4} g1={design.G1} g2={design.G2} "
+            f"c1={design.C1 * scale_c} c2={design.C2 * scale_c} kout={kout}")
+    assert PARAMS in IDEAL, "ideal_biquad.sp has changed shape"
+    text = IDEAL.replace(PARAMS, line)
+    return text.replace(".ends biquad", extra + "\n.ends biquad") if extra else text
+
+
+def output(tmp_path: Path, bench: str, cell_text: str) -> str:
+    """Render the bench, fill {vdd} and $ROOT as signoff would, add the kit's tt models and
+    the cell, run ngspice."""
+    benches.write_all(tmp_path)
+    deck = (tmp_path / f"{bench}.sp").read_text()
+    deck = deck.replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
+    (tmp_path / "cell.sp").write_text(cell_text)
+    deck = deck.replace(".control", f"{ngspice.header('tt', 27)}\n.include cell.sp\n.control", 1)
+    return ngspice.output(tmp_path, deck)
+
+
+def run(tmp_path: Path, bench: str, cell_text: str) -> dict[str, float]:
+    return ngspice.figures(output(tmp_path, bench, cell_text))
+
+
+def eq8(scale_c=1.0, scale_gm4=1.0, k=1.0) -> tuple[float, float]:
+    """f0 in MHz and Q of eq. (8) for the ideal biquad so scaled."""
+    c1, c2 = design.C1 * scale_c, design.C2 * scale_c
+    gm1, gm2 = design.GM1 * k, design.GM2 * k
+    return (design.f0(gm1, gm2, c1, c2) / 1e6,
+            design.q(gm1, gm2, design.GM4 * scale_gm4, design.G2, c1, c2))
+
+
+def scale_for(f0_mhz: float) -> float:
+    """The capacitor scale that puts eq. (8)'s f0 at f0_mhz."""
+    return eq8()[0] / f0_mhz
+
+
+# ------------------------------------------------------------------------------------------
+# bp: f0 and Q within 1 % of eq. (8)
+# ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, scale", [
+    ("design point", 1.0),
+    ("grid point 10^6.2 Hz", scale_for(10 ** 0.2)),
+    ("between grid points", scale_for(1.679)),
+    ("C +10 %", 1.1),
+    ("C -10 %", 0.9),
+])
+def test_bp_reads_eq8(tmp_path, case, scale):
+    f = run(tmp_path, "bp", cell(scale_c=scale))
+    f0, q = eq8(scale_c=scale)
+    assert f["f0_mhz"] == pytest.approx(f0, rel=0.01), case
+    assert f["q"] == pytest.approx(q, rel=0.01), case
+
+
+@pytest.mark.parametrize("row, f0_mhz", [("f0_nominal", 1.8400), ("f0_nominal", 1.3450)])
+def test_f0_just_past_its_row_is_printed_as_is(tmp_path, row, f0_mhz):
+    f = run(tmp_path, "bp", cell(scale_c=scale_for(f0_mhz)))
+    assert f["f0_mhz"] == pytest.approx(f0_mhz, rel=0.003)
+    assert not inside(row, f["f0_mhz"])
+
+
+@pytest.mark.parametrize("q", [0.7820, 0.6320])
+def test_q_just_past_its_row_is_printed_as_is(tmp_path, q):
+    scale = eq8()[1] / q
+    f = run(tmp_path, "bp", cell(scale_gm4=scale))
+    assert f["q"] == pytest.approx(q, rel=0.003)
+    assert not inside("q_butterworth", f["q"])
+
+
+# ------------------------------------------------------------------------------------------
+# tune: each k of the list within 1 % of eq. (8), and the ends of the list
+# ------------------------------------------------------------------------------------------
+def tune(tmp_path: Path, cell_text: str) -> tuple[list[tuple[float, float, float]], dict]:
+    text = output(tmp_path, "tune", cell_text)
+    points = [tuple(float(v) for v in m) for m in TUNE.findall(text)]
+    return points, ngspice.figures(text)
+
+
+def test_tune_reads_eq8_at_every_k(tmp_path):
+    points, f = tune(tmp_path, cell())
+    assert [k for k, _, _ in points] == list(benches.TUNING)
+    for k, f0, q in points:
+        hand_f0, hand_q = eq8(k=k)
+        assert f0 == pytest.approx(hand_f0, rel=0.01), k
+        assert q == pytest.approx(hand_q, rel=0.01), k
+    assert f["points"] == len(benches.TUNING)
+    assert f["f0_low_mhz"] == min(p[1] for p in points)
+    assert f["f0_high_mhz"] == max(p[1] for p in points)
+    assert f["q_min"] == min(p[2] for p in points)
+    assert f["q_max"] == max(p[2] for p in points)
+
+
+def test_ideal_cell_has_the_design_bias():
+    for n, section in ((1, "gm1"), (2, "gm2")):
+        value = re.search(rf"ib{n}=(\S+)u", IDEAL).group(1)
+        assert float(value) * 1e-6 == pytest.approx(design.bias(section, 27.0), rel=1e-6)
+
+
+def test_tuning_list_spans_its_ends():
+    k = benches.TUNING
+    assert (len(k), k[0], k[-1]) == (11, 0.4, 2.5)
+    assert 1.0 in k
+    ratios = [b / a for a, b in zip(k, k[1:])]
+    assert max(ratios) / min(ratios) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("row, f0_nominal", [
+    ("tune_f0_low", 0.805 / 0.4),     # the lowest f0 just over 0.8 MHz
+    ("tune_f0_high", 3.19 / 2.5),     # the highest just under 3.2 MHz
+])
+def test_tuning_ends_just_past_their_rows(tmp_path, row, f0_nominal):
+    _, f = tune(tmp_path, cell(scale_c=scale_for(f0_nominal)))
+    figure = ROWS[row]["figure"].split(".")[1]
+    end = 0.4 if row == "tune_f0_low" else 2.5
+    assert f[figure] == pytest.approx(f0_nominal * end, rel=0.003)
+    assert not inside(row, f[figure])
+
+
+@pytest.mark.parametrize("row, q", [("tune_q_min", 0.6320), ("tune_q_max", 0.7820)])
+def test_tuning_q_just_past_its_rows(tmp_path, row, q):
+    # Q reads up to 0.6 % low at a k whose peak falls between grid points
+    _, f = tune(tmp_path, cell(scale_gm4=eq8()[1] / q))
+    figure = ROWS[row]["figure"].split(".")[1]
+    assert f[figure] == pytest.approx(q, rel=0.01)
+    assert not inside(row, f[figure])
+
+
+# ------------------------------------------------------------------------------------------
+# lp: 0 dB within 0.05 dB, and the sign of the ratio
+# ------------------------------------------------------------------------------------------
+def test_lp_is_unity_and_positive(tmp_path):
+    f = run(tmp_path, "lp", cell())
+    assert f["gain_db"] == pytest.approx(0.0, abs=0.05)
+    assert f["ratio"] == pytest.approx(1.0, abs=0.006)
+    assert inside("lp_gain", f["gain_db"]) and inside("lp_gain_ratio", f["ratio"])
+
+
+def test_inverted_output_passes_the_gain_and_fails_the_ratio(tmp_path):
+    f = run(tmp_path, "lp", cell(kout=-1.0))
+    assert f["gain_db"] == pytest.approx(0.0, abs=0.05)
+    assert f["ratio"] == pytest.approx(-1.0, abs=0.006)
+    assert inside("lp_gain", f["gain_db"]) and not inside("lp_gain_ratio", f["ratio"])
+
+
+@pytest.mark.parametrize("gain_db", [0.51, -0.51])
+def test_lp_just_past_its_rows(tmp_path, gain_db):
+    kout = 10 ** (gain_db / 20)
+    f = run(tmp_path, "lp", cell(kout=kout))
+    # eq. (2) at 10 kHz lies 2e-5 dB under its DC value
+    assert f["gain_db"] == pytest.approx(gain_db, abs=0.002)
+    assert f["ratio"] == pytest.approx(kout, rel=0.001)
+    assert not inside("lp_gain", f["gain_db"]) and not inside("lp_gain_ratio", f["ratio"])
+
+
+# ------------------------------------------------------------------------------------------
+# psrr: a known coupling from VDD against its nodal solve
+# ------------------------------------------------------------------------------------------
+def psrr_hand(coupling: float, node: str) -> tuple[float, float]:
+    """Peak |I(IOUT)| in nA over the bench's sweep for a conductance from VDD into `node`,
+    inputs set up for LP (1 Mohm on IN2) and for BP (1 Mohm on IN3)."""
+    table_node = {"IN1": "N3", "IN2": "N2", "IN3": "N4"}[node]
+    norton = 1 / 1e6
+    sweep = [10e3 * 10 ** (i / benches.POINTS) for i in range(3 * benches.POINTS + 1)]
+    peaks = []
+    for driven in ("N2", "N4"):
+        loads = {table_node: coupling}
+        loads[driven] = loads.get(driven, 0) + norton
+        peaks.append(max(abs(topology.solve(f, {node: coupling * benches.RIPPLE},
+                                            loads=loads)) for f in sweep) * 1e9)
+    return peaks[0], peaks[1]
+
+
+@pytest.mark.parametrize("node, coupling", [("IN3", 0.5e-6), ("IN1", 0.3e-6)])
+def test_psrr_reads_a_known_coupling(tmp_path, node, coupling):
+    f = run(tmp_path, "psrr", cell(extra=f"RCOUPLE VDD {node} {1 / coupling}"))
+    lp, bp = psrr_hand(coupling, node)
+    assert f["lp_na"] == pytest.approx(lp, rel=0.002)
+    assert f["bp_na"] == pytest.approx(bp, rel=0.002)
+
+
+def test_psrr_rows_differ_by_the_norton_source(tmp_path):
+    # the Norton source damps the loop from IN2 and only moves Q from IN3 (DR-12)
+    f = run(tmp_path, "psrr", cell(extra="RCOUPLE VDD IN3 2meg"))
+    assert abs(f["lp_na"] - f["bp_na"]) > 0.01 * f["bp_na"]
+
+
+@pytest.mark.parametrize("row", ["psrr_lp", "psrr_bp"])
+def test_psrr_just_past_its_rows(tmp_path, row):
+    # the peak is linear in a small coupling: scale the row's own to 20.2 nA
+    index = 0 if row == "psrr_lp" else 1
+    coupling = 0.5e-6 * 20.2 / psrr_hand(0.5e-6, "IN3")[index]
+    f = run(tmp_path, "psrr", cell(extra=f"RCOUPLE VDD IN3 {1 / coupling}"))
+    hand = psrr_hand(coupling, "IN3")
+    figure = ROWS[row]["figure"].split(".")[1]
+    assert f[figure] == pytest.approx(hand[index], rel=0.002)
+    assert not inside(row, f[figure])
+
+
+def test_psrr_of_a_clean_cell_is_nil(tmp_path):
+    f = run(tmp_path, "psrr", cell())
+    assert f["lp_na"] < 1e-6 and f["bp_na"] < 1e-6
+
+
+# ------------------------------------------------------------------------------------------
+# op: the supply current, counted out of VDD
+# ------------------------------------------------------------------------------------------
+def bias_sum() -> float:
+    """IB1 to IB4 at tt, 27 C, in uA: the bias source's own draw from VDD."""
+    return sum(design.bias(s, 27.0) for s in ("gm1", "gm2", "gm3", "gm4")) * 1e6
+
+
+def test_op_counts_the_bias_inputs(tmp_path):
+    # the ideal cell draws nothing from VDD itself; R1 is 0.02 % off 1/G1 at tt
+    f = run(tmp_path, "op", cell())
+    assert f["idd_ua"] == pytest.approx(bias_sum(), rel=1e-3)
+
+
+def test_op_just_past_its_row(tmp_path):
+    load = 80.2 - bias_sum()
+    f = run(tmp_path, "op", cell(extra=f"ILOAD VDD VSS dc {load}u"))
+    assert f["idd_ua"] == pytest.approx(80.2, abs=0.05)
+    assert not inside("supply_current", f["idd_ua"])
+
+
+# ------------------------------------------------------------------------------------------
+# A missing, garbled or shapeless cell voids every bench
+# ------------------------------------------------------------------------------------------
+BROKEN = {
+    "missing": "* no subcircuit here\n",
+    "garbled": ".subckt biquad IN1 IN2\nR1 IN1 IN2\n.ends biquad\n",
+}
+
+
+@pytest.mark.parametrize("bench", ["op", "lp", "bp", "tune", "psrr"])
+@pytest.mark.parametrize("kind", sorted(BROKEN))
+def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
+    with pytest.raises(AssertionError):
+        run(tmp_path, bench, BROKEN[kind])
+
+
+@pytest.mark.parametrize("bench", ["bp", "tune"])
+def test_a_response_without_crossings_fails(tmp_path, bench):
+    # IOUT from the C2 node: from IN3 that is a low pass, whose peak is its first point
+    flat = cell().replace("GZ22 IOUT VCM  IN1 VCM", "GZ22 IOUT VCM  IN2 VCM")
+    with pytest.raises(AssertionError):
+        run(tmp_path, bench, flat)
+
+
+# ------------------------------------------------------------------------------------------
+# The biquad schematic against the hand supply budget
+# ------------------------------------------------------------------------------------------
+def hand_supply(temp_c: float = 27.0) -> float:
+    """Every tail and reference branch at nominal bias, in uA: a section is its tail, its
+    IB and a PMOS reference of IB; ota2 has two tails; each VDTA's replica draws 1.5 IBA."""
+    ib = {s: design.bias(s, temp_c) for s in ("gm1", "gm2", "gm3", "gm4")}
+    tails = {s: ib[s] * design.ratio(s) for s in ib}
+    sections = sum(tails[s] + 2 * ib[s] for s in ("gm1", "gm2", "gm4"))
+    sections += 2 * tails["gm3"] + 2 * ib["gm3"]
+    replicas = 1.5 * (ib["gm1"] + ib["gm3"])
+    return (sections + replicas) * 1e6
+
+
+def test_supply_of_the_schematic_is_the_hand_sum(tmp_path):
+    from taflay.netlist import render
+    f = run(tmp_path, "op", render.render_biquad())
+    assert f["idd_ua"] == pytest.approx(hand_supply(), rel=0.01)
+    # within 10 mV of VCM at every input, so no section latched (DR-17)
+    assert all(abs(f[f"in{n}_mv"]) < 10 for n in (1, 2, 3))
+    assert sizing.CAPACITORS.units1 == 82  # the schematic simulated is the design's
+
+
+def test_start_names_every_emitter_of_the_schematic(tmp_path):
+    from taflay.checks import vce
+    from taflay.netlist import render
+    deck = [p for p in benches.write_all(tmp_path) if p.stem == "bp"][0].read_text()
+    start = re.search(r"^\.nodeset (.*)$", deck, re.MULTILINE).group(1).split()
+    hbts = vce.flatten(vce.parse(render.render_biquad()), render.TOP)
+    emitters = {h.emitter for h in hbts}
+    assert len(emitters) == 7  # five sections' tails, ota2's second, two replicas
+    assert {f"v({e})={benches.VCM - benches.VBE:.2f}" for e in emitters} <= set(start)
