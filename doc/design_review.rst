@@ -23,8 +23,8 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study" and B1 to B5 by "CI
-budget". The table follows.
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B9 by "CI
+budget" and Q0 to Q4 by "The biquad on its schematic". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +41,16 @@ budget". The table follows.
        ota_delay holds the section's excess delay to 1.1 ns, and f0 is centred with the
        measured excess phase.
      - The ota bench's delay_ns at every corner on the extracted ota, judged by ota_delay in
-       every CI run; the OTA section study, runs S1 (schematic) and S5 (extracted). Build step 4
-       adds the bp and tune benches at fast_cold with k = 2.5.
+       every CI run; the OTA section study, runs S1 (schematic) and S5 (extracted). The bp and
+       tune benches at every corner on the biquad schematic: run Q1 reads f0 1.8072 MHz at
+       fast_cold and Q 0.6882 there at k = 2.5.
    * - DR-2. f0 and Q read from the peak sample are quantised: an exact BP at 1.679 MHz reads
        1.778 MHz and Q 0.744, and an f0 of 1.34 MHz passes.
      - high
      - f0 = sqrt(fl fu) and Q = f0 / (fu - fl) from interpolated -3 dB crossings.
-     - Build step 4: the bp bench validated on the ideal biquad at 1.679 MHz, at each k and
-       with C at +10 % and -10 %, each within 1 %.
+     - tests/test_biquad_benches.py::test_bp_reads_eq8 (the design point, 10^6.2 Hz, 1.679 MHz
+       and C at +10 % and -10 %) and ::test_tune_reads_eq8_at_every_k, each within 1 %; run Q1
+       of "The biquad on its schematic" gives 0.73 % as the largest error.
    * - DR-3. The z2- output drives -gm3 v(N3) out of the pin, so I(IOUT) counted out of the
        pin is the negative of eqs. (2) to (4).
      - high
@@ -95,7 +97,8 @@ budget". The table follows.
        fast_hot against the 80 uA row.
      - high
      - No spare output copies, one shared replica a VDTA; the budget is 67 uA at fast_hot.
-     - Build step 4: the op bench's idd_ua at the five corners.
+     - tests/test_biquad_benches.py::test_supply_of_the_schematic_is_the_hand_sum; the op
+       bench at the five corners in every sign-off run, 72.59 uA at fast_hot in run Q1.
    * - DR-10. The gm4_tail_doubled patch as first written doubles every tail, which gives f0
        4.5 MHz and Q 0.25 instead of halving Q.
      - high
@@ -104,8 +107,10 @@ budget". The table follows.
      - tests/test_design.py::test_ratio_is_per_section;
        tests/test_netlist.py::test_tail_ratio_names_the_cell;
        tests/test_vdta.py::test_gm4_section_follows_its_own_ratio and
-       ::test_layout_builds_the_patched_section. Build step 4 adds the fault run, where
-       spec:q_butterworth must fail.
+       ::test_layout_builds_the_patched_section;
+       tests/test_faults.py::test_gm4_tail_doubled_patches_gm4_alone; the faults check of
+       every sign-off run, where spec:q_butterworth fails, and runs Q3 (Q = 0.347 at tt) and
+       Q4 (0.3436 to 0.3552 over the corners).
    * - DR-11. N2 swings 80 to 90 mV with compression; THD is 3 % at 27 C and 6 % at 0 C; at
        k = 0.40 a 2 uA input clips; noise is 7 to 11 nA.
      - medium
@@ -115,7 +120,8 @@ budget". The table follows.
    * - DR-12. With ideal input sources the LP and BP PSRR set-ups are the same circuit.
      - high
      - The driven input has a Norton source of 1 Mohm to VCM.
-     - Build step 4: the psrr bench, whose two rows must differ.
+     - tests/test_biquad_benches.py::test_psrr_rows_differ_by_the_norton_source and
+       ::test_psrr_reads_a_known_coupling; run Q1 reads 5.411 and 5.479 nA at fast_hot.
    * - DR-13. With IB1 and IB2 following VT/R too, the biquad alone draws about 76 uA at
        fast_hot, leaving 4 uA for the reference and the DACs.
      - low
@@ -132,15 +138,19 @@ budget". The table follows.
    * - DR-15. The f0 margin at the fast corners is 3.5 %, not the 5 % first stated.
      - medium
      - The margin is stated as it is, and the f0 window is centred.
-     - Build step 4: the bp bench at fast_cold and fast_hot.
+     - The bp bench at the five corners in every sign-off run; run Q1 reads 1.8072 MHz at
+       fast_cold, 4.9 % of the band under the limit. Build step 5b re-centres f0 after
+       extraction.
    * - DR-16. A MOS signal mirror cannot be both fast and matched at 1.6 uA: a 1 % match
        costs a pole of a few MHz.
      - high
      - Outputs from the pair's collectors through cascodes; MOS mirrors carry bias only;
-       VDTA2's two z- outputs come from two pairs whose tail ratio sets the LP gain.
+       VDTA2's two z- outputs come from two pairs whose tail ratio sets the LP gain, with
+       four npn13G2 a side so that the pairs' offset difference does not spend the LP band.
      - Own rows ota_ratio and ota_ratio_mc on the extracted ota2 in every CI run;
-       the OTA section study, runs S2 (schematic) and S6 (extracted). Build step 4 adds
-       lp_gain_mc.
+       the OTA section study, runs S2 (schematic) and S6 (extracted); lp_gain_mc on the biquad
+       schematic, missed at two devices a side (run Q0, -0.569 dB) and met at four (run Q1,
+       -0.187 dB at worst).
    * - DR-17. With OP taken from side 1's collector each section injects -gm (vINP - vINN),
        the DC loop turns positive and the operating point latches with LP at -62.6 dB.
      - high
@@ -156,8 +166,9 @@ budget". The table follows.
        cascode.
      - tests/test_netlist.py::test_ota2_on2_is_pair_b_side_1;
        tests/test_benches.py::test_ratio_is_signed; the ota2 bench's signed ratio, +0.99997
-       at tt in the OTA section study, run S1; own rows ota_ratio and ota_ratio_mc. Build step 4
-       adds the lp bench's signed own row lp_ratio.
+       at tt in the OTA section study, run S1; own rows ota_ratio and ota_ratio_mc; own row
+       lp_gain_ratio on the lp bench's signed ratio, with
+       tests/test_biquad_benches.py::test_inverted_output_passes_the_gain_and_fails_the_ratio.
 
 3. Left to the designers
 ------------------------

@@ -3,7 +3,7 @@
 # ==========================================================================================
 """Sizes in um. CHOSEN is the candidate of the OTA section study that the cells
 use. A bias mirror unit carries IB, so a tail of IB x ratio is ratio units, and a PMOS load
-of IT/2 is two units of the IT/4 reference branch."""
+of IT/2 is ratio/2 units of the reference branch of IB."""
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -12,7 +12,7 @@ TABLE = ROOT / "doc" / "design_review.rst"
 HEADER = ["Case", "Severity", "Fix, or why none", "Covered by"]
 CASES = [f"DR-{n}" for n in range(1, 18)] + ["SR-1"]
 SEVERITIES = {"high", "medium", "low"}
-COVER = re.compile(r"tests/test_\w+\.py|::\w+|\bruns? [SBV]\d|Build steps? \d|own rows? |"
+COVER = re.compile(r"tests/test_\w+\.py|::\w+|\bruns? [SBVQ]\d|Build steps? \d|own rows? |"
                    r"every (CI|sign-off) run")
 
 

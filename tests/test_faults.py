@@ -67,11 +67,15 @@ def test_gm4_tail_doubled_patches_gm4_alone(tmp_path):
         print("sections", [render.section_cell(s) for s in render.SECTIONS])
         print("tails", sorted(l.split()[-1] for l in text.splitlines() if l.startswith("XMT")))
         print("q", round(design.q(gm4=2 * design.GM4), 4))
+        t8 = render.render("ota", 8)
+        print("loads", sum(l.startswith("XML") and not l.startswith("XMLC") for l in t8.splitlines()))
     """)
-    assert out.split("\n")[:3] == [
+    # each of ota_t8's two loads is four units of IB, IT/2 of its doubled tail
+    assert out.split("\n")[:4] == [
         "sections ['ota', 'ota', 'ota2', 'ota_t8']",
         "tails ['m=4', 'm=4', 'm=4', 'm=8']",
         "q 0.3528",
+        "loads 8",
     ]
 
 

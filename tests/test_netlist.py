@@ -85,3 +85,15 @@ def test_hbt_sizes_are_the_drawn_device():
         for name, nodes in devices(render.render(cell)).items():
             if "npn13G2" in nodes:
                 assert " ".join(nodes[nodes.index("npn13G2") + 1:]) == "Nx=1 " + hbt_pair.SPICE_PARAMS
+
+
+@pytest.mark.parametrize("ratio, units", [(4, 2), (8, 4), (2, 1)])
+def test_loads_follow_the_tail_ratio(ratio, units):
+    text = render.render("ota", ratio)
+    loads = [l for l in text.splitlines() if l.startswith("XML") and not l.startswith("XMLC")]
+    assert len(loads) == 2 * units
+
+
+def test_an_odd_tail_ratio_raises():
+    with pytest.raises(design.DesignError, match="odd"):
+        render.render("ota", 5)

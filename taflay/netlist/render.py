@@ -43,6 +43,14 @@ def cell_name(base: str, ratio: int) -> str:
     return base if ratio == DEFAULT_RATIO else f"{base}_t{ratio}"
 
 
+def load_units(ratio: int) -> int:
+    """PMOS units of the IB reference in one load of IT/2, for a tail of `ratio` units."""
+    if ratio % 2:
+        raise design.DesignError(f"tail ratio {ratio} is odd: a load of IT/2 needs ratio/2 "
+                                 f"whole units of IB")
+    return ratio // 2
+
+
 def section_cell(section: str) -> str:
     """The OTA cell of a section at its tail ratio: ota, ota2, or ota_t8 for a 1:8 tail."""
     if section not in SECTIONS:
@@ -60,6 +68,7 @@ def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = Non
     if not isinstance(r, int) or r <= 0:
         raise design.DesignError(f"tail ratio must be a positive integer, got {r!r}")
     s = size or sizing.chosen()
+    load_units(r)
     return _env().get_template(template).render(name=cell_name(base, r), ratio=r, s=s,
                                                 tails=tails, per_side=PER_SIDE[base])
 

@@ -42,7 +42,8 @@ def children(name: str, base: str, ratio: int) -> dict[str, Cell]:
                              [1] + [ratio] * npairs + [1]),
         "pair": pair, "sub": sub, "well": well,
         "cas": cascode.build(f"{name}_cas", s.cas_w, s.cas_l, len(units)),
-        "load": mirror.build(f"{name}_load", "pmos", s.p_w, s.p_l, [1] + [2] * len(loads),
+        "load": mirror.build(f"{name}_load", "pmos", s.p_w, s.p_l,
+                             [1] + [render.load_units(ratio)] * len(loads),
                              cascode=True, cw=s.pc_w, cl=s.pc_l),
     }
 

@@ -1,8 +1,8 @@
 {#- ========================================================================================
     parts.spice.j2: parts shared by the sections and the VDTAs
     ========================================================================================
-    A load of IT/2 is two cascoded units, each its own series pair as the mirror primitive
-    draws it. -#}
+    A load of IT/2 is ratio/2 cascoded units of the reference branch's IB, each its own
+    series pair as the mirror primitive draws it. -#}
 {%- macro pair(qa, qb, c1, c2, e, per_side) %}
 * pair, common-centroid in the layout: side 1 (Q{{ qa }}A ...) on INP, side 2 (Q{{ qb }}A ...) on INN
 {%- for u in "ABCDEFGH"[:per_side] %}
@@ -16,7 +16,7 @@ XQ{{ qb }}{{ u }} {{ c2 }} INN {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMC{{ n }} {{ out }} VCAS {{ c }} VSS sg13_hv_nmos w={{ s.cas_w }}u l={{ s.cas_l }}u ng=1 m=1
 {%- endmacro %}
 {%- macro load(n, out) %}
-{%- for u in "AB" %}
+{%- for u in "ABCDEFGH"[:ratio // 2] %}
 XML{{ n }}{{ u }} XL{{ n }}{{ u }} VBP VDD VDD sg13_hv_pmos w={{ s.p_w }}u l={{ s.p_l }}u ng=1 m=1
 XMLC{{ n }}{{ u }} {{ out }} VBPC XL{{ n }}{{ u }} VDD sg13_hv_pmos w={{ s.pc_w }}u l={{ s.pc_l }}u ng=1 m=1
 {%- endfor %}

@@ -44,11 +44,12 @@ Python library of layout primitives it is built from.
 | taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad |
 | taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array; blocks/ ota (ota, ota2), vdta (vdta1, vdta2) |
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
-| benches/templates/, benches/bias_source.sp | ngspice bench decks; the biquad's bias currents IB1 to IB4 |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr); the biquad's bias currents IB1 to IB4 |
+| taflay/benches.py | renders the decks: the tuning list, the PSRR set-up and the operating-point start |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled |
 | taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
 | taflay/checks/rules.py | `make rules`: LU.b and the wide-metal space rules measured on every drawn cell |
-| doc/ | design_review.rst (every review case and its cover), studies/ (the studies and their scripts), ci-budget.md |
+| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs, the biquad on its schematic, and their scripts), ci-budget.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, `make klvs` and `make rules`, with each
 stage's time, the pending list and the verdict lines.

@@ -72,6 +72,27 @@ stage times, from the CI log, follow.
 | klvs (20 cells) | 40 s |
 | rules (20 cells) | 9 s |
 
+Run B9 is the whole of `.ci/run` on a clean clone of commit f0be939 under `taskset -c 0,1`,
+with an empty HOME: exit 0 in 258 s. That commit adds the biquad's five benches on its
+schematic, with 30 samples for the _mc rows, and the fault gm4_tail_doubled. Its stage times,
+and the checks of the biquad's sign-off run inside the signoff stage, follow.
+
+| stage of .ci/run | B9, 2 cores |
+|---|---|
+| venv | 15 s |
+| test (520 tests, one process) | 49 s |
+| signoff (both runs) | 142 s |
+| klvs (21 cells) | 40 s |
+| rules (21 cells) | 12 s |
+
+| check in signoff/biquad.toml | B9, 2 cores |
+|---|---|
+| drc | 15 s |
+| lvs | 6 s |
+| pex | 6 s |
+| spec (ota, ota2, vce and the five benches at five corners; 30 samples of ota2, lp, bp and psrr) | 105 s |
+| faults (cascode_removed and gm4_tail_doubled, netlists rebuilt, one row at five corners) | 10 s |
+
 ## 4. Projection for the finished biquad
 
 Estimates, not measurements; each line says what it scales from.
@@ -96,3 +117,6 @@ projection is replaced by a measured table when the biquad is drawn (build order
   the netlists because the biquad has no layout yet.
 - The cap array's DRC took 9.4 s on two cores for 17,672 um^2 (run B7), less than the
   20 s assumed above for the whole biquad. The first biquad layout run will show the whole.
+- The biquad's benches on its schematic took 105 s of spec on two cores (run B9), with an
+  operating-point start that still needs gmin stepping at three corners. The extracted
+  biquad has more nodes and capacitances, so its spec stage will take longer.

@@ -159,6 +159,9 @@ lp_gain's ±0.5 dB; the own row ota_ratio_mc judges the extracted cell in every 
 
 ## 9. Open
 
+- ota2 now has four npn13G2 a side in each pair, against two in runs S1 to S6. Two a side
+  missed lp_gain_mc on the biquad schematic, as "The biquad on its schematic" (section 5.1)
+  shows; this study's ota2 figures are not re-run.
 - The biquad-level consequences (f0, Q, LP gain over mismatch) are the bp and lp benches' work
   (pending rows of biquad:spec:*).
 - The VCE of each HBT is the vce check's (issue 3). An uncommitted first version of the ota

@@ -72,7 +72,9 @@ reports NaN on the HBTs' self-heating nodes and every method of its own fails. T
 therefore starts the bias and input nodes near their levels (`.nodeset`, IB1 to IB4 at
 0.8 V and IN1 to IN3 at VCM) and sets `rshunt=1e12`, a 1 Tohm leak from each node to
 ground, 1.65 pA at VCM. In probe decks (not kept) with the nodesets alone slow_hot failed,
-and with the leak alone tt and slow_cold. With both, every corner converged.
+and with the leak alone tt and slow_cold. With both, every corner converged. The biquad
+study (its section 7) adds every HBT terminal to the start, which the vce deck and the
+biquad's benches share.
 
 ## 5. Open
 
