@@ -320,3 +320,12 @@ def test_start_names_every_emitter_of_the_schematic(tmp_path):
     emitters = {h.emitter for h in hbts}
     assert len(emitters) == 7  # five sections' tails, ota2's second, two replicas
     assert {f"v({e})={benches.VCM - benches.VBE:.2f}" for e in emitters} <= set(start)
+
+
+def test_start_levels_of_each_terminal():
+    from taflay.checks.vce import Hbt
+    hbts = [Hbt("xq1", "xdut.c1", "in1", "xdut.e1"), Hbt("xq2", "vdd", "xdut.n1", "xdut.e1")]
+    start = benches.hbt_start(hbts).split()
+    emitter = benches.VCM - benches.VBE
+    assert start == [f"v(xdut.c1)={emitter + benches.VCE:.2f}", f"v(xdut.e1)={emitter:.2f}",
+                     f"v(xdut.n1)={benches.VCM:.2f}"]
