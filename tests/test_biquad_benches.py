@@ -221,7 +221,7 @@ def test_psrr_reads_a_known_coupling(tmp_path, node, coupling):
 
 
 def test_psrr_rows_differ_by_the_norton_source(tmp_path):
-    # the Norton source damps the loop from IN2 and only moves Q from IN3 (DR-12)
+    # the Norton source damps the loop from IN2 and only moves Q from IN3, so the rows differ
     f = run(tmp_path, "psrr", cell(extra="RCOUPLE VDD IN3 2meg"))
     assert abs(f["lp_na"] - f["bp_na"]) > 0.01 * f["bp_na"]
 
@@ -306,7 +306,7 @@ def test_supply_of_the_schematic_is_the_hand_sum(tmp_path):
     from taflay.netlist import render
     f = run(tmp_path, "op", render.render_biquad())
     assert f["idd_ua"] == pytest.approx(hand_supply(), rel=0.01)
-    # within 10 mV of VCM at every input, so no section latched (DR-17)
+    # within 10 mV of VCM at every input: no section latched with its DC loop positive
     assert all(abs(f[f"in{n}_mv"]) < 10 for n in (1, 2, 3))
     assert sizing.CAPACITORS.units1 == 82  # the schematic simulated is the design's
 

@@ -3,16 +3,16 @@
 ## 1. Question
 
 This study runs the five benches of the biquad on its schematic at the five corners of the
-specification and over 30 fixed-seed mismatch samples at tt. Each figure is set against
-eq. (8) of "Electronically Adjustable Triple-Input Single-Output Filter with Voltage
+specification and over 30 fixed-seed mismatch samples at tt. Each figure is set against eq.
+(8) of "Electronically Adjustable Triple-Input Single-Output Filter with Voltage
 Differencing Transconductance Amplifier" (f0 = 1.5920 MHz, Q = 0.7055) and against its row.
 The layout and its extraction come later, so every figure here is the schematic's.
 
 ## 2. Benches
 
 Each bench is a plain ngspice deck rendered from benches/templates into build/benches. It
-feeds the biquad from VDD = 3.3 V with IB1 to IB4 from benches/bias_source.sp, holds IOUT
-at VCM and counts I(IOUT) positive into the pin. AC sweeps take 20 points a decade, and
+feeds the biquad from VDD = 3.3 V with IB1 to IB4 from benches/bias_source.sp, holds IOUT at
+VCM and counts I(IOUT) positive into the pin. AC sweeps take 20 points a decade, and
 crossings are interpolated by `meas ... WHEN`.
 
 | bench | set-up | figures |
@@ -24,26 +24,26 @@ crossings are interpolated by `meas ... WHEN`.
 | psrr | 10 mV AC on VDD; 1 Mohm to VCM on IN2 (LP) or IN3 (BP), the other inputs open | lp_na and bp_na, the peak \|I(IOUT)\| from 10 kHz to 10 MHz |
 
 The own row lp_gain_ratio (signoff/biquad.toml) holds lp.ratio to lp_gain's band, 0.9441 to
-1.0593, so an inverted output fails while its gain passes. The name follows the locked pending
-row biquad:spec:lp_gain*, which is the only row that may cover it while the biquad has no
-layout.
+1.0593, so an inverted output fails while its gain passes. The name follows the locked
+pending row biquad:spec:lp_gain*, which is the only row that may cover it while the biquad
+has no layout.
 
 tests/test_biquad_benches.py runs every bench on tests/cases/ideal_biquad.sp, a behavioural
 circuit of eqs. (2) to (7). f0 and Q read within 1 % of eq. (8) at the design point, on the
-grid point 10^6.2 Hz, at 1.679 MHz between two grid points, with C at +10 % and -10 %, and at
-every k of the tuning list. The largest error is Q at 1.679 MHz, 0.73 % low: the sampled peak
-lies under the true one, so the -3 dB level does too and the band reads wide. The LP gain
-reads 0 dB within 0.05 dB and its ratio +1. An inverted output reads -1. PSRR agrees within
-0.2 % with a nodal solve (taflay/topology.py) of a known conductance from VDD. The supply
-current of the schematic at tt agrees within 1 % with the hand sum of tails, references and
-replicas. Each figure also has a case just past its row, and a missing, garbled or
-crossing-free cell voids the run.
+grid point 10^6.2 Hz, at 1.679 MHz between two grid points, with C at +10 % and -10 %, and
+at every k of the tuning list. The largest error is Q at 1.679 MHz, 0.73 % low: the sampled
+peak lies under the true one, so the -3 dB level does too and the band reads wide. The LP
+gain reads 0 dB within 0.05 dB and its ratio +1. An inverted output reads -1. PSRR agrees
+within 0.2 % with a nodal solve (taflay/topology.py) of a known conductance from VDD. The
+supply current of the schematic at tt agrees within 1 % with the hand sum of tails,
+references and replicas. Each figure also has a case just past its row, and a missing,
+garbled or crossing-free cell voids the run.
 
 ## 3. Runs
 
-Every figure below names its run. Each run is `doc/studies/biquad.sh` on the tree of the
-commit that adds this study, with ngspice 45 and the kit's ihp-sg13g2 0.3.0 models, on 8
-cores.
+Every figure below names its run. Runs Q0 to Q2 ran on the tree of commit f0be939 and runs
+Q3 and Q4 on that of commit 5b168a3, which changes no netlist at a 1:4 tail. All used
+ngspice 45 and the kit's ihp-sg13g2 0.3.0 models on 8 cores.
 
 | run | design | command |
 |---|---|---|
@@ -74,16 +74,16 @@ over the list, and Q at an end is Q at k = 0.40 or k = 2.50.
 | psrr.bp_na (nA) | 5.016 | 5.336 | 4.791 | 5.114 | 5.479 | | at most 20 |
 | op.idd_ua (uA) | 57.24 | 63.96 | 49.19 | 55.90 | 72.59 | 57.18 (hand, tt) | at most 80 |
 
-f0 at tt lies 1.3 % over eq. (8). The pairs' excess delay raises it, as the plan's section on
-section bandwidth expects. At k = 2.50 f0 is 2.6 % over k times eq. (8) and Q is 1 % lower,
-since the delay grows with f0. The corners move f0 by -10.8 % (slow_hot) and +12.1 %
-(fast_cold), mostly C and R of the kit's corners. Q stays within 2 % of eq. (8) at every corner.
-No input sits more than 4.1 mV from VCM (slow_hot, IN2), so no section latched.
+f0 at tt lies 1.3 % over eq. (8). The pairs' excess delay raises it, as the plan's section
+on section bandwidth expects. At k = 2.50 f0 is 2.6 % over k times eq. (8) and Q is 1 %
+lower, since the delay grows with f0. The corners move f0 by -10.8 % (slow_hot) and +12.1 %
+(fast_cold), mostly C and R of the kit's corners. Q stays within 2 % of eq. (8) at every
+corner. No input sits more than 4.1 mV from VCM (slow_hot, IN2), so no section latched.
 
 ## 5. Mismatch, 30 samples at tt
 
-The _mc rows hold for each of 30 fixed-seed samples. Run Q1 gives the figures below; sigma is
-signoff's.
+The _mc rows hold for each of 30 fixed-seed samples. Run Q1 gives the figures below; sigma
+is signoff's.
 
 | figure | least | greatest | sigma | row |
 |---|---|---|---|---|
@@ -109,21 +109,21 @@ and a pair's gm falls as sech^2 of that. The kit models 10 % sigma of emitter ar
 product came to 0.939. An operating-point probe of that sample's deck read these currents.
 
 Four devices a side halve the variance of each pair's offset, so the offset difference falls
-from 3.7 to 2.6 mV sigma by hand. Its cost is square in it, so a 3-sigma sample loses 2.2 %
-instead of 4.4 %. Run Q1 is that design. Its worst sample reads -0.187 dB and sigma falls to
-0.087 dB. Nothing else moves by more than the sample spread, apart from gm3. Each device now
-carries half the current and sits closer to the ideal Ic/2VT. f0 goes as sqrt(gm3/G1) and
-rises 0.36 % at tt, so gm3 rose about 0.7 %. f0 at fast_cold rises from 1.8011 (Q0) to
-1.8072 MHz (Q1). ota2 grows from
-4,243 to 5,188 um^2 and vdta2 from 10,240 to 12,523 um^2 (signoff's figures). Both stay
-clean in signoff's DRC and LVS, in make klvs and in make rules.
+from 3.7 to 2.6 mV sigma by calculation. Its cost is square in it, so a 3-sigma sample loses
+2.2 % instead of 4.4 %. Run Q1 is that design. Its worst sample reads -0.187 dB and sigma
+falls to 0.087 dB. Nothing else moves by more than the sample spread, apart from gm3. Each
+device now carries half the current and sits closer to the ideal Ic/2VT. f0 goes as
+sqrt(gm3/G1) and rises 0.36 % at tt, so gm3 rose about 0.7 %. f0 at fast_cold rises from
+1.8011 (Q0) to 1.8072 MHz (Q1). ota2 grows from 4,243 to 5,188 um^2 and vdta2 from 10,240 to
+12,523 um^2 (signoff's figures). Both stay clean in signoff's DRC and LVS, in make klvs and
+in make rules.
 
 ## 6. Margins
 
-Each row's margin at its worst corner or sample is given below. A two-sided row's margin is a
-share of its band. A one-sided row's margin is a share of its limit, except that tune_q_min
-and tune_q_max are shares of the Q band, 0.1414, whose halves they are. All figures are from
-run Q1.
+Each row's margin at its worst corner or sample is given below. A two-sided row's margin is
+a share of its band. A one-sided row's margin is a share of its limit, except that
+tune_q_min and tune_q_max are shares of the Q band, 0.1414, whose halves they are. All
+figures are from run Q1.
 
 | row | worst at | figure | margin | share |
 |---|---|---|---|---|
@@ -145,9 +145,9 @@ run Q1.
 | psrr_bp_mc | sample 5 | 5.274 nA | 14.73 nA | 73.6 % |
 
 f0 has the least room. f0 at fast_cold keeps 4.9 % of the band and f0 at slow_hot 17.8 %, so
-the window is 0.031 MHz off centre towards the fast side. The extracted biquad adds the C1 to C2
-coupling and the wiring, and the plan re-centres f0 there, so this study leaves C1 and C2 as
-they are.
+the window is 0.031 MHz off centre towards the fast side. The extracted biquad adds the C1
+to C2 coupling and the wiring, and the plan re-centres f0 there, so this study leaves C1 and
+C2 as they are.
 
 ## 7. Operating point
 
@@ -156,28 +156,29 @@ needed gmin stepping (33 of them true gmin stepping), and the bench took 7.8 s o
 (run Q2). From ngspice's 0 V the first Newton step puts up to 1.65 V across base-emitter and
 base-collector junctions, and the HBTs' thermal nodes go NaN. The benches and the vce check
 now also start every HBT terminal near its level. Bases start at VCM, emitters 0.68 V under
-it (VBE at 1.6 uA, tt, 27 C) and collectors 0.5 V over their emitters. The node list comes from
-the schematic through the vce check's netlist reader (taflay/benches.py). In run Q1 every run
-of every bench converged, and bp took 2.9 s. Only the runs at slow_hot, slow_cold and fast_hot
-still needed gmin stepping, in each of the five benches.
+it (VBE at 1.6 uA, tt, 27 C) and collectors 0.5 V over their emitters. The node list comes
+from the schematic through the vce check's netlist reader (taflay/benches.py). In run Q1
+every run of every bench converged, and bp took 2.9 s. Only the runs at slow_hot, slow_cold
+and fast_hot still needed gmin stepping, in each of the five benches.
 
 Two probe runs of `signoff run signoff/biquad.toml` on uncommitted trees, not kept, showed
-how fragile the start is. With the earlier start, the cascode_removed copy found no operating
-point at slow_hot, so the fault was not caught. With emitters at 0.85 V, samples 18 and 30
-found none. The start does not yet converge directly at every corner, as the plan asks. That
-work belongs to the VDTAs' extraction step.
+how fragile the start is. With the earlier start, the cascode_removed copy found no
+operating point at slow_hot, so the fault was not caught. With emitters at 0.85 V, samples
+18 and 30 found none. The start does not yet converge directly at every corner, as the plan
+asks. That work belongs to the VDTAs' extraction step.
 
 ## 8. The fault gm4_tail_doubled
 
 tests/faults/gm4_tail_doubled.patch moves gm4's tail from 1:4 to 1:8 in taflay/design.py.
 VDTA2's second section becomes the cell ota_t8 in both views while the other sections keep
-ota and ota2. A section's PMOS loads are ratio/2 units of its IB reference, so ota_t8's loads
-carry IT/2 of the doubled tail. With two units, as before this study, the loads starved the
-collectors. In a probe run of the sign-off on an uncommitted tree, not kept, the filter then
-lost its operating point, and the fault was caught only by runs that gave no value. On the patched schematic at tt the bp deck reads Q = 0.347 and f0 =
-1.636 MHz (run Q3; eq. (8) gives Q = 0.3528). signoff's faults check fails
-spec:q_butterworth at all five corners, with Q from 0.3436 (fast_cold) to 0.3552 (slow_hot)
-(run Q4). cascode_removed stays caught in the same check, at 2.25 to 2.37 V of VCE.
+ota and ota2. A section's PMOS loads are ratio/2 units of its IB reference, so ota_t8's
+loads carry IT/2 of the doubled tail. With two units, as before this study, the loads
+starved the collectors. In a probe run of the sign-off on an uncommitted tree, not kept, the
+filter then lost its operating point, and the fault was caught only by runs that gave no
+value. On the patched schematic at tt the bp deck reads Q = 0.347 and f0 = 1.636 MHz (run
+Q3; eq. (8) gives Q = 0.3528). signoff's faults check fails spec:q_butterworth at all five
+corners, with Q from 0.3436 (fast_cold) to 0.3552 (slow_hot) (run Q4). cascode_removed stays
+caught in the same check, at 2.25 to 2.37 V of VCE.
 
 ## 9. Open
 
