@@ -132,6 +132,48 @@ def test_tune_reads_eq8_at_every_k(tmp_path):
     assert f["q_max"] == max(p[2] for p in points)
 
 
+GM1_LAW = "BZ1  VCM  N1   I = {gm1} * v(IB1) / ({ib1} * {rsense})"
+GM2_LAW = "BX1  IN1  VCM  I = {gm2} * v(IB2) / ({ib2} * {rsense})"
+
+
+def law(text: str, old: str, new: str) -> str:
+    assert old in text, "ideal_biquad.sp has changed shape"
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_tune_picks_f0_ends_in_both_orders(tmp_path, falling):
+    # gm1 and gm2 against IB in place of with it: f0 falls with k, its least at the last k
+    text = cell()
+    if falling:
+        text = law(text, GM1_LAW, "BZ1  VCM  N1   I = {gm1} * ({ib1} * {rsense}) / v(IB1)")
+        text = law(text, GM2_LAW, "BX1  IN1  VCM  I = {gm2} * ({ib2} * {rsense}) / v(IB2)")
+    points, f = tune(tmp_path, text)
+    f0s = [p[1] for p in points]
+    assert f0s == sorted(f0s, reverse=falling)
+    assert (f["f0_low_mhz"], f["f0_high_mhz"]) == (min(f0s), max(f0s))
+    ends = [eq8(k=k if not falling else 1 / k)[0] for k in (benches.TUNING[0], benches.TUNING[-1])]
+    assert f["f0_low_mhz"] == pytest.approx(min(ends), rel=0.01)
+    assert f["f0_high_mhz"] == pytest.approx(max(ends), rel=0.01)
+
+
+@pytest.mark.parametrize("follows", ["gm1", "gm2"])
+def test_tune_picks_q_ends_in_both_orders(tmp_path, follows):
+    # the other of gm1 and gm2 fixed: Q goes as sqrt(gm1 / gm2), rising with k or falling
+    if follows == "gm1":
+        text = law(cell(), GM2_LAW, "BX1  IN1  VCM  I = {gm2}")
+        ends = [eq8()[1] * k ** 0.5 for k in (benches.TUNING[0], benches.TUNING[-1])]
+    else:
+        text = law(cell(), GM1_LAW, "BZ1  VCM  N1   I = {gm1}")
+        ends = [eq8()[1] / k ** 0.5 for k in (benches.TUNING[0], benches.TUNING[-1])]
+    points, f = tune(tmp_path, text)
+    qs = [p[2] for p in points]
+    assert qs.index(min(qs)) != qs.index(max(qs))
+    assert (f["q_min"], f["q_max"]) == (min(qs), max(qs))
+    assert f["q_min"] == pytest.approx(min(ends), rel=0.01)
+    assert f["q_max"] == pytest.approx(max(ends), rel=0.01)
+
+
 def test_ideal_cell_has_the_design_bias():
     for n, section in ((1, "gm1"), (2, "gm2")):
         value = re.search(rf"ib{n}=(\S+)u", IDEAL).group(1)

@@ -13,7 +13,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from taflay import benches
-from taflay.benches import VCM
 
 ROOT        = Path(__file__).resolve().parents[2]
 BIAS_SOURCE = ROOT / "benches" / "bias_source.sp"
@@ -187,7 +186,7 @@ def deck(hbts: list[Hbt], top: str, nets: list[str], header: Path, netlist: Path
         "",
         f"VDD  VDD  0    {vdd}",
         "VSS  VSS  0    0",
-        f"VCM  VCM  0    {VCM}",
+        f"VCM  VCM  0    {benches.VCM}",
         "VOUT IOUT VCM  0",
         "XB   IB1 IB2 IB3 IB4 VDD VSS bias_source",
         f"XDUT {' '.join(nets)} {top}",

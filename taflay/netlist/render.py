@@ -68,9 +68,9 @@ def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = Non
     if not isinstance(r, int) or r <= 0:
         raise design.DesignError(f"tail ratio must be a positive integer, got {r!r}")
     s = size or sizing.chosen()
-    load_units(r)
     return _env().get_template(template).render(name=cell_name(base, r), ratio=r, s=s,
-                                                tails=tails, per_side=PER_SIDE[base])
+                                                tails=tails, per_side=PER_SIDE[base],
+                                                load_units=load_units(r))
 
 
 def _section(section: str, size: sizing.Sizing | None) -> str:

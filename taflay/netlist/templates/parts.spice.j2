@@ -16,7 +16,7 @@ XQ{{ qb }}{{ u }} {{ c2 }} INN {{ e }} VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMC{{ n }} {{ out }} VCAS {{ c }} VSS sg13_hv_nmos w={{ s.cas_w }}u l={{ s.cas_l }}u ng=1 m=1
 {%- endmacro %}
 {%- macro load(n, out) %}
-{%- for u in "ABCDEFGH"[:ratio // 2] %}
+{%- for u in "ABCDEFGH"[:load_units] %}
 XML{{ n }}{{ u }} XL{{ n }}{{ u }} VBP VDD VDD sg13_hv_pmos w={{ s.p_w }}u l={{ s.p_l }}u ng=1 m=1
 XMLC{{ n }}{{ u }} {{ out }} VBPC XL{{ n }}{{ u }} VDD sg13_hv_pmos w={{ s.pc_w }}u l={{ s.pc_l }}u ng=1 m=1
 {%- endfor %}
