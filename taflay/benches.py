@@ -5,6 +5,7 @@
 models, temperature, seeds and cells."""
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -28,16 +29,22 @@ OPEN    = "1e12"    # ohm, an input left open
 # IB1 = IB2 = k x nominal: 11 points log-spaced from 0.40 to 2.50, k = 1 among them
 TUNING  = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(11))
 
-# Operating-point start: the bias diodes near their level, the filter nodes at VCM, every
-# HBT's terminals near their levels, and a leak of 1 Tohm from every node to ground. From
-# ngspice's own start of 0 V the first Newton step forward-biases base-emitter and
-# base-collector junctions by up to 1.65 V and the HBTs' thermal nodes go NaN.
+# Operating-point start. ngspice's first Newton step puts every npn13G2 junction at its
+# critical voltage, about 18 mA a device, and the thermal nodes that this heats go NaN
+# unless the nodeset holds them at zero rise; a collector cascode whose gate starts
+# under its collector is off, and the collector node then floats. So the start holds the
+# bias diodes near their level, the filter nodes at VCM, every HBT's terminals near their
+# levels and its thermal node at 0 K, and VCAS at the replica's level, with a leak of
+# 1 Tohm from every node to ground.
 RSHUNT  = "1e12"
 VBE     = 0.68     # V, an npn13G2 at 1.6 uA, tt, 27 C
 VCE     = 0.5      # V, the collector over its emitter, as the VCAS replica sets it
+VCAS_AT = 2.45     # V, the replica's VCAS at tt
 NODESET = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
                    [f"v(in{n})={VCM}" for n in range(1, 4)])
 SUPPLIES = ("0", "vdd", "vss", "vcm")
+THERMAL = "t"      # the kit's npn13G2 subcircuit names its thermal node t
+VCAS_NET = re.compile(r"(^|.*[._])vcas$")
 
 
 def hbt_start(hbts) -> str:
@@ -53,12 +60,27 @@ def hbt_start(hbts) -> str:
                     if node.lower() not in ports)
 
 
-def biquad_start() -> str:
-    """The biquad's whole nodeset, its inner nodes named as ngspice names them under XDUT."""
+def start(text: str, top: str = "biquad") -> str:
+    """The whole nodeset for a netlist of top, schematic or extracted, its inner nodes named
+    as ngspice names them under XDUT."""
     from taflay.checks import vce
+    cells = vce.parse(text)
+    hbts = [h for h in vce.flatten(cells, top) if not h.dummy]
+    if not hbts:
+        raise vce.VceError(f"no npn13G2 below {top} to start")
+    thermal = [f"v({vce.TOP}.{h.name}.{THERMAL})=0" for h in hbts]
+    nets = set()
+    for _, net, number, tokens in vce.walk(cells, top):
+        if tokens[0][0].lower() == "x":
+            nets.update(net(n) for n in vce.instance(number, tokens)[0])
+    vcas = [f"v({n})={VCAS_AT:.2f}" for n in sorted(nets) if VCAS_NET.match(n)]
+    return " ".join([NODESET, hbt_start(hbts)] + thermal + vcas)
+
+
+def biquad_start() -> str:
+    """The start of the biquad's schematic."""
     from taflay.netlist import render
-    hbts = vce.flatten(vce.parse(render.render_biquad()), render.TOP)
-    return NODESET + " " + hbt_start(h for h in hbts if not h.dummy)
+    return start(render.render_biquad(), render.TOP)
 
 
 def ib_per_kelvin(section: str) -> float:
@@ -66,8 +88,10 @@ def ib_per_kelvin(section: str) -> float:
     return design.bias(section, 0.0) / (design.T0)
 
 
-def decks() -> dict[str, dict]:
-    biquad = dict(vcm=VCM, rshunt=RSHUNT, nodeset=biquad_start(), points=POINTS)
+def decks(nodeset: str | None = None) -> dict[str, dict]:
+    """Each deck's values; the biquad's decks start from `nodeset`, by default the start of
+    its schematic."""
+    biquad = dict(vcm=VCM, rshunt=RSHUNT, nodeset=nodeset or biquad_start(), points=POINTS)
     return {
         "ota": dict(cell="ota", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm1")),
         "ota2": dict(cell="ota2", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm3")),
@@ -83,14 +107,18 @@ def decks() -> dict[str, dict]:
     }
 
 
-def write_all(out: Path) -> list[Path]:
+def render(template: str, values: dict) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template(f"{template}.sp.j2").render(**values)
+
+
+def write_all(out: Path, nodeset: str | None = None) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, values in decks().items():
+    for name, values in decks(nodeset).items():
         path = out / f"{name}.sp"
-        path.write_text(env.get_template(f"{name}.sp.j2").render(**values))
+        path.write_text(render(name, values))
         written.append(path)
     return written
 

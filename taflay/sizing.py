@@ -37,6 +37,13 @@ def chosen() -> Sizing:
 
 
 @dataclass(frozen=True)
+class Bypass:
+    w: float        # sg13_hv_pmos unit, gate on the bias net, channel on VDD
+    l: float
+    units: int      # on each of VBP and VBPC
+
+
+@dataclass(frozen=True)
 class Resistors:
     w: float        # rppd width, both resistors
     l1: float       # R1 = 1/G1, 13.00 kohm at tt
@@ -57,6 +64,10 @@ class Capacitors:
     units1: int     # C1
     units2: int     # C2
 
+
+# A section's VBP and VBPC each hold 3 units of 10 x 6 um to VDD: 0.77 pF at tt, 4.3 fF/um2
+# of gate at VBP's 1.15 V under VDD (doc/studies/vdta.md, section 4).
+BYPASS = Bypass(w=10.0, l=6.0, units=3)
 
 # rppd at tt is 260 ohm/sq over w + 0.012 um plus 35 ohm um / w a head (the kit's model),
 # 256.9 ohm/sq and 35 ohm at w = 1 um, so these lengths give 13.001 and 25.580 kohm;

@@ -14,15 +14,18 @@ ERROR = re.compile(r"^\s*error\b|\bfailed!", re.IGNORECASE | re.MULTILINE)
 CORNERS = {"tt": ("tt", "typ"), "slow": ("ss", "wcs"), "fast": ("ff", "bcs")}
 
 
-def header(corner: str = "tt", temp: float = 27) -> str:
-    """The kit's corner libraries for MOS, HBT, resistors and capacitors."""
+def header(corner: str = "tt", temp: float = 27, seed: int | None = None) -> str:
+    """The kit's corner libraries for MOS, HBT, resistors and capacitors; with a seed, their
+    mismatch forms drawn from it, as signoff draws a sample."""
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: no kit models"
     mos, other = CORNERS[corner]
-    return "\n".join([f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
-                      f".lib {MODELS}/cornerHBT.lib hbt_{other}",
-                      f".lib {MODELS}/cornerRES.lib res_{other}",
-                      f".lib {MODELS}/cornerCAP.lib cap_{other}",
-                      f".temp {temp}"])
+    tail = "" if seed is None else "_mismatch"
+    lines = [f".lib {MODELS}/cornerMOShv.lib mos_{mos}{tail}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{other}{tail}",
+             f".lib {MODELS}/cornerRES.lib res_{other}{tail}",
+             f".lib {MODELS}/cornerCAP.lib cap_{other}{tail}",
+             f".temp {temp}"]
+    return "\n".join(lines + ([] if seed is None else [f".option seed={seed}"]))
 
 
 def output(folder: Path, deck: str) -> str:

@@ -73,14 +73,16 @@ def test_unknown_section_is_an_error():
 
 @pytest.mark.parametrize("base", ["ota", "ota2"])
 def test_each_line_lands_once_a_track(base):
-    """A via3 a track of the net: E1 joins the tail and the pair, VBPC the tail and the
-    load, C1 the pair and its cascode."""
+    """A via3 a track of the net: E1 joins the tail and the pair, VBPC the tail, the load
+    and the bypass, VBP the load and the bypass, C1 the pair and its cascode."""
     cell = ota.build(base)
     vias = len(re.findall(r"^paint via3$", cell.tcl, re.M))
     npairs, loads = (1, 2) if base == "ota" else (2, 3)
     # INP and INN a strap each a pair; OP, ON.. the cascode and the load; IB; VCAS; E the
-    # tail and its pair; VBPC the tail and the load; each collector the pair and a cascode
-    expect = 2 * npairs + 2 * loads + 1 + 1 + 2 * npairs + 2 + 2 * 2 * npairs
+    # tail and its pair; VBPC the tail, the load and the bypass; VBP the load and the bypass;
+    # each collector the pair and a cascode
+    expect = 2 * npairs + 2 * loads + 1 + 1 + 2 * npairs + 3 + 2 + 2 * 2 * npairs
     if base == "ota2":
-        expect += 2  # VDD: the unloaded cascode's drain, and the stack on the load's rail
+        expect += 3  # VDD: the unloaded cascode's drain, and stacks on the load's and the
+        # bypass's rails
     assert vias == expect

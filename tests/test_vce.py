@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from taflay import benches
 from taflay.checks import vce
 from tests import ngspice
 
@@ -111,9 +112,10 @@ def test_failed_simulation(tmp_path):
 
 def test_time_out(tmp_path, header, monkeypatch):
     monkeypatch.setattr(vce, "TIMEOUT", 1e-3)
-    cells = vce.parse((CASES / "vce_known.spice").read_text())
-    hbts = vce.flatten(cells, "biquad")
-    text = vce.deck(hbts, "biquad", list(vce.NETS), header, CASES / "vce_known.spice", 3.3)
+    netlist = (CASES / "vce_known.spice").read_text()
+    hbts = vce.flatten(vce.parse(netlist), "biquad")
+    text = vce.deck(hbts, "biquad", list(vce.NETS), header, CASES / "vce_known.spice", 3.3,
+                    benches.start(netlist))
     with pytest.raises(vce.VceError, match="ran past"):
         vce.simulate(tmp_path, text)
 
@@ -177,7 +179,8 @@ def test_values():
 
 def test_deck(tmp_path):
     hbts = [vce.Hbt("xqa", "xdut.c", "vcm", "0")]
-    text = vce.deck(hbts, "biquad", list(vce.NETS), tmp_path / "h", tmp_path / "n", 3.3)
+    start = benches.NODESET + " " + benches.hbt_start(hbts)
+    text = vce.deck(hbts, "biquad", list(vce.NETS), tmp_path / "h", tmp_path / "n", 3.3, start)
     assert f".include {ROOT / 'benches' / 'bias_source.sp'}" in text
     assert "XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad" in text
     assert "VOUT IOUT VCM  0" in text

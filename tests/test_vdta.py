@@ -7,7 +7,7 @@ from collections import Counter
 import pytest
 
 from taflay import design
-from taflay.layout.blocks import vdta
+from taflay.layout.blocks import ota, vdta
 from taflay.layout.tcl import LayoutError, Rect
 from taflay.netlist import render
 from tests.test_ota_layout import kit_devices
@@ -194,3 +194,74 @@ def test_channel_joins_each_net_and_runs_ports_to_the_left_edge():
     assert buses["B"][0].x0 == 0.0
     a_bus = next(r for r in rects if r.layer == "metal5" and r.x0 > 0)
     assert a_bus.x0 < 5.0 and a_bus.x1 > 7.0
+
+
+# ------------------------------------------------------------------------------------------
+# VCM between a VDD-tied output's bus and the filter nodes
+# ------------------------------------------------------------------------------------------
+
+def test_outputs_tied_to_vdd_are_read_from_the_biquad():
+    assert vdta.tied("vdta1") == ("ZN", "XP")
+    assert vdta.tied("vdta2") == ("XN",)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_tied_bus_takes_the_top_with_vcm_under_it(reverse):
+    # unshielded, VCM and X (both seen below only) go by name, VCM under X, X beside T
+    below = [("VCM", line(1.0)), ("VCM", line(2.0)), ("X", line(3.0)), ("X", line(9.0))]
+    above = [("T", line(5.0))]
+    if reverse:
+        below.reverse()
+    assert vdta._order(below, above, {"T"}) == ["VCM", "X", "T"]
+    assert vdta._order(below, above, {"T"}, ("T",)) == ["X", "VCM", "T"]
+
+
+def test_the_shield_spans_the_tied_bus():
+    rects, buses = vdta._channel(10.0, [("F", line(2.0)), ("F", line(9.0)),
+                                        ("VCM", line(4.0))],
+                                 [("T", line(12.0, 16.0, 20.0))], {"T"}, ("T",))
+    tied = buses["T"][0]
+    shield = next(r for r in rects if r.layer == "metal5"
+                  and abs(r.cy - (tied.cy - vdta.BUS_PITCH)) < 1e-6)
+    assert shield.x0 == 0.0 and shield.x1 >= tied.x1
+
+
+def test_a_tied_bus_with_no_vcm_line_is_an_error():
+    with pytest.raises(LayoutError, match="no VCM line to shield T"):
+        vdta._order([("F", line(1.0)), ("F", line(3.0))], [("T", line(5.0))], {"T"}, ("T",))
+
+
+def test_a_tied_bus_that_must_stay_low_is_an_error():
+    # T's line from below shares x with F's from above, so T must lie under F
+    below = [("T", line(5.0)), ("VCM", line(1.0))]
+    above = [("F", line(5.0)), ("F", line(8.0))]
+    with pytest.raises(LayoutError, match="cross once T take the top"):
+        vdta._order(below, above, {"T"}, ("T",))
+
+
+@pytest.mark.parametrize("name", ["vdta1", "vdta2"])
+def test_no_filter_bus_lies_beside_a_vdd_tied_bus(name):
+    """In both channels of the drawn VDTA a tied output's bus has only VCM's or another
+    tied bus beside it."""
+    first, second = render.VDTAS[name]
+    x1 = ota.build(render.SECTIONS[first], first)
+    x2 = ota.build(render.SECTIONS[second], second)
+    rep = vdta.band(f"{name}_rep", max(x1.width, x2.width))
+    nets1, nets2 = vdta.SECTION_NETS[name]
+    band = {n: n for n in vdta.BAND_PORTS + [vdta.PASS]}
+    ports = vdta.vdta_ports(name)
+    ports_a = {n for n in ports if n not in vdta.CHANNEL_B_PORTS and n not in ("VDD", "VSS")}
+    tied = vdta.tied(name)
+    seen = []
+    for below, above, channel in (
+            (vdta._ends(x1, 0, 0, nets1), vdta._ends(rep, 0, 0, band), ports_a),
+            (vdta._ends(rep, 0, 0, band), vdta._ends(x2, 0, 0, nets2),
+             set(vdta.CHANNEL_B_PORTS))):
+        mine = tuple(n for n in tied if n in channel)
+        order = vdta._order(below, above, channel, mine)
+        for i, net in enumerate(order):
+            if net in tied:
+                seen.append(net)
+                beside = order[max(i - 1, 0):i] + order[i + 1:i + 2]
+                assert set(beside) <= set(tied) | {"VCM"}, (net, order)
+    assert sorted(seen) == sorted(tied)

@@ -11,7 +11,7 @@ XB   IB1 IB2 IB3 IB4 VDD VSS bias_source
 XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad
 .include $ROOT/benches/bias_source.sp
 
-* ngspice finds no operating point from its own start, but does with these two lines
+* from ngspice's own start the op needs gmin stepping; from this one Newton converges
 .options rshunt={{ rshunt }}
 .nodeset {{ nodeset }}
 {%- endmacro %}

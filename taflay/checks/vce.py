@@ -9,7 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from taflay import benches
@@ -54,9 +54,10 @@ class Hbt:
 
 @dataclass
 class Cell:
-    name:      str
-    ports:     list[str]
-    instances: list[tuple[int, list[str]]]
+    name:       str
+    ports:      list[str]
+    instances:  list[tuple[int, list[str]]]
+    capacitors: list[tuple[int, list[str]]] = field(default_factory=list)
 
 
 # ------------------------------------------------------------------------------------------
@@ -108,6 +109,8 @@ def parse(text: str) -> dict[str, Cell]:
             cell.instances.append((number, tokens))
         elif len(tokens) - 1 < FIELDS.get(word[0], math.inf):
             raise VceError(f"line {number}: element {tokens[0]} not understood")
+        elif word[0] == "c":
+            cell.capacitors.append((number, tokens))
     if cell is not None:
         raise VceError(f"end of netlist inside .subckt {cell.name}")
     return cells
@@ -121,13 +124,15 @@ def instance(number: int, tokens: list[str]) -> tuple[list[str], str]:
     return fields[:-1], fields[-1]
 
 
-def flatten(cells: dict[str, Cell], top: str) -> list[Hbt]:
-    """Every npn13G2 below top, its pins named as ngspice names them under XDUT."""
+def walk(cells: dict[str, Cell], top: str):
+    """(path, net, number, tokens) for every element below top that is no subcircuit of
+    the netlist: its kit devices, then its capacitors, depth first in line order. path is
+    the prefix below the top (x1.x2.), net names a local node as ngspice names it under
+    XDUT."""
     if top.lower() not in cells:
         raise VceError(f"no .subckt {top} in the netlist")
-    hbts: list[Hbt] = []
 
-    def walk(cell: Cell, path: str, nets: dict[str, str], stack: tuple[str, ...]):
+    def visit(cell: Cell, path: str, nets: dict[str, str], stack: tuple[str, ...]):
         def net(name: str) -> str:
             if name == GROUND:
                 return GROUND
@@ -135,24 +140,38 @@ def flatten(cells: dict[str, Cell], top: str) -> list[Hbt]:
 
         for number, tokens in cell.instances:
             nodes, model = instance(number, tokens)
-            name = path + tokens[0].lower()
-            if model == HBT:
-                if len(nodes) != HBT_PINS:
-                    raise VceError(f"line {number}: {tokens[0]} has {len(nodes)} nodes, "
-                                   f"{HBT} has {HBT_PINS}")
-                hbts.append(Hbt(name, net(nodes[0]), net(nodes[1]), net(nodes[2])))
-            elif model in cells:
-                inner = cells[model]
-                if model in stack:
-                    raise VceError(f"line {number}: .subckt {model} instantiates itself")
-                if len(nodes) != len(inner.ports):
-                    raise VceError(f"line {number}: {tokens[0]} has {len(nodes)} nodes, "
-                                   f"{model} has {len(inner.ports)} ports")
-                ports = dict(zip(inner.ports, map(net, nodes)))
-                walk(inner, name + ".", ports, stack + (model,))
+            if model not in cells:
+                yield path, net, number, tokens
+                continue
+            inner = cells[model]
+            if model in stack:
+                raise VceError(f"line {number}: .subckt {model} instantiates itself")
+            if len(nodes) != len(inner.ports):
+                raise VceError(f"line {number}: {tokens[0]} has {len(nodes)} nodes, "
+                               f"{model} has {len(inner.ports)} ports")
+            ports = dict(zip(inner.ports, map(net, nodes)))
+            yield from visit(inner, path + tokens[0].lower() + ".", ports, stack + (model,))
+        for number, tokens in cell.capacitors:
+            yield path, net, number, tokens
 
     root = cells[top.lower()]
-    walk(root, "", {port: port for port in root.ports}, (root.name,))
+    yield from visit(root, "", {port: port for port in root.ports}, (root.name,))
+
+
+def flatten(cells: dict[str, Cell], top: str) -> list[Hbt]:
+    """Every npn13G2 below top, its pins named as ngspice names them under XDUT."""
+    hbts: list[Hbt] = []
+    for path, net, number, tokens in walk(cells, top):
+        if tokens[0][0].lower() != "x":
+            continue
+        nodes, model = instance(number, tokens)
+        if model != HBT:
+            continue
+        if len(nodes) != HBT_PINS:
+            raise VceError(f"line {number}: {tokens[0]} has {len(nodes)} nodes, "
+                           f"{HBT} has {HBT_PINS}")
+        hbts.append(Hbt(path + tokens[0].lower(), net(nodes[0]), net(nodes[1]),
+                        net(nodes[2])))
     return hbts
 
 
@@ -175,9 +194,8 @@ def probe(node: str) -> str:
 
 
 def deck(hbts: list[Hbt], top: str, nets: list[str], header: Path, netlist: Path,
-         vdd: float) -> str:
+         vdd: float, nodeset: str) -> str:
     """An operating point of top that prints vceN for the Nth of hbts."""
-    nodeset = benches.NODESET + " " + benches.hbt_start(hbts)
     lines = [
         f"* vce: the operating point of every npn13G2 in {top}",
         f".include {header}",
@@ -191,7 +209,7 @@ def deck(hbts: list[Hbt], top: str, nets: list[str], header: Path, netlist: Path
         "XB   IB1 IB2 IB3 IB4 VDD VSS bias_source",
         f"XDUT {' '.join(nets)} {top}",
         "",
-        "* ngspice finds no operating point from its own start, but does with these two lines",
+        "* from ngspice's own start the op needs gmin stepping; from this one Newton converges",
         f".options rshunt={benches.RSHUNT}",
         f".nodeset {nodeset}",
         "",
@@ -293,7 +311,8 @@ def check(top: str) -> list[str]:
     nets = connect(cells[top.lower()].ports)
 
     folder.mkdir(parents=True, exist_ok=True)
-    vce = values(simulate(folder, deck(active, top, nets, header, netlist, vdd)), active)
+    start = benches.start(text, top)
+    vce = values(simulate(folder, deck(active, top, nets, header, netlist, vdd, start)), active)
     high = max(range(len(vce)), key=vce.__getitem__)
     low = min(range(len(vce)), key=vce.__getitem__)
     return [

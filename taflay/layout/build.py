@@ -44,6 +44,11 @@ GRID: dict[str, tuple[str, dict]] = {
     # cascode: the OTA's are 2 x 0.5 um rows of 2 and 4 units, 1 dummy a side
     "cascode_n3": ("cascode", {"w": 1.0, "l": 0.6, "units": 3, "dummies": 2}),
     "cascode_n1": ("cascode", {"w": 0.5, "l": 0.45, "units": 1, "dummies": 0}),
+    # moscap: two nets of unequal count at the kit's shortest pmos, and the sections' bypass
+    "moscap_ab": ("moscap", {"w": 1.0, "l": 0.4, "units": {"A": 2, "B": 1}}),
+    "moscap_bias": ("moscap", {"w": sizing.BYPASS.w, "l": sizing.BYPASS.l,
+                               "units": {"VBP": sizing.BYPASS.units,
+                                         "VBPC": sizing.BYPASS.units}}),
     # cap_array: a checkerboard of two nets, and the filter's C1 and C2 in 0.1 pF units
     "cap_a2b2": ("cap_array", {"units": {"A": 2, "B": 2}}),
     "cap_c1c2": ("cap_array", {"units": {"C1": sizing.CAPACITORS.units1,

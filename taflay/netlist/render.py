@@ -70,7 +70,8 @@ def render(base: str, ratio: int | None = None, size: sizing.Sizing | None = Non
     s = size or sizing.chosen()
     return _env().get_template(template).render(name=cell_name(base, r), ratio=r, s=s,
                                                 tails=tails, per_side=PER_SIDE[base],
-                                                load_units=load_units(r))
+                                                load_units=load_units(r),
+                                                bypass=sizing.BYPASS)
 
 
 def _section(section: str, size: sizing.Sizing | None) -> str:

@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from taflay import design, sizing
 from taflay.layout import tcl
-from taflay.layout.primitives import cascode, guard_ring, hbt_pair, mirror
+from taflay.layout.primitives import cascode, guard_ring, hbt_pair, mirror, moscap
 from taflay.layout.tcl import VIA, VIA_END, Cell, LayoutError, Rect, snap, via
 from taflay.netlist import render
 
@@ -30,7 +30,7 @@ def _outputs(base: str) -> tuple[list[str], list[tuple[str, str]]]:
 def children(name: str, base: str, ratio: int) -> dict[str, Cell]:
     """The primitives of section `base` drawn as cell `name` (named after it, so that a
     section with another tail ratio gets cells of its own)."""
-    s = sizing.chosen()
+    s, b = sizing.chosen(), sizing.BYPASS
     npairs = len(render.CELLS[base][2])
     loads, units = _outputs(base)
     pair = hbt_pair.build(f"{name}_pair", devices=hbt_pair.pattern(render.PER_SIDE[base]),
@@ -45,6 +45,7 @@ def children(name: str, base: str, ratio: int) -> dict[str, Cell]:
         "load": mirror.build(f"{name}_load", "pmos", s.p_w, s.p_l,
                              [1] + [render.load_units(ratio)] * len(loads),
                              cascode=True, cw=s.pc_w, cl=s.pc_l),
+        "bypass": moscap.build(f"{name}_bypass", b.w, b.l, {"VBP": b.units, "VBPC": b.units}),
     }
 
 
@@ -74,7 +75,7 @@ def build(base: str, section: str | None = None) -> Cell:
     name = render.cell_name(base, ratio)
     c = children(name, base, ratio)
     loads, units = _outputs(base)
-    inner = max(c["tail"].width, c["well"].width, c["cas"].width, c["load"].width)
+    inner = max(c[k].width for k in ("tail", "well", "cas", "load", "bypass"))
     x_axis = snap(SPINE + SIDE_GAP + inner / 2)
     width = snap(2 * (SPINE + SIDE_GAP) + inner)
 
@@ -107,11 +108,14 @@ def build(base: str, section: str | None = None) -> Cell:
     ld = c["load"]
     plan.put(ld, "XLOAD", left(ld), y, {"G": "VBP", "GC": "VBPC", "VDD": "VDD"}
              | {f"D{i + 1}": o for i, o in enumerate(loads)})
-    height = snap(y + ld.height)
+    y = snap(y + ld.height + BAND_GAP)
+    by = c["bypass"]
+    plan.put(by, "XBYPASS", left(by), y, {"VBP": "VBP", "VBPC": "VBPC", "VDD": "VDD"})
+    height = snap(y + by.height)
 
     ports = ["INP", "INN"] + loads + ["IB", "VCAS"]
     centre = ["VCAS"] + [n for u in units for n in u]
-    outer = ["INP", "INN", "IB"] + list(tails) + ["VBPC"]
+    outer = ["INP", "INN", "IB"] + list(tails) + ["VBPC", "VBP"]
     pins = _lines(plan, x_axis, centre, outer, ports, height)
     pins |= _supplies(plan, c, rings, width, height)
     order = render_ports(base)

@@ -35,6 +35,7 @@ CHANNEL_B_PORTS = ("XP", "XN", "IBB", "VCM")
 # the replica band's lines that reach both channels
 BAND_PORTS = ["IBA", "VCAS", "VCM"]
 PASS = "ZP"  # section 1's Z+ output crosses the band to section 2's input
+SHIELD = "VCM"  # the bus that runs between a VDD-tied output's bus and the others
 
 
 # ------------------------------------------------------------------------------------------
@@ -119,18 +120,24 @@ def _ends(cell: Cell, x: float, y: float, nets: dict[str, str]) -> list[tuple[st
             for r in rs if r.layer == "metal4"]
 
 
-def _order(below: list, above: list, ports: set[str]) -> list[str]:
+def _order(below: list, above: list, ports: set[str], tied: tuple[str, ...] = ()) -> list[str]:
     """The nets that get a bus, from the lowest. A net gets one where it has two lines or is
     a port of the channel. Where a line from below and one from above of two nets share an
     x, the net from below takes the lower bus, so that their extensions never meet; other
-    nets seen only below go low and those seen only above go high."""
+    nets seen only below go low and those seen only above go high. Outputs that the biquad
+    ties to VDD (`tied`) take the top buses with VCM's bus under them, so that no filter
+    node's bus lies beside a bus on VDD."""
     count: dict[str, int] = {}
     sides: dict[str, set[str]] = {}
     for side, lines in (("below", below), ("above", above)):
         for net, _ in lines:
             count[net] = count.get(net, 0) + 1
             sides.setdefault(net, set()).add(side)
-    routed = [n for n in count if count[n] > 1 or n in ports]
+    routed = [n for n in count if count[n] > 1 or n in ports or n in tied]
+    if tied and SHIELD not in count:
+        raise LayoutError(f"channel: no {SHIELD} line to shield {', '.join(tied)}")
+    if tied and SHIELD not in routed:
+        routed.append(SHIELD)
     under = {n: set() for n in routed}  # net -> nets whose bus must lie under its own
     for a, ra in below:
         for b, rb in above:
@@ -148,18 +155,28 @@ def _order(below: list, above: list, ports: set[str]) -> list[str]:
             left = [n for n in routed if n not in order]
             raise LayoutError(f"channel: the lines of {', '.join(left)} cross each other")
         order.append(min(ready, key=rank))
+    if tied:
+        top = [SHIELD] + [n for n in order if n in tied]
+        order = [n for n in order if n not in top] + top
+        for i, n in enumerate(order):
+            if not under[n] <= set(order[:i]):
+                raise LayoutError(f"channel: the lines of {n} and "
+                                  f"{', '.join(sorted(under[n] - set(order[:i])))} cross "
+                                  f"once {', '.join(tied)} take the top")
     return order
 
 
-def channel_height(below: list, above: list, ports: set[str]) -> float:
-    return snap(2 * CHANNEL_EDGE + (len(_order(below, above, ports)) - 1) * BUS_PITCH)
+def channel_height(below: list, above: list, ports: set[str], tied: tuple = ()) -> float:
+    return snap(2 * CHANNEL_EDGE + (len(_order(below, above, ports, tied)) - 1) * BUS_PITCH)
 
 
-def _channel(y0: float, below: list, above: list, ports: set[str]) -> tuple[list, dict]:
+def _channel(y0: float, below: list, above: list, ports: set[str],
+             tied: tuple = ()) -> tuple[list, dict]:
     """Buses between two cells: `below` lines end at y0, `above` lines start at the
-    channel's top. Returns the shapes and each port's bus."""
-    order = _order(below, above, ports)
-    y1 = snap(y0 + channel_height(below, above, ports))
+    channel's top. Returns the shapes and each port's bus. The shield's bus spans the
+    tied buses as well as its own lines."""
+    order = _order(below, above, ports, tied)
+    y1 = snap(y0 + channel_height(below, above, ports, tied))
     bus_y = {n: snap(y0 + CHANNEL_EDGE + i * BUS_PITCH) for i, n in enumerate(order)}
 
     rects, extensions, xs = [], [], {n: [] for n in order}
@@ -184,8 +201,9 @@ def _channel(y0: float, below: list, above: list, ports: set[str]) -> tuple[list
     buses = {}
     for net in order:
         cy = bus_y[net]
-        x0 = 0.0 if net in ports else snap(min(xs[net]) - VIA_END)
-        bus = Rect("metal5", x0, snap(cy - BUS_W / 2), snap(max(xs[net]) + VIA_END),
+        span = xs[net] + ([x for t in tied for x in xs[t]] if tied and net == SHIELD else [])
+        x0 = 0.0 if net in ports or (tied and net == SHIELD) else snap(min(span) - VIA_END)
+        bus = Rect("metal5", x0, snap(cy - BUS_W / 2), snap(max(span) + VIA_END),
                    snap(cy + BUS_W / 2))
         rects.append(bus)
         if net in ports:
@@ -212,21 +230,26 @@ def build(name: str) -> Cell:
     order = vdta_ports(name)
     ports_a = {n for n in order if n not in CHANNEL_B_PORTS and n not in ("VDD", "VSS")}
     ports_b = set(CHANNEL_B_PORTS)
+    on_vdd = tied(name)
+    tied_a = tuple(n for n in on_vdd if n in ports_a)
+    tied_b = tuple(n for n in on_vdd if n in ports_b)
     rep_nets = {n: n for n in BAND_PORTS + [PASS]}
 
     places, rects, pins = [], [], {}
     y_rep = snap(x1.height + channel_height(_ends(x1, 0, 0, nets1), _ends(rep, 0, 0, rep_nets),
-                                            ports_a))
+                                            ports_a, tied_a))
     y_b = snap(y_rep + rep.height)
     y_x2 = snap(y_b + channel_height(_ends(rep, 0, 0, rep_nets), _ends(x2, 0, 0, nets2),
-                                     ports_b))
+                                     ports_b, tied_b))
     height = snap(y_x2 + x2.height)
     rects_a, buses_a = _channel(x1.height, _ends(x1, 0, 0, nets1),
-                                _ends(rep, 0, y_rep, rep_nets), ports_a)
+                                _ends(rep, 0, y_rep, rep_nets), ports_a, tied_a)
     rects_b, buses_b = _channel(y_b, _ends(rep, 0, y_rep, rep_nets),
-                                _ends(x2, 0, y_x2, nets2), ports_b)
+                                _ends(x2, 0, y_x2, nets2), ports_b, tied_b)
     rects += rects_a + rects_b
     pins |= buses_a | buses_b
+    if SHIELD in buses_a and SHIELD in buses_b:  # one port shape is enough
+        del buses_a[SHIELD]
 
     for cell, inst, y in ((x1, "X1", 0.0), (rep, "XREP", y_rep), (x2, "X2", y_x2)):
         places.append(tcl.place(cell.name, inst, 0.0, y))
@@ -244,6 +267,20 @@ def build(name: str) -> Cell:
     body = "\n".join(places + [tcl.paint_all(sorted(rects, key=ota._cut_last)),
                                tcl.ports(pins, order)])
     return Cell(name, body, width, height, pins, "", [x1, rep, x2])
+
+
+def tied(name: str) -> tuple[str, ...]:
+    """The VDTA's outputs that the biquad's schematic ties to VDD, in pin order."""
+    ports = vdta_ports(name)
+    for line in render.render_biquad().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and fields[-1] == name:
+            nodes = fields[1:-1]
+            if len(nodes) != len(ports):
+                raise LayoutError(f"the biquad's {fields[0]} has {len(nodes)} nodes, {name} "
+                                  f"has {len(ports)} pins")
+            return tuple(p for p, n in zip(ports, nodes) if n == "VDD" and p != "VDD")
+    raise LayoutError(f"the biquad's schematic has no instance of {name}")
 
 
 def vdta_ports(name: str) -> list[str]:

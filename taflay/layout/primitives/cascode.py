@@ -4,7 +4,8 @@
 from __future__ import annotations
 
 from taflay.layout.primitives.mirror import (DIFF_X, GAP, KINDS, POLY_END, STRIP, TAP_GAP,
-                                            TAP_H, W_MIN, _column, _rail, _tie, _track, _Unit)
+                                            TAP_H, _column, _rail, _tie, _track, _Unit,
+                                            check_unit)
 from taflay.layout.tcl import (VIA, VIA_END, Cell, LayoutError, Rect, gencell, paint_all,
                                ports, snap, via)
 
@@ -15,15 +16,7 @@ CUTS = ("psc", "via1", "via2")
 def _check(name, w, l, units, dummies):
     def fail(msg):
         raise LayoutError(f"cascode {name}: {msg}")
-    for what, v in (("w", w), ("l", l)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
-            fail(f"{what} must be a positive length in um, got {v!r}")
-        if abs(v * 100 - round(v * 100)) > 1e-6:
-            fail(f"{what} {v} um is not a multiple of 0.01 um (its half must be on the grid)")
-    if w < W_MIN:
-        fail(f"w {w} um is below {W_MIN} um, where the generator's unit changes shape")
-    if l < KIND.l_min:
-        fail(f"l {l} um is below the kit's {KIND.l_min} um for {KIND.device}")
+    check_unit(fail, KIND, w, l)
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         fail(f"units must be a positive integer, got {units!r}")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:

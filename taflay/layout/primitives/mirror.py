@@ -53,6 +53,19 @@ KINDS = {
 }
 
 
+def check_unit(fail, kind: Kind, w, l):
+    """A unit's W and L: positive, on the half grid, and within the generator and the kit."""
+    for what, v in (("w", w), ("l", l)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+            fail(f"{what} must be a positive length in um, got {v!r}")
+        if abs(v * 100 - round(v * 100)) > 1e-6:
+            fail(f"{what} {v} um is not a multiple of 0.01 um (its half must be on the grid)")
+    if w < W_MIN:
+        fail(f"w {w} um is below {W_MIN} um, where the generator's unit changes shape")
+    if l < kind.l_min:
+        fail(f"l {l} um is below the kit's {kind.l_min} um for {kind.device}")
+
+
 def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl):
     def fail(msg):
         raise LayoutError(f"mirror {name}: {msg}")

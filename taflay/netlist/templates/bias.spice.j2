@@ -10,3 +10,10 @@ XMB IB IB VSS VSS sg13_hv_nmos w={{ s.n_w }}u l={{ s.n_l }}u ng=1 m=1
 XMT{{ loop.index }} {{ e }} IB VSS VSS sg13_hv_nmos w={{ s.n_w }}u l={{ s.n_l }}u ng=1 m={{ ratio }}
 {%- endfor %}
 XMR VBPC IB VSS VSS sg13_hv_nmos w={{ s.n_w }}u l={{ s.n_l }}u ng=1 m=1
+* bypass of VBP and VBPC: {{ bypass.units }} sg13_hv_pmos gates each, their channels on VDD
+{%- for n in range(bypass.units) %}
+XMBP{{ n + 1 }} VDD VBP VDD VDD sg13_hv_pmos w={{ bypass.w }}u l={{ bypass.l }}u ng=1 m=1
+{%- endfor %}
+{%- for n in range(bypass.units) %}
+XMBC{{ n + 1 }} VDD VBPC VDD VDD sg13_hv_pmos w={{ bypass.w }}u l={{ bypass.l }}u ng=1 m=1
+{%- endfor %}
