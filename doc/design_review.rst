@@ -9,8 +9,10 @@ Design review cases
 --------
 
 The plan of the biquad ("taflay, architecture of the current-mode TISO VDTA biquad on
-SG13G2") had two reviews. The first, by reading before any code, found DR-1 to DR-17. The
+SG13G2") had three reviews. The first, by reading before any code, found DR-1 to DR-17. The
 second read the plan against the first transistor-level sections and found one case, SR-1.
+The third read the layout and extraction step and found DR-18 to DR-22. DR-18 and DR-22
+concern the VDTAs and stand below; DR-19 to DR-21 come with the biquad's layout.
 Each case below keeps its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Where the cover is not built yet, the last column names the
 build step that will add it. tests/test_design_review.py reads this table and fails when a
@@ -23,8 +25,9 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B9 by "CI
-budget" and Q0 to Q4 by "The biquad on its schematic". The table follows.
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B10 by "CI
+budget", Q0 to Q4 by "The biquad on its schematic" and V1 to V4 by "The VDTAs vdta1 and
+vdta2". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +172,28 @@ budget" and Q0 to Q4 by "The biquad on its schematic". The table follows.
        at tt in the OTA section study, run S1; own rows ota_ratio and ota_ratio_mc; own row
        lp_gain_ratio on the lp bench's signed ratio, with
        tests/test_biquad_benches.py::test_inverted_output_passes_the_gain_and_fails_the_ratio.
+   * - DR-18. PSRR fails once the VDTAs are extracted: 26.9 nA (LP) and 27.1 nA (BP) at tt
+       against 20 nA. VBP and VBPC carry 27 to 36 fF each, only 3 to 4 fF of it to VDD, and
+       VDTA1's unused XP bus runs beside IN1.
+     - high
+     - Each section holds VBP and VBPC to VDD with 0.77 pF of sg13_hv_pmos gate each
+       (primitive moscap). The outputs that the biquad ties to VDD take the top buses of their
+       channel, with VCM's bus directly under them.
+     - The VDTA study, runs V2 (the layouts without the bypass) and V3 (with it), the psrr
+       bench on the extracted VDTAs at five corners and 30 samples;
+       tests/test_moscap.py::test_bypass_value_against_gate_area;
+       tests/test_vdta.py::test_no_filter_bus_lies_beside_a_vdd_tied_bus. The psrr bench on
+       the extracted biquad comes with its layout (build step 5b).
+   * - DR-22. The operating point converges only by true gmin stepping, about 2,200
+       iterations and 7.8 s an op on the extracted VDTAs.
+     - medium
+     - The benches' start holds every active HBT's thermal node at zero rise and VCAS at the
+       replica's level, besides the bias inputs, the filter nodes and the HBT terminals, and
+       is made from whatever netlist of the biquad a bench runs on. The extracted VDTAs'
+       shorted npn13G2 dummies still need gmin stepping at 27 C and over, as one does alone.
+     - tests/test_standin.py::test_start_converges_directly_on_the_schematic and
+       ::test_plan_start_needs_gmin_stepping_on_the_schematic; the VDTA study, runs V3 and
+       V4. ::test_start_converges_directly_on_the_extracted_standin is a listed miss.
 
 3. Left to the designers
 ------------------------

@@ -164,8 +164,9 @@ and fast_hot still needed gmin stepping, in each of the five benches.
 Two probe runs of `signoff run signoff/biquad.toml` on uncommitted trees, not kept, showed
 how fragile the start is. With the earlier start, the cascode_removed copy found no
 operating point at slow_hot, so the fault was not caught. With emitters at 0.85 V, samples
-18 and 30 found none. The start does not yet converge directly at every corner, as the plan
-asks. That work belongs to the VDTAs' extraction step.
+18 and 30 found none. The VDTA study (its section 7) finds the cause and adds the HBTs'
+thermal nodes and VCAS to the start, after which every run on the schematic converges
+directly.
 
 ## 8. The fault gm4_tail_doubled
 
@@ -184,6 +185,5 @@ caught in the same check, at 2.25 to 2.37 V of VCE.
 
 - Every row holds here on the schematic. Its extracted item waits for the biquad layout,
   and signoff/pending keeps one row a row for it.
-- The operating point still needs gmin stepping in 3 of 35 runs a bench (section 7).
 - f0 sits 0.031 MHz off centre towards the fast corners (section 6).
 - The OTA section study's ota2 figures (its runs S1 to S6) were taken with two devices a side.

@@ -56,29 +56,195 @@ The rows ask 0.3 V to 1.0 V. The margin to the lower limit is 0.148 V at slow_co
 the upper one 0.336 V at fast_hot.
 
 The layouts stack section 1, the replica band and section 2, with a channel of Metal5 buses
-between each two, all ports at the left edge. The sign-off run of this change (`make
-signoff`, 8 cores) found both clean in the kit's DRC deck and matched by LVS device for
-device: vdta1 49 devices and 11 ports, 6,984 um^2; vdta2 60 devices and 12 ports,
-10,240 um^2.
+between each two, all ports at the left edge. The sign-off run of commit f9f0c3a (`make
+signoff`, 8 cores), which adds the bypass of section 4, found both clean in the kit's DRC
+deck and matched by LVS device for device: vdta1 61 devices and 11 ports, 8,388 um^2
+(53.08 x 158.02 um); vdta2 80 devices and 12 ports, 14,571 um^2 (79.88 x 182.41 um).
 
 The planted fault cascode_removed takes the ON output's cascode out of the ota cell. In the
-same run signoff's faults check read VCE from 2.25 to 2.37 V, the worst at slow_cold, on
-the collectors whose output the biquad ties to VDD.
+sign-off run of the commit that added this note, signoff's faults check read VCE from 2.25
+to 2.37 V, the worst at slow_cold, on the collectors whose output the biquad ties to VDD.
 
-## 4. Operating point
+## 4. Bias bypass
 
-From its own start ngspice finds no operating point of the biquad at tt and slow_cold: it
-reports NaN on the HBTs' self-heating nodes and every method of its own fails. The vce deck
-therefore starts the bias and input nodes near their levels (`.nodeset`, IB1 to IB4 at
-0.8 V and IN1 to IN3 at VCM) and sets `rshunt=1e12`, a 1 Tohm leak from each node to
-ground, 1.65 pA at VCM. In probe decks (not kept) with the nodesets alone slow_hot failed,
-and with the leak alone tt and slow_cold. With both, every corner converged. The biquad
-study (its section 7) adds every HBT terminal to the start, which the vce deck and the
-biquad's benches share.
+A section's PMOS loads hold IT/2 against VDD only while their gates VBP and VBPC follow
+VDD. Both nets are diode nodes of a reference branch of IT/4, tens of kOhm, so any stray
+capacitance to another net divides the supply ripple, and every load copies the error into
+its output. Each section therefore holds both nets to VDD with sg13_hv_pmos gates whose
+source, drain and well are on VDD (primitive moscap). Its band sits above the load, with
+its VDD rail next to the load's, and the section's Metal4 lines VBP and VBPC reach it as the
+outermost lines.
 
-## 5. Open
+The bypass of one section is the grid cell moscap_bias. Its values follow.
 
-- The two VDTAs take 17,224 um^2 together, against about 7,000 for five sections in the
-  area plan. The bands and channels of the stacked floorplan cost the difference. The
-  area row is a stretch row and the biquad's floorplan is not drawn yet.
+| item | value |
+|---|---|
+| units | 3 of 10 x 6 um on each of VBP and VBPC |
+| capacitance at tt | about 0.77 pF on each net, 4.3 fF/um^2 of gate |
+| cell | 43.3 x 11.9 um, 513 um^2 |
+| supply current | none |
+
+tests/test_moscap.py simulates the cell at the tt levels of VBP and VBPC (2.15 and 0.85 V)
+and holds each net within 10 % of the gate-area figure. The biquad schematic's supply
+current over the corners in the sign-off run of commit f9f0c3a is that of run Q1 of the
+biquad study, which had no bypass. With the bypass bands and the shield buses of section 5,
+vdta1 grows by 20 % and vdta2 by 16 %.
+
+The size comes from probe runs, not kept, on run V2's stand-in (section 6) with ideal
+capacitors from each net to VDD, at tt and fast_cold. PSRR was 9.2 to 9.9 nA at 0.5 pF,
+7.9 to 8.4 nA at 0.75 pF and 7.7 to 8.2 nA at 1 pF, and 12 to 18 nA with either net alone
+held. Past 0.75 pF the other couplings of section 5 set the figure.
+
+## 5. Channels
+
+The outputs that the biquad ties to VDD (vdta1's ZN and XP, vdta2's XN) take the top buses
+of their channel, and VCM's bus runs directly under them, from the left edge as far as
+they reach. No filter node's bus then lies beside a bus on VDD. The VDTA reads which
+outputs are tied from the biquad's schematic, and tests/test_vdta.py checks every tied bus's
+neighbours in both channels of both VDTAs.
+
+Inside the sections each output's Metal3 tracks and Metal4 line still run beside the other
+output's, so vdta1's ZP (N1) and vdta2's XP (N1) couple to the outputs tied to VDD. On run
+V2's stand-in with ideal 0.75 pF bypasses, a probe that removed only those capacitances,
+not kept, lowered PSRR LP at tt from 7.9 to 6.8 nA.
+
+## 6. After extraction
+
+`doc/studies/vdta_extracted.sh` extracts vdta1 and vdta2 with `signoff extract`, and
+`taflay.standin` puts both netlists under the biquad schematic's own top, with its R1, R2, C1
+and C2. The script then runs the lp, bp, tune and psrr benches with `signoff sim` on that
+stand-in and on the schematic, at the five corners and 30 samples at tt. Run V2 is that
+script on commit f9f0c3a with taflay/layout, taflay/netlist and taflay/sizing.py of commit
+0ba2782 checked out over it, the VDTAs without the bypass and the shields. Run V3 is the
+script on commit f9f0c3a as it stands. Both used ngspice 45 and the kit's ihp-sg13g2 models.
+
+The wiring capacitance of each net follows, from `taflay.checks.coupling` on the stand-in.
+The biquad names the nets: x1.x2_vbp is VBP of vdta1's section 2. Each VDTA's own total
+equals the wiring figure of signoff's pex check for the same layout: 449.58 and 666.48 fF in
+run V2, 574.28 and 789.43 fF in run V3.
+
+| net | V2 to VDD (fF) | V2 total (fF) | V3 to VDD (fF) | V3 total (fF) |
+|---|---|---|---|---|
+| IN1 | 10.93 | 88.73 | 8.23 | 92.93 |
+| IN2 | 2.63 | 59.67 | 2.97 | 61.97 |
+| IN3 | 1.21 | 71.71 | 1.11 | 76.14 |
+| N1 | 18.62 | 83.95 | 16.46 | 93.48 |
+| IOUT | 1.08 | 30.98 | 1.22 | 32.03 |
+| x1.x1_vbp | 10.23 | 15.15 | 32.97 | 47.51 |
+| x1.x1_vbpc | 3.86 | 26.92 | 26.16 | 60.20 |
+| x1.x2_vbp | 10.27 | 15.03 | 33.07 | 47.20 |
+| x1.x2_vbpc | 9.08 | 26.92 | 31.28 | 60.19 |
+| x2.x1_vbp | 13.77 | 20.62 | 36.58 | 52.78 |
+| x2.x1_vbpc | 4.43 | 36.26 | 26.63 | 69.21 |
+| x2.x2_vbp | 10.22 | 15.03 | 32.96 | 47.20 |
+| x2.x2_vbpc | 3.86 | 26.93 | 26.18 | 60.21 |
+| both VDTAs in all | | 1,114.07 | | 1,361.45 |
+
+In V3 the bias nets gain wiring over the bypass band's well, which is VDD, and each holds
+0.77 pF of gate besides. The bypass's gate capacitance is a device's, not wiring, and is not
+in this table.
+
+PSRR, f0 and Q at the five corners follow, schematic against stand-in, from run V3, with
+the stand-in's PSRR of run V2 for the layouts without the bypass.
+
+| corner | PSRR LP (nA): V2 stand-in, V3 schematic, V3 stand-in | PSRR BP (nA): the same | f0 (MHz): schematic, stand-in | Q: schematic, stand-in |
+|---|---|---|---|---|
+| tt | 27.36, 1.92, 7.64 | 27.50, 1.97, 7.58 | 1.6162, 1.6582 | 0.7021, 0.6867 |
+| slow_hot | 25.06, 2.04, 7.17 | 25.18, 2.09, 7.09 | 1.4413, 1.4769 | 0.7165, 0.7027 |
+| slow_cold | 25.52, 1.91, 7.38 | 25.56, 1.96, 7.32 | 1.4739, 1.5131 | 0.6992, 0.6853 |
+| fast_cold | 29.76, 1.90, 8.28 | 29.91, 1.95, 8.22 | 1.8120, 1.8579 | 0.6947, 0.6794 |
+| fast_hot | 29.18, 1.93, 8.53 | 29.28, 1.98, 8.44 | 1.7725, 1.8104 | 0.7073, 0.6971 |
+
+Over 30 samples at tt the stand-in gave PSRR 6.74 to 8.34 nA (LP) and 6.83 to 8.29 nA (BP)
+in run V3, against 26.26 to 28.22 nA in run V2. The schematic gains from the bypass too,
+from 4.72 to 5.48 nA over the corners in run V2 to 1.90 to 2.09 nA. PSRR is under the goal
+of 10 nA at every corner and sample of the stand-in.
+
+The stand-in's f0 is 2.1 to 2.7 % over the schematic's, and at fast_cold it is over the
+row's 1.8308 MHz, in both runs: 1.8511 MHz in V2, 1.8579 MHz in V3. Its Q over 30 samples
+runs from 0.6401 to 0.7162 in V3 (row 0.6363 to 0.7777). The stand-in has no wiring between
+the VDTAs and the passives, and no C1 to C2 coupling, which lowers f0; the biquad's layout is
+re-centred on its own extraction. Adding devices changes which mismatch draw each device
+gets, so a sample of V2 and the same sample of V3 are not the same circuit. tune_q_min on
+the stand-in, at fast_cold in both runs, is 0.6650 in V2 and 0.6794 in V3 (row 0.6363).
+
+## 7. Operating point
+
+From ngspice's own start the biquad's operating point needs true gmin stepping, about
+2,000 iterations. Three things are behind it.
+
+- ngspice's first Newton step puts every VBIC junction at its critical voltage (its VBIC
+  load routine, read in ngspice's source), where an npn13G2 carries about vt/sqrt(2), 18 mA,
+  and heats its thermal node (11.4 kK/W at Nx = 1, the kit's card) far from its level. In
+  probe runs, not kept, the hot corners failed with every electrical node at its level and
+  converged once the nodeset also held the thermal nodes at zero rise.
+- A collector cascode whose gate VCAS starts under its collector plus a threshold is off,
+  so the collector hangs between an HBT and an open cascode. In probe runs, not kept,
+  slow_cold failed with VCAS left free or started at 0.5, 1.2, 1.8 or 2.2 V, and converged
+  from 2.45 V, the replica's level, or 3.0 V.
+- An npn13G2 with no collector current, such as a shorted dummy of the layout, does not
+  converge by Newton in ngspice 45 at 24 C and over, even alone in a deck of its own. Its
+  terminals sit on VSS, a source, so no nodeset reaches it.
+
+The benches' start (taflay/benches.py) holds IB1 to IB4 at 0.8 V, IN1 to IN3 at VCM, every
+active HBT's terminals near their levels, its thermal node at 0 K of rise and both VCAS
+nets at 2.45 V, with a 1 Tohm leak from every node. It is made from the netlist that the
+bench runs on, schematic or extraction. The vce check takes the same start.
+
+Iterations and analysis time of one op follow, from run V3: the op bench from a start at
+IB1 to IB4 and IN1 to IN3 alone, and from the benches' start, at the five corners and over
+30 samples at tt. Analysis time is ngspice's own count for the op.
+
+| netlist | start | runs direct | iterations | analysis time (s) |
+|---|---|---|---|---|
+| schematic | inputs alone | 0 of 35 | 1,514 to 2,930 | 1.12 to 2.32 |
+| schematic | benches' start | 35 of 35 | 21 to 56 | 0.04 to 0.11 |
+| stand-in | inputs alone | 0 of 35 | 1,293 to 2,949 | 1.19 to 3.38 |
+| stand-in | benches' start | 2 of 35 | 21 to 2,878 | 0.08 to 4.21 |
+
+On the stand-in only the two cold corners converge directly. Run V4 is
+`doc/studies/opstart.sh` on commit f9f0c3a after run V3. It ran one npn13G2, collector at
+1.5 V, alone at 0 to 85 C, and the stand-in's op bench at tt, slow_hot, fast_hot and tt
+sample 1 from four starts.
+
+| one npn13G2 | VBE 0 V | VBE 0.1 V | VBE 0.2 V | VBE 0.4 V |
+|---|---|---|---|---|
+| 0 C | direct, 7 | direct, 7 | direct, 7 | direct, 6 |
+| 20 C | direct, 10 | direct, 8 | direct, 8 | direct, 8 |
+| 24 C | stepped, 138 | direct, 10 | direct, 9 | direct, 8 |
+| 27 C | stepped, 139 | direct, 13 | direct, 8 | direct, 8 |
+| 85 C | stepped, 241 | stepped, 241 | stepped, 241 | stepped, 141 |
+
+The stand-in holds 14 shorted npn13G2 dummies, collector, base and emitter on VSS. These are
+the attempts on it, with the iterations of each run.
+
+| start | tt | slow_hot | fast_hot | tt sample 1 |
+|---|---|---|---|---|
+| the benches' start | stepped, 1,544 | stepped, 1,912 | stepped, 1,626 | stepped, 2,338 |
+| every node at its level from a converged op of the same run | stepped, 2,210 | stepped, 1,477 | stepped, 1,764 | stepped, 2,331 |
+| the same with 1,000 Newton iterations allowed | stepped, 4,010 | stepped, 2,377 | stepped, 2,664 | stepped, 4,131 |
+| the benches' start, the dummies taken out of a copy | direct, 21 | direct, 27 | direct, 74 | direct, 21 |
+
+Holding the dummies' own thermal nodes as well changed nothing in a probe at tt, slow_hot
+and sample 1, not kept. A probe with a copy of the kit's model card and its vo or hrcf
+removed converged in 10 iterations alone at 27 C. That copy is kit text, so it is not
+kept, and no bench may change the card.
+
+The dummies stay: without them the end devices of each ABBA row see a neighbour on one
+side only, a systematic offset between the sides that the kit's mismatch model does not
+hold. The extracted VDTAs, and so the extracted biquad, therefore still reach their
+operating point by gmin stepping at 27 C and over, in up to 4.2 s of analysis an op in run
+V3. The case stays a listed miss (taflay:miss:start_extracted).
+
+## 8. Open
+
+- The stand-in's f0 at fast_cold is over the row (section 6), and its Q over 30 samples
+  comes within 0.004 of the row. The biquad's layout is re-centred on its own extraction.
+- The extracted op needs gmin stepping at 27 C and over while the layout's dummies are in
+  the netlist (section 7).
+- Each section's outputs still couple to each other in its own tracks, which with vdta1's
+  ZN and vdta2's XN on VDD puts 16.5 fF from N1 to VDD (section 5).
+- The two VDTAs take 22,959 um^2 together, against about 7,000 for five sections in the
+  area plan. The bands and channels of the stacked floorplan and the four bypass bands cost
+  the difference. The area row is a stretch row and the biquad's floorplan is not drawn yet.
 - The supply current of the replicas is not measured by a bench yet.
