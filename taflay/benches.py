@@ -30,12 +30,11 @@ OPEN    = "1e12"    # ohm, an input left open
 TUNING  = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(11))
 
 # Operating-point start. ngspice's first Newton step puts every npn13G2 junction at its
-# critical voltage, about 18 mA a device, and the thermal nodes that this heats go NaN
-# unless the nodeset holds them at zero rise; a collector cascode whose gate starts
-# under its collector is off, and the collector node then floats. So the start holds the
-# bias diodes near their level, the filter nodes at VCM, every HBT's terminals near their
-# levels and its thermal node at 0 K, and VCAS at the replica's level, with a leak of
-# 1 Tohm from every node to ground.
+# critical voltage, about 18 mA a device, whose heat sends the thermal nodes to NaN unless
+# the nodeset holds them at zero rise, and a cascode whose gate VCAS starts under its
+# collector leaves that collector floating. The start holds the bias diodes, the filter
+# nodes, the HBT terminals, their thermal nodes and VCAS near their levels, with a leak of
+# 1 Tohm from every node.
 RSHUNT  = "1e12"
 VBE     = 0.68     # V, an npn13G2 at 1.6 uA, tt, 27 C
 VCE     = 0.5      # V, the collector over its emitter, as the VCAS replica sets it

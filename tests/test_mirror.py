@@ -34,6 +34,9 @@ CALLS = {
     (("nmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cw": 0.4}, "cw 0.4 um is below 0.5 um"),
     (("nmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cw": 0}, "cw must be a positive length"),
     (("nmos", 2.0, 4.0, [1, 2]), {"cascode": True, "cl": -1.0}, "cl must be a positive length"),
+    (("nmos", 2.0, 4.0, [1, 2]), {"track_pitch": 0.59}, "at least 0.6 um, got 0.59"),
+    (("nmos", 2.0, 4.0, [1, 2]), {"track_pitch": "1"}, "at least 0.6 um, got '1'"),
+    (("nmos", 2.0, 4.0, [1, 2]), {"track_pitch": 1.205}, "track_pitch 1.205 um is not"),
 ])
 def test_bad_parameter_raises(args, kwargs, message):
     with pytest.raises(LayoutError, match=message):
@@ -70,6 +73,16 @@ def test_pins_span_the_cell_on_metal(kind, cascode, pins):
         assert 0 <= r.y0 and r.y1 <= cell.height, net
     rail = cell.pins[pins[-1]][0]
     assert (rail.y0 == 0) if kind == "nmos" else (rail.y1 == cell.height)
+
+
+@pytest.mark.parametrize("kind, cascode", [("nmos", False), ("pmos", True)])
+def test_tracks_lie_the_pitch_apart(kind, cascode):
+    for pitch in (0.6, 1.2):
+        cell = mirror.build("m", kind, 2.0, 4.0, [1, 2, 2], cascode=cascode, track_pitch=pitch)
+        names = ["GC", "D1", "D2"] if cascode else ["G", "D1", "D2"]
+        ys = sorted(cell.pins[n][0].y0 for n in names)
+        assert [round(b - a, 6) for a, b in zip(ys, ys[1:])] == [pitch, pitch]
+        assert all(cell.pins[n][0].y1 <= cell.height for n in names)
 
 
 def test_schematic_has_a_line_a_unit():

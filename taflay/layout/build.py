@@ -41,6 +41,9 @@ GRID: dict[str, tuple[str, dict]] = {
     # a cascode row narrower and shorter than the sources it shields (the OTA's pmos load)
     "mirror_p12s": ("mirror", {"kind": "pmos", "w": 3.0, "l": 2.0, "ratios": [1, 2],
                                "cascode": True, "cw": 2.0, "cl": 0.5}),
+    # tracks further apart than the default, rising past short cascoded units
+    "mirror_p111w": ("mirror", {"kind": "pmos", "w": 1.0, "l": 1.0, "ratios": [1, 1, 1],
+                                "cascode": True, "track_pitch": 0.9}),
     # cascode: the OTA's are 2 x 0.5 um rows of 2 and 4 units, 1 dummy a side
     "cascode_n3": ("cascode", {"w": 1.0, "l": 0.6, "units": 3, "dummies": 2}),
     "cascode_n1": ("cascode", {"w": 0.5, "l": 0.45, "units": 1, "dummies": 0}),

@@ -16,6 +16,9 @@ LINE_W     = 0.3  # Metal4 line
 LINE_PITCH = 0.8
 PAD        = 0.2  # half side of a Metal2 or Metal3 pad in a via stack (0.16 um2, over M2.d/M3.d)
 RING_W     = 0.5  # tap width of both rings
+# a pitch left empty between two mirror tracks: VBPC, which follows VDD, keeps a track's
+# width of air from the emitter and output tracks beside it
+MIRROR_PITCH = 1.2
 
 
 def _outputs(base: str) -> tuple[list[str], list[tuple[str, str]]]:
@@ -39,12 +42,12 @@ def children(name: str, base: str, ratio: int) -> dict[str, Cell]:
     well = guard_ring.build(f"{name}_well", "nwell", sub.width, sub.height, RING_W)
     return {
         "tail": mirror.build(f"{name}_tail", "nmos", s.n_w, s.n_l,
-                             [1] + [ratio] * npairs + [1]),
+                             [1] + [ratio] * npairs + [1], track_pitch=MIRROR_PITCH),
         "pair": pair, "sub": sub, "well": well,
         "cas": cascode.build(f"{name}_cas", s.cas_w, s.cas_l, len(units)),
         "load": mirror.build(f"{name}_load", "pmos", s.p_w, s.p_l,
                              [1] + [render.load_units(ratio)] * len(loads),
-                             cascode=True, cw=s.pc_w, cl=s.pc_l),
+                             cascode=True, cw=s.pc_w, cl=s.pc_l, track_pitch=MIRROR_PITCH),
         "bypass": moscap.build(f"{name}_bypass", b.w, b.l, {"VBP": b.units, "VBPC": b.units}),
     }
 
@@ -115,7 +118,8 @@ def build(base: str, section: str | None = None) -> Cell:
 
     ports = ["INP", "INN"] + loads + ["IB", "VCAS"]
     centre = ["VCAS"] + [n for u in units for n in u]
-    outer = ["INP", "INN", "IB"] + list(tails) + ["VBPC", "VBP"]
+    # VBPC's line goes on IB's side, so that no emitter line runs beside it
+    outer = ["INP", "INN", "IB", tails[0], "VBPC"] + list(tails[1:]) + ["VBP"]
     pins = _lines(plan, x_axis, centre, outer, ports, height)
     pins |= _supplies(plan, c, rings, width, height)
     order = render_ports(base)

@@ -248,8 +248,6 @@ def build(name: str) -> Cell:
                                 _ends(x2, 0, y_x2, nets2), ports_b, tied_b)
     rects += rects_a + rects_b
     pins |= buses_a | buses_b
-    if SHIELD in buses_a and SHIELD in buses_b:  # one port shape is enough
-        del buses_a[SHIELD]
 
     for cell, inst, y in ((x1, "X1", 0.0), (rep, "XREP", y_rep), (x2, "X2", y_x2)):
         places.append(tcl.place(cell.name, inst, 0.0, y))

@@ -66,7 +66,7 @@ def check_unit(fail, kind: Kind, w, l):
         fail(f"l {l} um is below the kit's {kind.l_min} um for {kind.device}")
 
 
-def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl):
+def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl, track_pitch):
     def fail(msg):
         raise LayoutError(f"mirror {name}: {msg}")
     if kind not in KINDS:
@@ -94,6 +94,11 @@ def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl):
             fail(f"each ratio must be a positive integer, got {r!r} in {list(ratios)}")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         fail(f"dummies must be a non-negative integer, got {dummies!r}")
+    if isinstance(track_pitch, bool) or not isinstance(track_pitch, (int, float)) \
+            or not track_pitch >= TRACK_PITCH:
+        fail(f"track_pitch must be a length of at least {TRACK_PITCH} um, got {track_pitch!r}")
+    if abs(track_pitch * 100 - round(track_pitch * 100)) > 1e-6:
+        fail(f"track_pitch {track_pitch} um is not a multiple of 0.01 um")
 
 
 def order(ratios: list[int]) -> list[int]:
@@ -156,8 +161,8 @@ def _tie(u: _Unit) -> list[Rect]:
             Rect("metal1", s0, low, s1, c1)]
 
 
-def _track(k: int, row_y: float, width: float) -> Rect:
-    y0 = snap(row_y + TRACK0 + k * TRACK_PITCH)
+def _track(k: int, row_y: float, width: float, pitch: float = TRACK_PITCH) -> Rect:
+    y0 = snap(row_y + TRACK0 + k * pitch)
     return Rect("metal3", 0, y0, width, snap(y0 + TRACK_W))
 
 
@@ -186,10 +191,12 @@ def _row(units: list[_Unit], groups: list, tracks: list[Rect]) -> list[Rect]:
 
 
 def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: int = 1,
-          cascode: bool = False, cw: float | None = None, cl: float | None = None) -> Cell:
+          cascode: bool = False, cw: float | None = None, cl: float | None = None,
+          track_pitch: float = TRACK_PITCH) -> Cell:
     """A mirror of `kind` units, W x L um each, in the ratios, with `dummies` at each end;
-    with `cascode`, a stacked row of cw x cl units (default W x L)."""
-    _check(name, kind, w, l, ratios, dummies, cascode, cw, cl)
+    with `cascode`, a stacked row of cw x cl units (default W x L). The pins' Metal3 tracks
+    lie `track_pitch` apart."""
+    _check(name, kind, w, l, ratios, dummies, cascode, cw, cl, track_pitch)
     cw, cl = (w if cw is None else cw), (l if cl is None else cl)
     k = KINDS[kind]
     groups = [None] * dummies + order(list(ratios)) + [None] * dummies
@@ -208,7 +215,7 @@ def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: 
         s0, s1 = u.col("S", "metal1")
         rects.append(Rect("metal1", s0, snap(rail_top - 0.05), s1, snap(u.y + 0.2)))
     if not cascode:
-        tracks = [_track(i, y0, width) for i in range(n + 1)]
+        tracks = [_track(i, y0, width, track_pitch) for i in range(n + 1)]
         rects += _row(lower, groups, tracks)
         rows = [lower]
         pins = {"G": [tracks[0]]} | {f"D{i}": [tracks[i]] for i in range(1, n + 1)}
@@ -216,7 +223,7 @@ def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: 
         g_track = _track(0, y0, width)
         y1 = snap(y0 + w + ROW_GAP)
         upper = [_Unit(u.x, y1, cw, cl) for u in lower]
-        tracks = [_track(i, y1, width) for i in range(n + 1)]
+        tracks = [_track(i, y1, width, track_pitch) for i in range(n + 1)]
         rects += _row(lower, groups, [g_track])
         rects += _row(upper, groups, tracks)
         j0, j1 = snap(y0 + w + JOG[0]), snap(y0 + w + JOG[1])
