@@ -178,7 +178,8 @@ vdta2". The table follows.
      - high
      - Each section holds VBP and VBPC to VDD with 0.77 pF of sg13_hv_pmos gate each
        (primitive moscap). The outputs that the biquad ties to VDD take the top buses of their
-       channel, with VCM's bus directly under them.
+       channel, with VCM's bus directly under them. The sections' mirror tracks lie 1.2 um
+       apart, and VBPC's line runs beside no emitter line.
      - The VDTA study, runs V2 (the layouts without the bypass) and V3 (with it), the psrr
        bench on the extracted VDTAs at five corners and 30 samples;
        tests/test_moscap.py::test_bypass_value_against_gate_area;

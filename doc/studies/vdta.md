@@ -56,10 +56,11 @@ The rows ask 0.3 V to 1.0 V. The margin to the lower limit is 0.148 V at slow_co
 the upper one 0.336 V at fast_hot.
 
 The layouts stack section 1, the replica band and section 2, with a channel of Metal5 buses
-between each two, all ports at the left edge. The sign-off run of commit f9f0c3a (`make
-signoff`, 8 cores), which adds the bypass of section 4, found both clean in the kit's DRC
-deck and matched by LVS device for device: vdta1 61 devices and 11 ports, 8,388 um^2
-(53.08 x 158.02 um); vdta2 80 devices and 12 ports, 14,571 um^2 (79.88 x 182.41 um).
+between each two, all ports at the left edge. The sign-off run of commit 008fe03 (`make
+signoff`, 8 cores), with the bypass of section 4 and the channels of section 5, found both
+clean in the kit's DRC deck and matched by LVS device for device: vdta1 61 devices and 11
+ports, 8,423 um^2 (53.08 x 158.68 um); vdta2 80 devices and 12 ports, 14,719 um^2
+(79.88 x 184.27 um).
 
 The planted fault cascode_removed takes the ON output's cascode out of the ota cell. In the
 sign-off run of the commit that added this note, signoff's faults check read VCE from 2.25
@@ -72,8 +73,7 @@ VDD. Both nets are diode nodes of a reference branch of IT/4, tens of kOhm, so a
 capacitance to another net divides the supply ripple, and every load copies the error into
 its output. Each section therefore holds both nets to VDD with sg13_hv_pmos gates whose
 source, drain and well are on VDD (primitive moscap). Its band sits above the load, with
-its VDD rail next to the load's, and the section's Metal4 lines VBP and VBPC reach it as the
-outermost lines.
+its VDD rail next to the load's, and the section's Metal4 lines VBP and VBPC run on to it.
 
 The bypass of one section is the grid cell moscap_bias. Its values follow.
 
@@ -81,32 +81,40 @@ The bypass of one section is the grid cell moscap_bias. Its values follow.
 |---|---|
 | units | 3 of 10 x 6 um on each of VBP and VBPC |
 | capacitance at tt | about 0.77 pF on each net, 4.3 fF/um^2 of gate |
-| cell | 43.3 x 11.9 um, 513 um^2 |
+| cell | 43.42 x 11.82 um, 513 um^2 |
 | supply current | none |
 
 tests/test_moscap.py simulates the cell at the tt levels of VBP and VBPC (2.15 and 0.85 V)
 and holds each net within 10 % of the gate-area figure. The biquad schematic's supply
-current over the corners in the sign-off run of commit f9f0c3a is that of run Q1 of the
-biquad study, which had no bypass. With the bypass bands and the shield buses of section 5,
-vdta1 grows by 20 % and vdta2 by 16 %.
+current over the corners in the sign-off run of commit 008fe03 is that of run Q1 of the
+biquad study, which had no bypass. With the bypass bands and the channels of section 5,
+vdta1 grows by 21 % and vdta2 by 18 %.
 
 The size comes from probe runs, not kept, on run V2's stand-in (section 6) with ideal
 capacitors from each net to VDD, at tt and fast_cold. PSRR was 9.2 to 9.9 nA at 0.5 pF,
 7.9 to 8.4 nA at 0.75 pF and 7.7 to 8.2 nA at 1 pF, and 12 to 18 nA with either net alone
 held. Past 0.75 pF the other couplings of section 5 set the figure.
 
-## 5. Channels
+## 5. Channels and tracks
 
-The outputs that the biquad ties to VDD (vdta1's ZN and XP, vdta2's XN) take the top buses
-of their channel, and VCM's bus runs directly under them, from the left edge as far as
-they reach. No filter node's bus then lies beside a bus on VDD. The VDTA reads which
-outputs are tied from the biquad's schematic, and tests/test_vdta.py checks every tied bus's
-neighbours in both channels of both VDTAs.
+With the bypass, VBP and VBPC carry the supply's ripple as VDD does, so they count in the
+coupling budget as VDD. Three layout rules keep both off the filter nodes.
 
-Inside the sections each output's Metal3 tracks and Metal4 line still run beside the other
-output's, so vdta1's ZP (N1) and vdta2's XP (N1) couple to the outputs tied to VDD. On run
-V2's stand-in with ideal 0.75 pF bypasses, a probe that removed only those capacitances,
-not kept, lowered PSRR LP at tt from 7.9 to 6.8 nA.
+- The outputs that the biquad ties to VDD (vdta1's ZN and XP, vdta2's XN) take the top
+  buses of their channel, and VCM's bus runs directly under them, from the left edge as far
+  as they reach. No filter node's bus then lies beside a bus on VDD. The VDTA reads which
+  outputs are tied from the biquad's schematic, and tests/test_vdta.py checks every tied
+  bus's neighbours in both channels of both VDTAs.
+- The tail and load mirrors of a section lay their Metal3 tracks at a pitch of 1.2 um,
+  not 0.6 um, so the gap between two tracks grows from 0.3 to 0.9 um: between the load's
+  VBPC track and the OP track, between the outputs, and between the tail's VBPC track and
+  the emitters'.
+- VBPC's Metal4 line runs on IB's side of the section, beside no emitter line.
+
+With the bypass and the first rule alone, the script of section 6 gave 7.09 to 8.53 nA
+over the corners on commit f9f0c3a (its output is not kept). A probe on that stand-in, not
+kept, that removed only the capacitances from VBP and VBPC to the filter nodes gave
+5.31 nA at tt against 7.64 nA. The other two rules then gave the figures of run V3.
 
 ## 6. After extraction
 
@@ -115,30 +123,31 @@ not kept, lowered PSRR LP at tt from 7.9 to 6.8 nA.
 and C2. The script then runs the lp, bp, tune and psrr benches with `signoff sim` on that
 stand-in and on the schematic, at the five corners and 30 samples at tt. Run V2 is that
 script on commit f9f0c3a with taflay/layout, taflay/netlist and taflay/sizing.py of commit
-0ba2782 checked out over it, the VDTAs without the bypass and the shields. Run V3 is the
-script on commit f9f0c3a as it stands. Both used ngspice 45 and the kit's ihp-sg13g2 models.
+0ba2782 checked out over it, the VDTAs without the bypass and the rules of section 5. Run
+V3 is the script on commit 008fe03 as it stands. Both used ngspice 45 and the kit's
+ihp-sg13g2 models.
 
 The wiring capacitance of each net follows, from `taflay.checks.coupling` on the stand-in.
 The biquad names the nets: x1.x2_vbp is VBP of vdta1's section 2. Each VDTA's own total
 equals the wiring figure of signoff's pex check for the same layout: 449.58 and 666.48 fF in
-run V2, 574.28 and 789.43 fF in run V3.
+run V2, 544.01 and 745.53 fF in run V3.
 
 | net | V2 to VDD (fF) | V2 total (fF) | V3 to VDD (fF) | V3 total (fF) |
 |---|---|---|---|---|
-| IN1 | 10.93 | 88.73 | 8.23 | 92.93 |
-| IN2 | 2.63 | 59.67 | 2.97 | 61.97 |
-| IN3 | 1.21 | 71.71 | 1.11 | 76.14 |
-| N1 | 18.62 | 83.95 | 16.46 | 93.48 |
-| IOUT | 1.08 | 30.98 | 1.22 | 32.03 |
-| x1.x1_vbp | 10.23 | 15.15 | 32.97 | 47.51 |
-| x1.x1_vbpc | 3.86 | 26.92 | 26.16 | 60.20 |
-| x1.x2_vbp | 10.27 | 15.03 | 33.07 | 47.20 |
-| x1.x2_vbpc | 9.08 | 26.92 | 31.28 | 60.19 |
-| x2.x1_vbp | 13.77 | 20.62 | 36.58 | 52.78 |
-| x2.x1_vbpc | 4.43 | 36.26 | 26.63 | 69.21 |
-| x2.x2_vbp | 10.22 | 15.03 | 32.96 | 47.20 |
-| x2.x2_vbpc | 3.86 | 26.93 | 26.18 | 60.21 |
-| both VDTAs in all | | 1,114.07 | | 1,361.45 |
+| IN1 | 10.93 | 88.73 | 4.54 | 89.77 |
+| IN2 | 2.63 | 59.67 | 3.26 | 52.72 |
+| IN3 | 1.21 | 71.71 | 1.32 | 67.41 |
+| N1 | 18.62 | 83.95 | 9.35 | 79.49 |
+| IOUT | 1.08 | 30.98 | 1.63 | 27.79 |
+| x1.x1_vbp | 10.23 | 15.15 | 32.94 | 47.47 |
+| x1.x1_vbpc | 3.86 | 26.92 | 26.49 | 52.51 |
+| x1.x2_vbp | 10.27 | 15.03 | 33.08 | 47.16 |
+| x1.x2_vbpc | 9.08 | 26.92 | 28.01 | 52.49 |
+| x2.x1_vbp | 13.77 | 20.62 | 36.61 | 52.96 |
+| x2.x1_vbpc | 4.43 | 36.26 | 27.60 | 61.76 |
+| x2.x2_vbp | 10.22 | 15.03 | 32.93 | 47.16 |
+| x2.x2_vbpc | 3.86 | 26.93 | 26.50 | 52.50 |
+| both VDTAs in all | | 1,114.07 | | 1,287.09 |
 
 In V3 the bias nets gain wiring over the bypass band's well, which is VDD, and each holds
 0.77 pF of gate besides. The bypass's gate capacitance is a device's, not wiring, and is not
@@ -149,24 +158,24 @@ the stand-in's PSRR of run V2 for the layouts without the bypass.
 
 | corner | PSRR LP (nA): V2 stand-in, V3 schematic, V3 stand-in | PSRR BP (nA): the same | f0 (MHz): schematic, stand-in | Q: schematic, stand-in |
 |---|---|---|---|---|
-| tt | 27.36, 1.92, 7.64 | 27.50, 1.97, 7.58 | 1.6162, 1.6582 | 0.7021, 0.6867 |
-| slow_hot | 25.06, 2.04, 7.17 | 25.18, 2.09, 7.09 | 1.4413, 1.4769 | 0.7165, 0.7027 |
-| slow_cold | 25.52, 1.91, 7.38 | 25.56, 1.96, 7.32 | 1.4739, 1.5131 | 0.6992, 0.6853 |
-| fast_cold | 29.76, 1.90, 8.28 | 29.91, 1.95, 8.22 | 1.8120, 1.8579 | 0.6947, 0.6794 |
-| fast_hot | 29.18, 1.93, 8.53 | 29.28, 1.98, 8.44 | 1.7725, 1.8104 | 0.7073, 0.6971 |
+| tt | 27.36, 1.92, 6.83 | 27.50, 1.97, 6.96 | 1.6162, 1.6539 | 0.7021, 0.6886 |
+| slow_hot | 25.06, 2.04, 6.34 | 25.18, 2.09, 6.49 | 1.4413, 1.4729 | 0.7165, 0.7045 |
+| slow_cold | 25.52, 1.91, 6.62 | 25.56, 1.96, 6.75 | 1.4739, 1.5090 | 0.6992, 0.6863 |
+| fast_cold | 29.76, 1.90, 7.06 | 29.91, 1.95, 7.19 | 1.8120, 1.8534 | 0.6947, 0.6813 |
+| fast_hot | 29.18, 1.93, 6.58 | 29.28, 1.98, 6.72 | 1.7725, 1.8065 | 0.7073, 0.6986 |
 
-Over 30 samples at tt the stand-in gave PSRR 6.74 to 8.34 nA (LP) and 6.83 to 8.29 nA (BP)
+Over 30 samples at tt the stand-in gave PSRR 6.54 to 7.30 nA (LP) and 6.69 to 7.45 nA (BP)
 in run V3, against 26.26 to 28.22 nA in run V2. The schematic gains from the bypass too,
 from 4.72 to 5.48 nA over the corners in run V2 to 1.90 to 2.09 nA. PSRR is under the goal
 of 10 nA at every corner and sample of the stand-in.
 
-The stand-in's f0 is 2.1 to 2.7 % over the schematic's, and at fast_cold it is over the
-row's 1.8308 MHz, in both runs: 1.8511 MHz in V2, 1.8579 MHz in V3. Its Q over 30 samples
-runs from 0.6401 to 0.7162 in V3 (row 0.6363 to 0.7777). The stand-in has no wiring between
+The stand-in's f0 is 1.9 to 2.4 % over the schematic's, and at fast_cold it is over the
+row's 1.8308 MHz in both runs: 1.8511 MHz in V2, 1.8534 MHz in V3. Its Q over 30 samples
+runs from 0.6404 to 0.7312 in V3 (row 0.6363 to 0.7777). The stand-in has no wiring between
 the VDTAs and the passives, and no C1 to C2 coupling, which lowers f0; the biquad's layout is
 re-centred on its own extraction. Adding devices changes which mismatch draw each device
 gets, so a sample of V2 and the same sample of V3 are not the same circuit. tune_q_min on
-the stand-in, at fast_cold in both runs, is 0.6650 in V2 and 0.6794 in V3 (row 0.6363).
+the stand-in, at fast_cold in both runs, is 0.6650 in V2 and 0.6809 in V3 (row 0.6363).
 
 ## 7. Operating point
 
@@ -197,13 +206,13 @@ IB1 to IB4 and IN1 to IN3 alone, and from the benches' start, at the five corner
 
 | netlist | start | runs direct | iterations | analysis time (s) |
 |---|---|---|---|---|
-| schematic | inputs alone | 0 of 35 | 1,514 to 2,930 | 1.12 to 2.32 |
-| schematic | benches' start | 35 of 35 | 21 to 56 | 0.04 to 0.11 |
-| stand-in | inputs alone | 0 of 35 | 1,293 to 2,949 | 1.19 to 3.38 |
-| stand-in | benches' start | 2 of 35 | 21 to 2,878 | 0.08 to 4.21 |
+| schematic | inputs alone | 0 of 35 | 1,514 to 2,930 | 1.03 to 2.10 |
+| schematic | benches' start | 35 of 35 | 21 to 56 | 0.04 to 0.12 |
+| stand-in | inputs alone | 0 of 35 | 1,293 to 3,206 | 1.09 to 4.12 |
+| stand-in | benches' start | 2 of 35 | 21 to 3,321 | 0.08 to 3.50 |
 
 On the stand-in only the two cold corners converge directly. Run V4 is
-`doc/studies/opstart.sh` on commit f9f0c3a after run V3. It ran one npn13G2, collector at
+`doc/studies/opstart.sh` on commit 008fe03 after run V3. It ran one npn13G2, collector at
 1.5 V, alone at 0 to 85 C, and the stand-in's op bench at tt, slow_hot, fast_hot and tt
 sample 1 from four starts.
 
@@ -220,9 +229,9 @@ the attempts on it, with the iterations of each run.
 
 | start | tt | slow_hot | fast_hot | tt sample 1 |
 |---|---|---|---|---|
-| the benches' start | stepped, 1,544 | stepped, 1,912 | stepped, 1,626 | stepped, 2,338 |
-| every node at its level from a converged op of the same run | stepped, 2,210 | stepped, 1,477 | stepped, 1,764 | stepped, 2,331 |
-| the same with 1,000 Newton iterations allowed | stepped, 4,010 | stepped, 2,377 | stepped, 2,664 | stepped, 4,131 |
+| the benches' start | stepped, 1,544 | stepped, 1,788 | stepped, 1,762 | stepped, 2,089 |
+| every node at its level from a converged op of the same run | stepped, 2,210 | stepped, 1,477 | stepped, 1,626 | stepped, 2,093 |
+| the same with 1,000 Newton iterations allowed | stepped, 4,010 | stepped, 2,377 | stepped, 2,526 | stepped, 3,893 |
 | the benches' start, the dummies taken out of a copy | direct, 21 | direct, 27 | direct, 74 | direct, 21 |
 
 Holding the dummies' own thermal nodes as well changed nothing in a probe at tt, slow_hot
@@ -233,18 +242,18 @@ kept, and no bench may change the card.
 The dummies stay: without them the end devices of each ABBA row see a neighbour on one
 side only, a systematic offset between the sides that the kit's mismatch model does not
 hold. The extracted VDTAs, and so the extracted biquad, therefore still reach their
-operating point by gmin stepping at 27 C and over, in up to 4.2 s of analysis an op in run
+operating point by gmin stepping at 27 C and over, in up to 3.5 s of analysis an op in run
 V3. The case stays a listed miss (taflay:miss:start_extracted).
 
 ## 8. Open
 
 - The stand-in's f0 at fast_cold is over the row (section 6), and its Q over 30 samples
-  comes within 0.004 of the row. The biquad's layout is re-centred on its own extraction.
+  comes within 0.005 of the row. The biquad's layout is re-centred on its own extraction.
 - The extracted op needs gmin stepping at 27 C and over while the layout's dummies are in
   the netlist (section 7).
-- Each section's outputs still couple to each other in its own tracks, which with vdta1's
-  ZN and vdta2's XN on VDD puts 16.5 fF from N1 to VDD (section 5).
-- The two VDTAs take 22,959 um^2 together, against about 7,000 for five sections in the
+- N1 keeps 9.35 fF to VDD, most of it from the outputs beside it inside the sections that
+  the biquad ties to VDD (section 6).
+- The two VDTAs take 23,142 um^2 together, against about 7,000 for five sections in the
   area plan. The bands and channels of the stacked floorplan and the four bypass bands cost
   the difference. The area row is a stretch row and the biquad's floorplan is not drawn yet.
 - The supply current of the replicas is not measured by a bench yet.
