@@ -49,6 +49,9 @@ for config in schematic standin; do
     { signoff sim $STANDIN/$config.toml "$bench" --schematic \
         --corner tt,slow_hot,slow_cold,fast_hot,fast_cold || true; } >/dev/null
     echo "start $config $bench corners: $(count $runs/*/run.log)"
+    for log in $runs/*/run.log; do
+      echo "start $config $bench $(basename "$(dirname "$log")"): $(count "$log")"
+    done
     { signoff sim $STANDIN/$config.toml "$bench" --schematic --corner tt --samples 30 \
         || true; } >/dev/null
     echo "start $config $bench samples: $(count $runs/tt_sample_*/run.log)"

@@ -3,9 +3,8 @@
 # ==========================================================================================
 from __future__ import annotations
 
-from taflay.layout.primitives.mirror import (DIFF_X, GAP, KINDS, POLY_END, STRIP, TAP_GAP,
-                                            TAP_H, _column, _rail, _tie, _track, _Unit,
-                                            check_unit)
+from taflay.layout.primitives.mirror import (DIFF_X, KINDS, POLY_END, STRIP, _column, _rail,
+                                            _tie, _track, _Unit, check_unit, frame)
 from taflay.layout.tcl import (VIA, VIA_END, Cell, LayoutError, Rect, gencell, paint_all,
                                ports, snap, via)
 
@@ -28,11 +27,8 @@ def build(name: str, w: float, l: float, units: int, dummies: int = 1) -> Cell:
     each end."""
     _check(name, w, l, units, dummies)
     groups = [None] * dummies + list(range(1, units + 1)) + [None] * dummies
-    pitch = snap(l + 2 * DIFF_X + GAP)
-    width = snap(2 * KIND.margin + len(groups) * pitch - GAP)
-    tap_top = snap(KIND.tap_inset + TAP_H)
-    rail_top = snap(tap_top + 0.05)
-    y0 = snap(tap_top + TAP_GAP)
+    f = frame(KIND, len(groups), l)
+    pitch, width, tap_top, rail_top, y0 = f.pitch, f.width, f.tap_top, f.rail_top, f.y0
     row = [_Unit(snap(KIND.margin + i * pitch), y0, w, l) for i in range(len(groups))]
     tracks = [_track(k, y0, width) for k in range(2 * units + 1)]
     pins = {"G": [tracks[0]]}

@@ -201,11 +201,8 @@ def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: 
     k = KINDS[kind]
     groups = [None] * dummies + order(list(ratios)) + [None] * dummies
     # both rows share the pitch and the drain edge, so a unit's columns line up
-    pitch = snap(max(l, cl) + 2 * DIFF_X + GAP)
-    width = snap(2 * k.margin + len(groups) * pitch - GAP)
-    tap_top = snap(k.tap_inset + TAP_H)
-    rail_top = snap(tap_top + 0.05)
-    y0 = snap(tap_top + TAP_GAP)
+    f = frame(k, len(groups), max(l, cl))
+    pitch, width, tap_top, rail_top, y0 = f.pitch, f.width, f.tap_top, f.rail_top, f.y0
     lower = [_Unit(snap(k.margin + i * pitch), y0, w, l) for i in range(len(groups))]
     n = len(ratios) - 1
 
@@ -250,6 +247,25 @@ def build(name: str, kind: str, w: float, l: float, ratios: list[int], dummies: 
                      ports(pins, list(pins))])
     return Cell(name, tcl, width, height, pins,
                 _spice(name, k, (w, l, cw, cl), list(ratios), groups, cascode, list(pins)))
+
+
+@dataclass(frozen=True)
+class Frame:
+    """A row of units over its rail: the unit pitch, the cell's width, the tap's and the
+    rail's tops, and the units' lower edge."""
+    pitch: float
+    width: float
+    tap_top: float
+    rail_top: float
+    y0: float
+
+
+def frame(k: Kind, count: int, l: float) -> Frame:
+    """The frame of `count` units whose longest gate is l um."""
+    pitch = snap(l + 2 * DIFF_X + GAP)
+    tap_top = snap(k.tap_inset + TAP_H)
+    return Frame(pitch, snap(2 * k.margin + count * pitch - GAP), tap_top,
+                 snap(tap_top + 0.05), snap(tap_top + TAP_GAP))
 
 
 def _rail(k: Kind, width: float, tap_top: float, rail_top: float) -> list[Rect]:

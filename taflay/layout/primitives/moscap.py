@@ -8,8 +8,8 @@ from __future__ import annotations
 
 import re
 
-from taflay.layout.primitives.mirror import (DIFF_X, GAP, KINDS, NW_UNIT, STRIP, TAP_GAP,
-                                             TAP_H, _rail, _track, _Unit, check_unit)
+from taflay.layout.primitives.mirror import (DIFF_X, KINDS, NW_UNIT, STRIP, _rail, _track,
+                                             _Unit, check_unit, frame)
 from taflay.layout.tcl import (VIA, VIA_END, Cell, LayoutError, Rect, gencell, paint_all,
                                ports, snap, via)
 
@@ -38,11 +38,8 @@ def build(name: str, w: float, l: float, units: dict[str, int]) -> Cell:
     _check(name, w, l, units)
     nets = list(units)
     groups = [net for net in nets for _ in range(units[net])]
-    pitch = snap(l + 2 * DIFF_X + GAP)
-    width = snap(2 * KIND.margin + len(groups) * pitch - GAP)
-    tap_top = snap(KIND.tap_inset + TAP_H)
-    rail_top = snap(tap_top + 0.05)
-    y0 = snap(tap_top + TAP_GAP)
+    f = frame(KIND, len(groups), l)
+    pitch, width, tap_top, rail_top, y0 = f.pitch, f.width, f.tap_top, f.rail_top, f.y0
     row = [_Unit(snap(KIND.margin + i * pitch), y0, w, l) for i in range(len(groups))]
     tracks = {net: _track(k, y0, width) for k, net in enumerate(nets)}
 

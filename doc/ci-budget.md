@@ -93,27 +93,27 @@ and the checks of the biquad's sign-off run inside the signoff stage, follow.
 | spec (ota, ota2, vce and the five benches at five corners; 30 samples of ota2, lp, bp and psrr) | 105 s |
 | faults (cascode_removed and gm4_tail_doubled, netlists rebuilt, one row at five corners) | 10 s |
 
-Run B10 is the whole of `.ci/run` on a clean clone of commit f07ce3f under `taskset -c
-0,1`, with an empty HOME: exit 0 in 305 s. That commit adds the sections' bias bypass, the
-moscap cells of the primitive grid and an operating-point start that converges directly at
-every corner and sample of the biquad schematic. Its stage times, and the checks of the
-biquad's sign-off run inside the signoff stage, follow.
+Run B10 is the whole of `.ci/run` on a clean clone of commit 8bda7ee under `taskset -c
+0,1`, with an empty HOME: exit 0 in 264 s. That commit adds the sections' bias bypass, the
+moscap and spaced-track cells of the primitive grid and an operating-point start that
+converges directly at every corner and sample of the biquad schematic. Its stage times, and
+the checks of the biquad's sign-off run inside the signoff stage, follow.
 
 | stage of .ci/run | B10, 2 cores |
 |---|---|
-| venv | 19 s |
-| test (589 tests and 2 listed misses, one process) | 88 s |
-| signoff (both runs) | 126 s |
-| klvs (23 cells) | 57 s |
-| rules (23 cells) | 15 s |
+| venv | 16 s |
+| test (594 tests and 2 listed misses, one process) | 75 s |
+| signoff (both runs) | 116 s |
+| klvs (24 cells) | 46 s |
+| rules (24 cells) | 12 s |
 
 | check in signoff/biquad.toml | B10, 2 cores |
 |---|---|
-| drc | 14 s |
-| lvs | 7 s |
-| pex | 7 s |
-| spec (ota, ota2, vce and the five benches at five corners; 30 samples of ota2, lp, bp and psrr) | 78 s |
-| faults | 9 s |
+| drc | 15 s |
+| lvs | 8 s |
+| pex | 8 s |
+| spec (ota, ota2, vce and the five benches at five corners; 30 samples of ota2, lp, bp and psrr) | 80 s |
+| faults | 6 s |
 
 The test stage grew by the stand-in's test, which draws vdta1 and vdta2 with Magic and
 extracts them, and by the operating points of the start's tests.
@@ -142,7 +142,7 @@ projection is replaced by a measured table when the biquad is drawn (build order
   the netlists because the biquad has no layout yet.
 - The cap array's DRC took 9.4 s on two cores for 17,672 um^2 (run B7), less than the
   20 s assumed above for the whole biquad. The first biquad layout run will show the whole.
-- The biquad's benches on its schematic took 78 s of spec on two cores (run B10), every
+- The biquad's benches on its schematic took 80 s of spec on two cores (run B10), every
   operating point direct. On the extracted VDTAs the layout's shorted npn13G2 dummies make
-  ngspice step gmin at 27 C and over, up to 4.2 s of analysis an op (the VDTA study, run
+  ngspice step gmin at 27 C and over, up to 3.6 s of analysis an op (the VDTA study, run
   V3), so the extracted biquad's spec stage will take longer than the schematic's.

@@ -124,8 +124,8 @@ and C2. The script then runs the lp, bp, tune and psrr benches with `signoff sim
 stand-in and on the schematic, at the five corners and 30 samples at tt. Run V2 is that
 script on commit f9f0c3a with taflay/layout, taflay/netlist and taflay/sizing.py of commit
 0ba2782 checked out over it, the VDTAs without the bypass and the rules of section 5. Run
-V3 is the script on commit 008fe03 as it stands. Both used ngspice 45 and the kit's
-ihp-sg13g2 models.
+V3 is the script as this note's commit holds it, on the design of commit 008fe03. Both used
+ngspice 45 and the kit's ihp-sg13g2 models.
 
 The wiring capacitance of each net follows, from `taflay.checks.coupling` on the stand-in.
 The biquad names the nets: x1.x2_vbp is VBP of vdta1's section 2. Each VDTA's own total
@@ -172,15 +172,15 @@ of 10 nA at every corner and sample of the stand-in.
 The stand-in's f0 is 1.9 to 2.4 % over the schematic's, and at fast_cold it is over the
 row's 1.8308 MHz in both runs: 1.8511 MHz in V2, 1.8534 MHz in V3. Its Q over 30 samples
 runs from 0.6404 to 0.7312 in V3 (row 0.6363 to 0.7777). The stand-in has no wiring between
-the VDTAs and the passives, and no C1 to C2 coupling, which lowers f0; the biquad's layout is
-re-centred on its own extraction. Adding devices changes which mismatch draw each device
+the VDTAs and the passives and no C1 to C2 coupling, both of which lower f0. The biquad's
+layout is re-centred on its own extraction. Adding devices changes which mismatch draw each device
 gets, so a sample of V2 and the same sample of V3 are not the same circuit. tune_q_min on
 the stand-in, at fast_cold in both runs, is 0.6650 in V2 and 0.6809 in V3 (row 0.6363).
 
 ## 7. Operating point
 
-From ngspice's own start the biquad's operating point needs true gmin stepping, about
-2,000 iterations. Three things are behind it.
+From ngspice's own start the biquad's operating point needs gmin stepping (the first table
+below). Three things are behind it.
 
 - ngspice's first Newton step puts every VBIC junction at its critical voltage (its VBIC
   load routine, read in ngspice's source), where an npn13G2 carries about vt/sqrt(2), 18 mA,
@@ -206,15 +206,25 @@ IB1 to IB4 and IN1 to IN3 alone, and from the benches' start, at the five corner
 
 | netlist | start | runs direct | iterations | analysis time (s) |
 |---|---|---|---|---|
-| schematic | inputs alone | 0 of 35 | 1,514 to 2,930 | 1.03 to 2.10 |
-| schematic | benches' start | 35 of 35 | 21 to 56 | 0.04 to 0.12 |
-| stand-in | inputs alone | 0 of 35 | 1,293 to 3,206 | 1.09 to 4.12 |
-| stand-in | benches' start | 2 of 35 | 21 to 3,321 | 0.08 to 3.50 |
+| schematic | inputs alone | 0 of 35 | 1,514 to 2,930 | 0.86 to 2.21 |
+| schematic | benches' start | 35 of 35 | 21 to 56 | 0.04 to 0.11 |
+| stand-in | inputs alone | 0 of 35 | 1,293 to 3,206 | 1.12 to 3.93 |
+| stand-in | benches' start | 2 of 35 | 21 to 3,321 | 0.07 to 3.60 |
+
+From the benches' start each corner took this, in the same run.
+
+| corner | schematic | stand-in |
+|---|---|---|
+| tt | direct, 21 iterations, 0.045 s | stepped, 1,544 iterations, 1.63 s |
+| slow_hot | direct, 27 iterations, 0.052 s | stepped, 1,788 iterations, 2.31 s |
+| slow_cold | direct, 23 iterations, 0.042 s | direct, 23 iterations, 0.077 s |
+| fast_cold | direct, 21 iterations, 0.041 s | direct, 21 iterations, 0.074 s |
+| fast_hot | direct, 56 iterations, 0.113 s | stepped, 1,762 iterations, 2.11 s |
 
 On the stand-in only the two cold corners converge directly. Run V4 is
-`doc/studies/opstart.sh` on commit 008fe03 after run V3. It ran one npn13G2, collector at
-1.5 V, alone at 0 to 85 C, and the stand-in's op bench at tt, slow_hot, fast_hot and tt
-sample 1 from four starts.
+`doc/studies/opstart.sh` on commit 008fe03, on the stand-in that run V3 wrote. It ran one
+npn13G2, collector at 1.5 V, alone at 0 to 85 C, and the stand-in's op bench at tt,
+slow_hot, fast_hot and tt sample 1 from four starts.
 
 | one npn13G2 | VBE 0 V | VBE 0.1 V | VBE 0.2 V | VBE 0.4 V |
 |---|---|---|---|---|
@@ -242,7 +252,7 @@ kept, and no bench may change the card.
 The dummies stay: without them the end devices of each ABBA row see a neighbour on one
 side only, a systematic offset between the sides that the kit's mismatch model does not
 hold. The extracted VDTAs, and so the extracted biquad, therefore still reach their
-operating point by gmin stepping at 27 C and over, in up to 3.5 s of analysis an op in run
+operating point by gmin stepping at 27 C and over, in up to 3.6 s of analysis an op in run
 V3. The case stays a listed miss (taflay:miss:start_extracted).
 
 ## 8. Open
@@ -251,8 +261,9 @@ V3. The case stays a listed miss (taflay:miss:start_extracted).
   comes within 0.005 of the row. The biquad's layout is re-centred on its own extraction.
 - The extracted op needs gmin stepping at 27 C and over while the layout's dummies are in
   the netlist (section 7).
-- N1 keeps 9.35 fF to VDD, most of it from the outputs beside it inside the sections that
-  the biquad ties to VDD (section 6).
+- N1 keeps 9.35 fF to VDD and the outputs tied to it (section 6). It also couples 13.5 fF
+  to vdta1's VCAS and 7.1 fF to vdta2's, which the replicas make from PMOS sources on VDD;
+  what ripple VCAS carries is not measured.
 - The two VDTAs take 23,142 um^2 together, against about 7,000 for five sections in the
   area plan. The bands and channels of the stacked floorplan and the four bypass bands cost
   the difference. The area row is a stretch row and the biquad's floorplan is not drawn yet.
