@@ -66,7 +66,7 @@ class Capacitors:
 
 
 # A section's VBP and VBPC each hold 3 units of 10 x 6 um to VDD: 0.77 pF at tt, 4.3 fF/um2
-# of gate at VBP's 1.15 V under VDD (doc/studies/vdta.md, section 4).
+# of gate at VBP's 1.15 V under VDD (the VDTA study, section 4).
 BYPASS = Bypass(w=10.0, l=6.0, units=3)
 
 # rppd at tt is 260 ohm/sq over w + 0.012 um plus 35 ohm um / w a head (the kit's model),

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from taflay import benches
+from taflay.checks import vce
 from taflay.netlist import render
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -78,7 +79,8 @@ def config(name: str, path: Path, decks: Path) -> str:
 
 
 def decks(out: Path, text: str) -> list[Path]:
-    """The benches started for the netlist text, and the op bench from the plan's start."""
+    """The benches started for the netlist text, and the op bench started at the bias
+    inputs and filter nodes alone."""
     written = benches.write_all(out, benches.start(text, render.TOP))
     before = out / f"{BEFORE}.sp"
     values = benches.decks(benches.NODESET)["op"]
@@ -114,7 +116,7 @@ def main(argv: list[str]) -> int:
         .parse_args(argv)
     try:
         paths = write()
-    except StandinError as error:
+    except (StandinError, vce.VceError) as error:
         print(f"standin: error: {error}", file=sys.stderr)
         return 1
     for p in paths:

@@ -62,6 +62,16 @@ def test_a_schematic_without_its_top_fails():
                         stubs())
 
 
+def test_missing_extractions_fail(tmp_path, monkeypatch):
+    schematic = tmp_path / "biquad.spice"
+    schematic.write_text(render.render_biquad())
+    monkeypatch.setattr(standin, "SCHEMATIC", schematic)
+    monkeypatch.setattr(standin, "EXTRACTED", tmp_path / "nowhere")
+    with pytest.raises(standin.StandinError, match="cannot read .*vdta1.spice"):
+        standin.write(tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
 def test_configuration_names_every_bench():
     path = ROOT / "build" / "studies" / "standin" / "biquad.spice"
     config = tomllib.loads(standin.config("standin", path, path.parent / "standin"))
@@ -161,7 +171,8 @@ def test_the_standin_holds_the_extracted_wiring(extracted_standin):
     assert any("vbp" in a or "vbp" in b for a, b in pairs)
 
 
-@pytest.mark.xfail(strict=True, reason="taflay:miss:start_extracted, listed in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="taflay:miss:start_extracted: the layout's shorted "
+                   "npn13G2 dummies need gmin stepping at 27 C and over")
 @pytest.mark.parametrize("seed", [None, 1])
 def test_start_converges_directly_on_the_extracted_standin(tmp_path, extracted_standin, seed):
     log = operating_point(tmp_path, extracted_standin, benches.start(extracted_standin),

@@ -16,8 +16,8 @@ LINE_W     = 0.3  # Metal4 line
 LINE_PITCH = 0.8
 PAD        = 0.2  # half side of a Metal2 or Metal3 pad in a via stack (0.16 um2, over M2.d/M3.d)
 RING_W     = 0.5  # tap width of both rings
-# a pitch left empty between two mirror tracks: VBPC, which follows VDD, keeps a track's
-# width of air from the emitter and output tracks beside it
+# mirror tracks at twice the least pitch: VBPC, which follows VDD, keeps 0.9 um from the
+# emitter and output tracks beside it
 MIRROR_PITCH = 1.2
 
 
