@@ -193,7 +193,7 @@ vdta2". The table follows.
        is made from whatever netlist of the biquad a bench runs on. The extracted VDTAs'
        shorted npn13G2 dummies still need gmin stepping at 27 C and over, as one does alone.
      - tests/test_standin.py::test_start_converges_directly_on_the_schematic and
-       ::test_plan_start_needs_gmin_stepping_on_the_schematic; the VDTA study, runs V3 and
+       ::test_inputs_alone_need_gmin_stepping_on_the_schematic; the VDTA study, runs V3 and
        V4. ::test_start_converges_directly_on_the_extracted_standin is a listed miss.
 
 3. Left to the designers

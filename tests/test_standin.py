@@ -24,7 +24,8 @@ ITERATIONS = re.compile(r"^Total iterations = (\d+)$", re.MULTILINE)
 
 
 def extracted_stub(name: str, pins: list[str]) -> str:
-    return f"* {name}, extracted\n.subckt {name} {' '.join(pins)}\nC0 {pins[0]} {pins[1]} 1f\n.ends {name}\n"
+    return (f"* {name}, extracted\n.subckt {name} {' '.join(pins)}\n"
+            f"C0 {pins[0]} {pins[1]} 1f\n.ends {name}\n")
 
 
 def stubs() -> dict[str, str]:
@@ -134,7 +135,7 @@ def test_start_converges_directly_on_the_schematic(tmp_path, corner, temp, seed)
     assert 40 < ngspice.figures(log)["idd_ua"] < 80
 
 
-def test_plan_start_needs_gmin_stepping_on_the_schematic(tmp_path):
+def test_inputs_alone_need_gmin_stepping_on_the_schematic(tmp_path):
     """The bias inputs and filter nodes alone, the start the benches had before."""
     log = operating_point(tmp_path, render.render_biquad(), benches.NODESET)
     assert not direct(log)

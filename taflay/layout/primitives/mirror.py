@@ -53,17 +53,19 @@ KINDS = {
 }
 
 
-def check_unit(fail, kind: Kind, w, l):
-    """A unit's W and L: positive, on the half grid, and within the generator and the kit."""
-    for what, v in (("w", w), ("l", l)):
+def check_unit(fail, kind: Kind, w, l, names: tuple[str, str] = ("w", "l")):
+    """A unit's W and L: positive, on the half grid, and within the generator and the kit.
+    A size given as None is not checked."""
+    sizes = [(n, v) for n, v in zip(names, (w, l)) if v is not None]
+    for what, v in sizes:
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
             fail(f"{what} must be a positive length in um, got {v!r}")
         if abs(v * 100 - round(v * 100)) > 1e-6:
             fail(f"{what} {v} um is not a multiple of 0.01 um (its half must be on the grid)")
-    if w < W_MIN:
-        fail(f"w {w} um is below {W_MIN} um, where the generator's unit changes shape")
-    if l < kind.l_min:
-        fail(f"l {l} um is below the kit's {kind.l_min} um for {kind.device}")
+    if w is not None and w < W_MIN:
+        fail(f"{names[0]} {w} um is below {W_MIN} um, where the generator's unit changes shape")
+    if l is not None and l < kind.l_min:
+        fail(f"{names[1]} {l} um is below the kit's {kind.l_min} um for {kind.device}")
 
 
 def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl, track_pitch):
@@ -75,18 +77,8 @@ def _check(name, kind, w, l, ratios, dummies, cascode, cw, cl, track_pitch):
         fail(f"cascode must be True or False, got {cascode!r}")
     if not cascode and (cw is not None or cl is not None):
         fail("cw and cl size the cascode row; a simple mirror has none")
-    sizes = [("w", w), ("l", l)] + [(n, v) for n, v in (("cw", cw), ("cl", cl)) if v is not None]
-    for what, v in sizes:
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
-            fail(f"{what} must be a positive length in um, got {v!r}")
-        if abs(v * 100 - round(v * 100)) > 1e-6:
-            fail(f"{what} {v} um is not a multiple of 0.01 um (its half must be on the grid)")
-    for what, v in sizes:
-        if what[-1] == "w" and v < W_MIN:
-            fail(f"{what} {v} um is below {W_MIN} um, where the generator's unit changes shape")
-        if what[-1] == "l" and v < KINDS[kind].l_min:
-            fail(f"{what} {v} um is below the kit's {KINDS[kind].l_min} um for "
-                 f"{KINDS[kind].device}")
+    check_unit(fail, KINDS[kind], w, l)
+    check_unit(fail, KINDS[kind], cw, cl, ("cw", "cl"))
     if not isinstance(ratios, (list, tuple)) or len(ratios) < 2:
         fail(f"ratios must list the reference and at least one output, got {ratios!r}")
     for r in ratios:
