@@ -12,7 +12,7 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv netlists layout benches signoff klvs rules test
+.PHONY: venv netlists layout top benches signoff klvs rules test
 
 venv: .venv/.done
 
@@ -26,6 +26,10 @@ netlists: venv
 
 layout: venv
 	$(PY) -m taflay.layout.build primitives blocks -j $(JOBS)
+
+# The biquad's cell alone, with every cell below it: a fault's copy rebuilds only this
+top: venv
+	$(PY) -m taflay.layout.build biquad
 
 benches: venv
 	$(PY) -m taflay.benches

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from taflay import benches, design, sizing, topology
+from taflay import benches, design, topology
 from tests import ngspice
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -350,7 +350,6 @@ def test_supply_of_the_schematic_is_the_hand_sum(tmp_path):
     assert f["idd_ua"] == pytest.approx(hand_supply(), rel=0.01)
     # within 10 mV of VCM at every input: no section latched with its DC loop positive
     assert all(abs(f[f"in{n}_mv"]) < 10 for n in (1, 2, 3))
-    assert sizing.CAPACITORS.units1 == 82  # the schematic simulated is the design's
 
 
 def test_start_names_every_emitter_of_the_schematic(tmp_path):

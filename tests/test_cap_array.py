@@ -114,6 +114,35 @@ def test_the_filters_array_is_9_by_15_with_6_extra_dummies():
     assert cells[5][8] == "C2"  # the odd count holds the centre
 
 
+def test_the_biquads_array_is_13_by_11_in_its_ring():
+    cells = cap_array.placement({"C1": 86, "C2": 45}, rows=13)
+    assert (len(cells), len(cells[0])) == (15, 13)
+    assert sum(row.count(cap_array.DUMMY) for row in cells) == 2 * 13 + 2 * 13 + 12
+    assert cells[7][6] == "C2"
+
+
+@pytest.mark.parametrize("units, rows, shape", [
+    ({"A": 2, "B": 2}, 1, (3, 6)), ({"A": 2, "B": 2}, 3, (5, 4)),
+    ({"A": 2, "B": 2}, None, (4, 4)),
+    ({"A": 20, "B": 20}, 4, (6, 12)),  # just inside the aspect ratio of 2
+])
+def test_rows_set_the_grid_and_the_default_takes_the_fewest_cells(units, rows, shape):
+    cells = cap_array.placement(units, rows=rows)
+    assert (len(cells), len(cells[0])) == shape
+
+
+@pytest.mark.parametrize("units, rows, message", [
+    ({"C1": 86, "C2": 45}, 12, "12 rows: C2's odd count holds the centre"),
+    ({"A": 2, "B": 2}, 1.0, "rows must be a positive integer"),
+    ({"A": 2, "B": 2}, 0, "rows must be a positive integer"),
+    ({"A": 2, "B": 2}, True, "rows must be a positive integer"),
+    ({"A": 20, "B": 20}, 3, "no grid within an aspect ratio of 2 holds 40 units in 3 rows"),
+])
+def test_bad_rows_raise(units, rows, message):
+    with pytest.raises(LayoutError, match=message):
+        cap_array.placement(units, rows=rows)
+
+
 @pytest.mark.parametrize("units", [{"A": 1, "B": 1}, {"A": 3, "B": 5, "C": 2},
                                    {"C1": 81, "C2": 47}])
 def test_two_odd_counts_cannot_be_placed(units):
@@ -230,7 +259,7 @@ def test_magic_draws_one_mim_a_cell(tmp_path, name):
     module, params = GRID[name]
     assert module == "cap_array"
     cell = cap_array.build(name, **params)
-    cells = cap_array.placement(params["units"])
+    cells = cap_array.placement(params["units"], rows=params.get("rows"))
     layout = db.Layout()
     layout.read(str(tcl.run(cell, tmp_path)))
     top = layout.cell(name)

@@ -51,8 +51,10 @@ def test_resistor_corners_move_the_sheet(tmp_path):
     assert slow["r1"] / tt["r1"] == pytest.approx(286 / 260, rel=0.01)
 
 
-def test_capacitor_counts_are_c1_and_c2():
-    assert C.units1 * C.unit_ff * 1e-15 == pytest.approx(design.C1)
-    assert C.units2 * C.unit_ff * 1e-15 == pytest.approx(design.C2)
+def test_capacitor_counts_keep_the_design_product():
+    # re-centred on the extracted biquad: C1 C2 kept for f0, C1/C2 raised for Q
+    unit = C.unit_ff * 1e-15
+    assert C.units1 * C.units2 * unit ** 2 == pytest.approx(design.C1 * design.C2, rel=0.005)
+    assert C.units1 / C.units2 == pytest.approx(1.096 * design.C1 / design.C2, rel=0.002)
     text = render.render_biquad()
     assert f"m={C.units1}\n" in text and f"m={C.units2}\n" in text

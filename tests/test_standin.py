@@ -81,6 +81,12 @@ def test_configuration_names_every_bench():
     assert [b["name"] for b in config["bench"]] == list(standin.BENCHES) + [standin.BEFORE]
 
 
+def test_extraction_configuration_lists_both_vdtas(tmp_path):
+    config = tomllib.loads(standin.extraction(tmp_path).read_text())
+    assert [c["name"] for c in config["cell"]] == list(render.VDTAS)
+    assert config["cell"][1]["layout"] == "build/gds/vdta2.gds"
+
+
 # ------------------------------------------------------------------------------------------
 # The start's terms
 # ------------------------------------------------------------------------------------------

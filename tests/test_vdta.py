@@ -6,7 +6,7 @@ from collections import Counter
 
 import pytest
 
-from taflay import design
+from taflay import design, sizing
 from taflay.layout.blocks import ota, vdta
 from taflay.layout.tcl import LayoutError, Rect
 from taflay.netlist import render
@@ -109,10 +109,11 @@ def test_biquad_pins_and_passives():
     text = render.render_biquad()
     subckt = next(l for l in text.splitlines() if l.startswith(".subckt biquad "))
     assert subckt.split()[2:] == "IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS".split()
-    assert re.search(r"^XR1 IN1 VCM VSS rppd ", text, re.M)
-    assert re.search(r"^XR2 IN3 VCM VSS rppd ", text, re.M)
-    assert re.search(r"^XC1 N1 VSS cap_cmim .* m=82$", text, re.M)
-    assert re.search(r"^XC2 IN2 VSS cap_cmim .* m=47$", text, re.M)
+    assert re.search(r"^XR1 IN1 VCM VSS rppd_r1$", text, re.M)
+    assert re.search(r"^XR2 IN3 VCM VSS rppd_r2$", text, re.M)
+    assert re.search(r"^\.subckt rppd_r1 A B VSS$", text, re.M)
+    assert re.search(rf"^XC1 N1 VSS cap_cmim .* m={sizing.CAPACITORS.units1}$", text, re.M)
+    assert re.search(rf"^XC2 IN2 VSS cap_cmim .* m={sizing.CAPACITORS.units2}$", text, re.M)
 
 
 def test_no_ideal_element_in_the_biquad():

@@ -7,7 +7,8 @@
 set -euo pipefail
 export PDK=ihp-sg13g2
 make --no-print-directory netlists layout benches >/dev/null
-signoff extract signoff/biquad.toml vdta1 vdta2 >/dev/null
+.venv/bin/python -m taflay.standin --extraction >/dev/null
+signoff extract build/studies/standin/vdtas.toml vdta1 vdta2 >/dev/null
 .venv/bin/python -m taflay.standin >/dev/null
 STANDIN=build/studies/standin
 

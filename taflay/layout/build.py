@@ -54,8 +54,9 @@ GRID: dict[str, tuple[str, dict]] = {
                                          "VBPC": sizing.BYPASS.units}}),
     # cap_array: a checkerboard of two nets, and the filter's C1 and C2 in 0.1 pF units
     "cap_a2b2": ("cap_array", {"units": {"A": 2, "B": 2}}),
+    # C1 and C2 in 13 rows, the biquad's: the array is then no wider than the VDTAs
     "cap_c1c2": ("cap_array", {"units": {"C1": sizing.CAPACITORS.units1,
-                                         "C2": sizing.CAPACITORS.units2}}),
+                                         "C2": sizing.CAPACITORS.units2}, "rows": 13}),
     # rppd: the filter's R1 and R2 (taflay/sizing.py, SEGMENTED), and the kit's narrowest
     # body with its dummies on the resistor's ends
     "rppd_r1": ("rppd", asdict(sizing.SEGMENTED["R1"])),
@@ -64,7 +65,8 @@ GRID: dict[str, tuple[str, dict]] = {
 }
 
 # cell name -> block module whose build(name) draws it; schematics come from the templates
-BLOCKS: dict[str, str] = {"ota": "ota", "ota2": "ota", "vdta1": "vdta", "vdta2": "vdta"}
+BLOCKS: dict[str, str] = {"ota": "ota", "ota2": "ota", "vdta1": "vdta", "vdta2": "vdta",
+                          "biquad": "biquad"}
 
 
 def _build_primitive(name: str) -> str:

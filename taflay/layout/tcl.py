@@ -113,15 +113,23 @@ def gencell(device: str, inst: str, x: float, y: float, **params) -> str:
             f"magic::gencell sg13g2::{device} {inst} {args}")
 
 
-def place(cell_name: str, inst: str, x: float, y: float) -> str:
+ORIENTS = ("", "h")  # as drawn, or mirrored left to right
+
+
+def place(cell_name: str, inst: str, x: float, y: float, orient: str = "") -> str:
     """An instance of a cell from the run folder (a child, or a kit cell read from GDS).
 
     The instance's own origin goes to (x, y): `child 0 0` says so, where a bare getcell
     would put the lower-left of Magic's bounding box there instead (npn13G2's is not
     centred on its origin, nor is a drawn cell's at (0, 0) when its corner is empty).
+    Mirrored ("h"), a cell drawn right of its origin lies left of (x, y).
     """
+    if orient not in ORIENTS:
+        raise LayoutError(f"instance {inst}: orientation {orient!r} is not one of "
+                          f"{', '.join(repr(o) for o in ORIENTS)}")
+    turn = f" {orient}" if orient else ""
     return (f"box {snap(x)} {snap(y)} {snap(x)} {snap(y)}\n"
-            f"getcell {cell_name} child 0 0\nidentify {inst}")
+            f"getcell {cell_name}{turn} child 0 0\nidentify {inst}")
 
 
 def _post_order(cell: Cell, seen: dict[str, Cell]) -> list[Cell]:

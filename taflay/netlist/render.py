@@ -32,6 +32,8 @@ SECTIONS = {"gm1": "ota", "gm2": "ota", "gm3": "ota2", "gm4": "ota"}
 # VDTA -> its sections, section 1 (Z outputs) then section 2 (X outputs)
 VDTAS = {"vdta1": ("gm1", "gm2"), "vdta2": ("gm3", "gm4")}
 TOP = "biquad"
+# R1 and R2 -> the rppd cell of the primitives' grid that the biquad places
+RESISTOR_CELLS = {"R1": "rppd_r1", "R2": "rppd_r2"}
 
 
 def _env() -> jinja2.Environment:
@@ -89,12 +91,23 @@ def render_vdta(name: str, size: sizing.Sizing | None = None, children: bool = T
         section2=section_cell(second), children="".join(kids) if children else "")
 
 
+def resistor(name: str) -> str:
+    """R1's or R2's cell as the rppd primitive draws it, segments and dummies included."""
+    from taflay.layout import build
+    from taflay.layout.primitives import rppd
+    if name not in RESISTOR_CELLS:
+        raise ValueError(f"unknown resistor {name!r}; resistors are {', '.join(RESISTOR_CELLS)}")
+    cell = RESISTOR_CELLS[name]
+    return rppd.build(cell, **build.GRID[cell][1]).spice
+
+
 def render_biquad(size: sizing.Sizing | None = None) -> str:
     kids = [_section(sec, size) for sec in SECTIONS]
     kids += [render_vdta(v, size, children=False) for v in VDTAS]
+    kids += [resistor(r) for r in RESISTOR_CELLS]
     return _env().get_template(f"{TOP}.spice.j2").render(
         children="".join(dict.fromkeys(kids)), vdta1="vdta1", vdta2="vdta2",
-        r=sizing.RESISTORS, c=sizing.CAPACITORS)
+        r1=RESISTOR_CELLS["R1"], r2=RESISTOR_CELLS["R2"], c=sizing.CAPACITORS)
 
 
 def schematics(size: sizing.Sizing | None = None) -> dict[str, str]:

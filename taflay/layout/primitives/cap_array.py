@@ -74,18 +74,26 @@ def _check_side(name, side):
 # Placement
 # ---------------------------------------------------------------------------------------
 
-def _shape(name, units) -> tuple[int, int]:
+def _check_rows(name, rows):
+    if rows is not None and (isinstance(rows, bool) or not isinstance(rows, int) or rows < 1):
+        _fail(name, f"rows must be a positive integer or None, got {rows!r}")
+
+
+def _shape(name, units, rows_wanted=None) -> tuple[int, int]:
     """Rows and columns inside the ring: the fewest cells with the ring, then the fewest rows
-    (the spines run the array's height). A net of odd count holds the centre, so the grid
-    is odd both ways; with none, the grid has no centre cell, which as a dummy could not
-    reach VSS."""
+    (the spines run the array's height), at `rows_wanted` rows if given. A net of odd count
+    holds the centre, so the grid is odd both ways; with none, the grid has no centre cell,
+    which as a dummy could not reach VSS."""
     odd = [n for n, c in units.items() if c % 2]
     if len(odd) > 1:
         _fail(name, f"nets {', '.join(odd)} have odd counts; only one net can hold the "
                     f"centre, so the others cannot be placed point-symmetrically")
     total = sum(units.values())
+    if rows_wanted is not None and odd and rows_wanted % 2 == 0:
+        _fail(name, f"{rows_wanted} rows: {odd[0]}'s odd count holds the centre, so the "
+                    f"grid is odd both ways")
     best = None
-    for rows in range(1, total + 1):
+    for rows in [rows_wanted] if rows_wanted else range(1, total + 1):
         for cols in range(math.ceil(total / rows), math.ceil(total / rows) + 3):
             centre = rows % 2 == 1 and cols % 2 == 1
             if centre != bool(odd):
@@ -96,18 +104,21 @@ def _shape(name, units) -> tuple[int, int]:
             if best is None or key < best[0]:
                 best = (key, rows, cols)
     if best is None:
-        _fail(name, f"no grid within an aspect ratio of 2 holds {total} units")
+        rows_said = f" in {rows_wanted} rows" if rows_wanted else ""
+        _fail(name, f"no grid within an aspect ratio of 2 holds {total} units{rows_said}")
     return best[1], best[2]
 
 
-def placement(units: dict[str, int], name: str = "cap_array") -> tuple[tuple[str, ...], ...]:
+def placement(units: dict[str, int], name: str = "cap_array",
+              rows: int | None = None) -> tuple[tuple[str, ...], ...]:
     """The grid of nets, row 0 at the bottom, the dummy ring included (DUMMY on its cells).
 
     Cells pair with their point mirror. Pairs are dealt from the centre outwards, each to the
     net furthest behind its share, and the outermost pairs left over become dummies, which so
     stand at the ends of rows, next to the ring."""
     _check_units(name, units)
-    rows, cols = _shape(name, units)
+    _check_rows(name, rows)
+    rows, cols = _shape(name, units, rows)
     grid: list[list[str | None]] = [[None] * cols for _ in range(rows)]
     mid_row, mid_col = (rows - 1) / 2, (cols - 1) / 2
     remaining = dict(units)
@@ -207,11 +218,13 @@ def _row_spans(name, i, row, slots):
 # The cell
 # ---------------------------------------------------------------------------------------
 
-def build(name: str, units: dict[str, int], side: float = sizing.CAPACITORS.side) -> Cell:
+def build(name: str, units: dict[str, int], side: float = sizing.CAPACITORS.side,
+          rows: int | None = None) -> Cell:
     """cap_cmim units of side x side um, `units` of each net, common-centroid in a ring of
-    dummies; the bottom plates are VSS."""
+    dummies, `rows` rows inside the ring (default: the fewest cells); the bottom plates
+    are VSS."""
     _check_side(name, side)
-    grid = placement(units, name)
+    grid = placement(units, name, rows)
     nets = list(units)
     slots = _slots(name, nets, side)
     rows, cols = len(grid), len(grid[0])
