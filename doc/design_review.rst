@@ -11,8 +11,7 @@ Design review cases
 The plan of the biquad ("taflay, architecture of the current-mode TISO VDTA biquad on
 SG13G2") had three reviews. The first, by reading before any code, found DR-1 to DR-17. The
 second read the plan against the first transistor-level sections and found one case, SR-1.
-The third read the layout and extraction step and found DR-18 to DR-22. DR-18 and DR-22
-concern the VDTAs and stand below; DR-19 to DR-21 come with the biquad's layout.
+The third read the layout and extraction step and found DR-18 to DR-22.
 Each case below keeps its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Where the cover is not built yet, the last column names the
 build step that will add it. tests/test_design_review.py reads this table and fails when a
@@ -25,9 +24,9 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B10 by "CI
-budget", Q0 to Q4 by "The biquad on its schematic" and V1 to V4 by "The VDTAs vdta1 and
-vdta2". The table follows.
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B11 by "CI
+budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
+vdta2" and L1 to L5 by "The biquad's layout". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +93,9 @@ vdta2". The table follows.
      - medium
      - The VDTAs are listed only until the biquad layout covers them; a fault build remakes
        the patched cell and the top; the tuning bench is one deck a corner.
-     - The CI budget, runs B1 and B2 (every stage on 8 and on 2 cores) and B4 and B5 (with
-       the VDTAs and cascode_removed). Build step 5 measures the biquad's layout stages.
+     - The CI budget, runs B1 and B2 (every stage on 8 and on 2 cores), B4 and B5 (with
+       the VDTAs and cascode_removed) and B11 (the extracted biquad with both faults on 2
+       cores).
    * - DR-9. Three outputs a section and a copy of IB for cascode bias draw 73 to 82 uA at
        fast_hot against the 80 uA row.
      - high
@@ -137,7 +137,9 @@ vdta2". The table follows.
        26,500 um^2.
      - tests/test_cap_array.py::test_unit_is_a_tenth_of_a_picofarad (one unit of the
        array's side in ngspice at tt against the hand value and 100 fF, within 0.5 %). The
-       own row cap_array_area prints the area of the drawn cell cap_c1c2 at every run.
+       own row cap_array_area prints the area of the drawn cell cap_c1c2 at every run. The
+       biquad's area, 48,075 um^2 in run L4 after the attempts of runs L1 and L3, is
+       printed by the stretch row area at every run.
    * - DR-15. The f0 margin at the fast corners is 3.5 %, not the 5 % first stated.
      - medium
      - The margin is stated as it is, and the f0 window is centred.
@@ -183,8 +185,27 @@ vdta2". The table follows.
      - The VDTA study, runs V2 (the layouts without the bypass) and V3 (with it), the psrr
        bench on the extracted VDTAs at five corners and 30 samples;
        tests/test_moscap.py::test_bypass_value_against_gate_area;
-       tests/test_vdta.py::test_no_filter_bus_lies_beside_a_vdd_tied_bus. The psrr bench on
-       the extracted biquad comes with its layout (build step 5b).
+       tests/test_vdta.py::test_no_filter_bus_lies_beside_a_vdd_tied_bus. On the extracted
+       biquad, run L4: 6.46 to 7.28 nA over the corners.
+   * - DR-19. Once the biquad has a layout, a fault whose build remakes only the netlists
+       leaves the unpatched layout to be extracted, and survives.
+     - high
+     - cascode_removed and gm4_tail_doubled build with ``make netlists top``, which redraws
+       the biquad cell and every cell below it from the patched sources.
+     - The faults check of run L4: both caught on the extraction of the copy's layout,
+       vce_max 2.25 to 2.37 V and Q 0.317 to 0.333 over the corners.
+   * - DR-20. The plan's configuration drops ota2, on which ota_ratio and ota_ratio_mc are
+       judged.
+     - medium
+     - ota and ota2 stay listed; vdta1 and vdta2 leave once the biquad covers them.
+     - Own rows ota_ratio and ota_ratio_mc, judged on ota2 in run L4.
+   * - DR-21. Capacitance on the resistor nodes IN1 and IN3 lowers Q most at the top of the
+       tuning range, 4.1 % a 100 fF at k = 2.5.
+     - medium
+     - The biquad's top-level wiring on IN1 and IN3 is held under 30 fF each: their lines
+       rise straight from the channel to R1 and R2 over vdta1.
+     - The coupling table of run L5: 25.2 fF on IN1 and 23.8 fF on IN3 besides the VDTAs';
+       tune_q_min 0.6936 at fast_cold in run L4.
    * - DR-22. The operating point converges only by true gmin stepping, about 2,200
        iterations and 7.8 s an op on the extracted VDTAs.
      - medium
@@ -194,7 +215,8 @@ vdta2". The table follows.
        shorted npn13G2 dummies still need gmin stepping at 27 C and over, as one does alone.
      - tests/test_standin.py::test_start_converges_directly_on_the_schematic and
        ::test_inputs_alone_need_gmin_stepping_on_the_schematic; the VDTA study, runs V3 and
-       V4. ::test_start_converges_directly_on_the_extracted_standin is a listed miss.
+       V4. ::test_start_converges_directly_on_the_extracted_standin is a listed miss. On the
+       extracted biquad every run of run L5 converged, directly at the cold corners only.
 
 3. Left to the designers
 ------------------------

@@ -186,14 +186,36 @@ def check_table(table: Table) -> None:
 # ------------------------------------------------------------------------------------------
 # Nodal solve
 # ------------------------------------------------------------------------------------------
+def check_strays(strays: Mapping[tuple[str, str], float], table: Table = TABLE) -> dict:
+    """Stray capacitors in F: (node, node) between two nodes, (node, reference) to ground."""
+    out = {}
+    for key, value in strays.items():
+        if not (isinstance(key, tuple) and len(key) == 2):
+            raise TopologyError(f"a stray is named by two nets, got {key!r}")
+        inner = [n for n in key if n in table.nodes]
+        outer = [n for n in key if n not in table.nodes]
+        if not inner or any(n not in REFERENCES for n in outer) or key[0] == key[1]:
+            raise TopologyError(f"stray {key[0]}-{key[1]} joins no node of "
+                                f"{', '.join(table.nodes)} to another node or a reference")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or \
+                not math.isfinite(value) or value < 0:
+            raise TopologyError(f"stray {key[0]}-{key[1]} must be a capacitance of 0 F or "
+                                f"more, got {value!r}")
+        out[key] = float(value)
+    return out
+
+
 def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABLE,
           values: Mapping[str, float] = DESIGN,
-          loads: Mapping[str, float] | None = None) -> complex:
+          loads: Mapping[str, float] | None = None,
+          strays: Mapping[tuple[str, str], float] | None = None) -> complex:
     """The complex I(IOUT) in A at frequency in Hz, counted as the pin's sense says. loads
-    are conductances in S from a node to small-signal ground, such as a bench's source."""
+    are conductances in S from a node to small-signal ground, such as a bench's source;
+    strays are capacitors as check_strays() takes them."""
     frequency = _positive("frequency", frequency)
     values = check_values(values)
     check_table(table)
+    strays = check_strays(strays or {}, table)
     loads = dict(loads or {})
     for node, conductance in loads.items():
         if node not in table.nodes:
@@ -215,6 +237,13 @@ def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABL
         matrix[index[passive.node], index[passive.node]] += admittance
     for node, conductance in loads.items():
         matrix[index[node], index[node]] += conductance
+    for (a, b), capacitance in strays.items():
+        ends = [index[n] for n in (a, b) if n in index]
+        for i in ends:
+            matrix[i, i] += s * capacitance
+        if len(ends) == 2:
+            matrix[ends[0], ends[1]] -= s * capacitance
+            matrix[ends[1], ends[0]] -= s * capacitance
     for output in table.outputs:
         gm = output.sign * values[output.gm]
         row = index[output.node]
@@ -301,6 +330,34 @@ RESPONSES: dict[str, tuple[tuple[str, ...], Equation]] = {
     "BS":  (("IN1", "IN2"),         bandstop),
     "AP":  (("IN1", "IN2", "IN3"),  allpass),
 }
+
+
+# ------------------------------------------------------------------------------------------
+# f0 and Q as the bp bench measures them
+# ------------------------------------------------------------------------------------------
+def bandpass_f0_q(values: Mapping[str, float] = DESIGN,
+                  strays: Mapping[tuple[str, str], float] | None = None) -> tuple[float, float]:
+    """f0 = sqrt(fl fu) and Q = f0 / (fu - fl) of |I(IOUT) / I(IN3)|, fl and fu its -3 dB
+    crossings about the peak, in Hz."""
+    from scipy.optimize import brentq, minimize_scalar
+
+    values = check_values(values)
+    centre = f0(values["gm1"], values["gm2"], values["C1"], values["C2"])
+
+    def gain(log_f: float) -> float:
+        return abs(solve(10 ** log_f, {"IN3": 1.0}, TABLE, values, strays=strays))
+
+    lo, hi = math.log10(centre) - 1.5, math.log10(centre) + 1.5
+    grid = np.linspace(lo, hi, 301)
+    top = int(np.argmax([gain(x) for x in grid]))
+    if top in (0, len(grid) - 1):
+        raise TopologyError("the band-pass peak lies outside a decade and a half of eq. (8)")
+    peak = minimize_scalar(lambda x: -gain(x), bounds=(grid[top - 1], grid[top + 1]),
+                           method="bounded", options={"xatol": 1e-10})
+    level = gain(peak.x) / math.sqrt(2)
+    fl = 10 ** brentq(lambda x: gain(x) - level, lo, peak.x, xtol=1e-12)
+    fu = 10 ** brentq(lambda x: gain(x) - level, peak.x, hi, xtol=1e-12)
+    return math.sqrt(fl * fu), math.sqrt(fl * fu) / (fu - fl)
 
 
 # ------------------------------------------------------------------------------------------

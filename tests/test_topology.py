@@ -111,3 +111,53 @@ def test_a_load_on_n4_is_a_larger_g2():
 def test_a_bad_load_raises(loads, word):
     with pytest.raises(t.TopologyError, match=word):
         t.solve(1e6, {"IN2": 1.0}, loads=loads)
+
+
+# ------------------------------------------------------------------------------------------
+# Strays, and f0 and Q as the bp bench measures them
+# ------------------------------------------------------------------------------------------
+
+def test_band_pass_figures_are_eq_8_without_strays():
+    f0, q = t.bandpass_f0_q()
+    assert f0 == pytest.approx(t.f0(), rel=1e-9)
+    assert q == pytest.approx(t.DESIGN["G2"] / t.DESIGN["gm4"]
+                              * math.sqrt(t.DESIGN["C1"] / t.DESIGN["C2"]), rel=1e-9)
+
+
+def test_a_stray_to_ground_adds_to_its_capacitor():
+    f0, q = t.bandpass_f0_q(strays={("N1", "VSS"): 0.2e-12})
+    c1 = t.DESIGN["C1"] + 0.2e-12
+    assert f0 == pytest.approx(t.f0(c1=c1), rel=1e-9)
+    assert q == pytest.approx(t.DESIGN["G2"] / t.DESIGN["gm4"]
+                              * math.sqrt(c1 / t.DESIGN["C2"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("key", [("N1", "N2"), ("N2", "N1")])
+def test_c1_to_c2_coupling_against_the_hand_formula(key):
+    # s^2 (C1 C2 + Cc (C1 + C2)) + s (gm4 gm2 / G2) (C2 + Cc) + gm1 gm2 = 0, with gm1 = gm2
+    v, cc = t.DESIGN, 0.15e-12
+    d = v["C1"] * v["C2"] + cc * (v["C1"] + v["C2"])
+    a = v["gm4"] * v["gm2"] / v["G2"]
+    f0, q = t.bandpass_f0_q(strays={key: cc})
+    assert f0 == pytest.approx(math.sqrt(v["gm1"] * v["gm2"] / d) / (2 * math.pi), rel=1e-6)
+    assert q == pytest.approx(math.sqrt(v["gm1"] * v["gm2"] * d) / (a * (v["C2"] + cc)),
+                              rel=1e-6)
+
+
+def test_a_stray_on_n4_lowers_q():
+    _, q = t.bandpass_f0_q(strays={("N4", "VCM"): 100e-15})
+    assert q < t.bandpass_f0_q()[1]
+
+
+@pytest.mark.parametrize("strays, word", [
+    ({("N9", "VSS"): 1e-15}, "joins no node"),
+    ({("VCM", "VSS"): 1e-15}, "joins no node"),
+    ({("N1", "N1"): 1e-15}, "joins no node"),
+    ({("N1", "VDD"): 1e-15}, "joins no node"),
+    ({("N1", "VSS"): -1e-15}, "0 F or more"),
+    ({("N1", "VSS"): "1f"}, "0 F or more"),
+    ({"N1": 1e-15}, "named by two nets"),
+])
+def test_a_bad_stray_raises(strays, word):
+    with pytest.raises(t.TopologyError, match=word):
+        t.solve(1e6, {"IN2": 1.0}, strays=strays)

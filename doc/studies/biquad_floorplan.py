@@ -14,7 +14,7 @@ import klayout.lay as lay
 ROOT   = Path(__file__).resolve().parents[2]
 GDS    = ROOT / "build" / "gds" / "biquad.gds"
 OUT    = ROOT / "doc" / "studies" / "biquad_floorplan.png"
-PIXELS = (520, 860)   # width, height; the cell is about 172 x 300 um
+PIXELS = (430, 1000)  # width, height; the cell is 143 x 336 um
 # layer, datatype: Activ, NWell, GatPoly, Metal1, Metal4, Metal5, MIM, TopMetal1, TopMetal2
 SHOWN  = {(1, 0), (31, 0), (5, 0), (8, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
 

@@ -23,6 +23,7 @@ for a, b in (("n1", "in2"), ("in2", "iout"), ("in1", "in3")):
 EOF
 .venv/bin/python -m taflay.checks.coupling build/extracted/vdta1.spice vdta1 zp n xn
 .venv/bin/python -m taflay.checks.coupling build/extracted/vdta2.spice vdta2 xp zn1 p zp zn2
+.venv/bin/python doc/studies/biquad_shift.py
 
 # how each run of the last sim reached its operating point
 converge() {
@@ -36,8 +37,8 @@ converge() {
   done
 }
 
-# every bench at the five corners and 30 samples at tt, on the schematic and extracted;
-# signoff sim exits 1 on a missed row, which a study may show
+# every bench at the five corners, and the mismatch rows over 30 samples at tt, on the
+# schematic and extracted; signoff sim exits 1 on a missed row, which a study may show
 for netlist in schematic extracted; do
   flag=$([ $netlist = schematic ] && echo --schematic || true)
   for bench in op lp bp tune psrr vce; do
@@ -45,19 +46,14 @@ for netlist in schematic extracted; do
       | grep "^$bench \|^row " | sed "s/^/$netlist /"
     [ $netlist = extracted ] && [ $bench != vce ] && converge "$bench"
   done
-  for bench in lp bp psrr; do
-    { signoff sim signoff/biquad.toml "$bench" $flag --corner tt --samples 30 || true; } \
-      | grep "^row " | sed "s/^/$netlist /"
-    [ $netlist = extracted ] && converge "$bench"
-  done
 done
-signoff sim signoff/biquad.toml op >/dev/null
 grep -H "^Total iterations\|^Total analysis time" build/signoff/biquad.sim.op/spec/op/*/run.log
 
 # the stand-in at tt: extracted VDTAs, the schematic's R1, R2, C1 and C2
 .venv/bin/python -m taflay.standin >/dev/null
 for bench in lp bp; do
-  { signoff sim build/studies/standin/standin.toml "$bench" --schematic --corner tt || true; } \
+  { signoff sim build/studies/standin/standin.toml "$bench" --schematic --corner tt \
+      --samples 0 || true; } \
     | grep "^$bench " | sed "s/^/standin /"
 done
 
