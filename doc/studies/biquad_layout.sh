@@ -23,7 +23,7 @@ for a, b in (("n1", "in2"), ("in2", "iout"), ("in1", "in3")):
 EOF
 .venv/bin/python -m taflay.checks.coupling build/extracted/vdta1.spice vdta1 zp n xn
 .venv/bin/python -m taflay.checks.coupling build/extracted/vdta2.spice vdta2 xp zn1 p zp zn2
-.venv/bin/python doc/studies/biquad_shift.py
+PYTHONPATH=. .venv/bin/python doc/studies/biquad_shift.py
 
 # how each run of the last sim reached its operating point
 converge() {

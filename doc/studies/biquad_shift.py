@@ -1,9 +1,10 @@
 # ==========================================================================================
 # doc/studies/biquad_shift.py: f0 and Q shift from the extracted capacitances
 # ==========================================================================================
-"""Run from the project's root after doc/studies/biquad_layout.sh has extracted the biquad
-and the VDTAs. Every net but the four filter nodes counts as small-signal ground, and the
-sections are ideal transconductors: the calculation holds capacitance alone."""
+"""Run from the project's root, with it on PYTHONPATH, once doc/studies/biquad_layout.sh has
+extracted the biquad and the VDTAs. Every net but the four filter nodes counts as
+small-signal ground, and the sections are ideal transconductors: the calculation holds
+capacitance alone."""
 from __future__ import annotations
 
 import sys
