@@ -26,7 +26,7 @@ concerns a later release.
 
 Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B11 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
-vdta2" and L1 to L5 by "The biquad's layout". The table follows.
+vdta2" and L1 to L6 by "The biquad's layout". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,8 @@ vdta2" and L1 to L5 by "The biquad's layout". The table follows.
      - cascode_removed and gm4_tail_doubled build with ``make netlists top``, which redraws
        the biquad cell and every cell below it from the patched sources.
      - The faults check of run L4: both caught on the extraction of the copy's layout,
-       vce_max 2.25 to 2.37 V and Q 0.317 to 0.333 over the corners.
+       vce_max 2.25 to 2.37 V and Q 0.317 to 0.333 over the corners. In run L6, built with
+       ``make netlists`` alone, both survived.
    * - DR-20. The plan's configuration drops ota2, on which ota_ratio and ota_ratio_mc are
        judged.
      - medium

@@ -86,7 +86,7 @@ SEGMENTED = {"R1": Segmented(w=1.0, l=9.85, segments=5),
 # 1.5 fF/um2 and 40 aF/um of sidewall: an 8.11 um square is 99.96 fF. The design's 82 and
 # 47 units gave Q 0.6786 at tt on the extracted biquad, where the array's C1 to C2 coupling
 # and the wiring load IN2 more than N1 in proportion; 86 and 45 raise C1/C2 by 9.6 % and
-# keep C1 C2 within 0.4 % (the biquad layout study, section 5).
+# keep C1 C2 within 0.4 % (the biquad layout study, section 8).
 CAPACITORS = Capacitors(side=8.11, unit_ff=100, units1=86, units2=45)
 
 

@@ -61,3 +61,5 @@ done
 awk '/^name = "biquad"$/ { print; print "density = true"; next } { print }' \
   signoff/biquad.toml > build/studies/density.toml
 { signoff run build/studies/density.toml --only drc -v || true; } | grep -v "^        pass "
+sed -n "s/^ *<category>'\(.*\)'<\/category>$/density missed \1/p" \
+  build/signoff/density/drc/biquad/density.lyrdb

@@ -49,15 +49,27 @@ def main() -> int:
         return 1
     whole = strays(biquad, {n: n for n in NODES})
 
-    cases = {"no strays": {}, "the VDTAs' strays": vdtas, "the extracted biquad's": whole}
+    top = {k: whole.get(k, 0.0) - vdtas.get(k, 0.0) for k in set(whole) | set(vdtas)}
+
+    def plus(keep) -> dict[tuple[str, str], float]:
+        return {k: vdtas.get(k, 0.0) + (top[k] if keep(k) else 0.0) for k in top}
+
+    cases = {
+        "no strays": {},
+        "the VDTAs' strays": vdtas,
+        "the VDTAs' and the top level's N1-N2": plus(lambda k: k == ("N1", "N2")),
+        "the VDTAs' and the top level's N1 and N2 to ground":
+            plus(lambda k: k in (("N1", "VSS"), ("N2", "VSS"))),
+        "the VDTAs' and the top level's on N3 and N4": plus(lambda k: "N3" in k or "N4" in k),
+        "the extracted biquad's": whole,
+    }
     figures = {name: topology.bandpass_f0_q(values, s) for name, s in cases.items()}
+    f_v, q_v = figures["the VDTAs' strays"]
     for name, s in cases.items():
         listed = ", ".join(f"{a}-{b} {c * 1e15:.1f} fF" for (a, b), c in sorted(s.items()))
         f0, q = figures[name]
-        print(f"shift {name}: f0 {f0 / 1e6:.4f} MHz, Q {q:.4f}; {listed or 'none'}")
-    (f_v, q_v), (f_x, q_x) = figures["the VDTAs' strays"], figures["the extracted biquad's"]
-    print(f"shift from the VDTAs' strays to the biquad's: f0 {100 * (f_x / f_v - 1):+.2f} %, "
-          f"Q {100 * (q_x / q_v - 1):+.2f} %")
+        print(f"shift {name}: f0 {f0 / 1e6:.4f} MHz ({100 * (f0 / f_v - 1):+.2f} %), "
+              f"Q {q:.4f} ({100 * (q / q_v - 1):+.2f} %); {listed or 'none'}")
     return 0
 
 

@@ -13,7 +13,9 @@ Python library of layout primitives it is built from.
 
 `make signoff` renders the schematics (taflay/netlist), draws the layouts with batch Magic
 (taflay/layout), renders the bench decks (benches/templates) and then runs
-`signoff run signoff/primitives.toml` and `signoff run signoff/biquad.toml`.
+`signoff run signoff/primitives.toml` and `signoff run signoff/biquad.toml`. The biquad's
+rows are judged on its extracted layout. `make top` redraws the biquad cell alone, with every
+cell below it, as a fault's copy does.
 
 ## What it needs
 
@@ -40,18 +42,19 @@ Python library of layout primitives it is built from.
 | signoff/biquad.toml, primitives.toml | sign-off configurations: cells, benches, own rows |
 | signoff/pending | every item not built or not met yet |
 | taflay/design.py, sizing.py | hand analysis of the design point (eq. (8), tail currents); device sizes |
-| taflay/topology.py | the filter's node table solved against eqs. (2) to (7), and the table a schematic wires |
+| taflay/topology.py | the filter's node table solved against eqs. (2) to (7), with stray capacitors, and the table a schematic wires |
 | taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad |
-| taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2) |
+| taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2), biquad (the filter: both VDTAs, C1 and C2, R1 and R2) |
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
 | taflay/checks/coupling.py | wiring capacitance of chosen nets of an extracted netlist, to VDD and in total |
-| taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA study |
+| taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA and biquad layout studies |
+| taflay/margins.py | each row's room at its worst place, from signoff's spec/values.csv |
 | benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr); the biquad's bias currents IB1 to IB4 |
 | taflay/benches.py | renders the decks: the tuning list, the PSRR set-up and the operating-point start of any netlist of the biquad |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled |
 | taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
 | taflay/checks/rules.py | `make rules`: LU.b and the wide-metal space rules measured on every drawn cell |
-| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, and their scripts), ci-budget.md |
+| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, and their scripts), ci-budget.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, `make klvs` and `make rules`, with each
 stage's time, the pending list and the verdict lines.
