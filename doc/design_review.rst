@@ -94,8 +94,8 @@ vdta2" and L1 to L6 by "The biquad's layout". The table follows.
      - The VDTAs are listed only until the biquad layout covers them; a fault build remakes
        the patched cell and the top; the tuning bench is one deck a corner.
      - The CI budget, runs B1 and B2 (every stage on 8 and on 2 cores), B4 and B5 (with
-       the VDTAs and cascode_removed) and B11 (the extracted biquad with both faults on 2
-       cores).
+       the VDTAs and cascode_removed) and B11 (the extracted biquad and both faults on 2
+       cores, 517 s in all).
    * - DR-9. Three outputs a section and a copy of IB for cascode bias draw 73 to 82 uA at
        fast_hot against the 80 uA row.
      - high

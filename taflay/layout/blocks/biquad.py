@@ -68,7 +68,7 @@ def connections() -> dict[str, dict[str, str]]:
 
 def children() -> dict[str, Cell]:
     kids = {v: vdta.build(v) for v in render.VDTAS}
-    module, params = grid.GRID[ARRAY]
+    _, params = grid.GRID[ARRAY]
     kids[ARRAY] = cap_array.build(ARRAY, **params)
     for r, cell in render.RESISTOR_CELLS.items():
         kids[r] = rppd.build(cell, **grid.GRID[cell][1])

@@ -14,7 +14,7 @@ Each run is `doc/ci-budget.sh` from an empty build/ with the .venv present: on 8
 under `taskset -c 0,1` on two (the Makefile's JOBS follows `nproc`, which honours taskset).
 Runs B1 and B2 measured the tree with ota and ota2 (commit b8a28c8, 8 and 2 cores); runs B4
 and B5 measure the tree that adds vdta1, vdta2, the biquad schematic, the vce bench and the
-cascode_removed fault (the commit that changes this note, 8 and 2 cores). The seconds of
+cascode_removed fault (the commit that added them to this note, 8 and 2 cores). The seconds of
 each check inside a sign-off run are signoff's own (build/signoff/NAME/report.json of the
 same run; B3, both `signoff run` again after B2 on 8 cores, gave B1's).
 
@@ -118,11 +118,37 @@ the checks of the biquad's sign-off run inside the signoff stage, follow.
 The test stage grew by the stand-in's test, which draws vdta1 and vdta2 with Magic and
 extracts them, and by the operating points of the start's tests.
 
-## 4. Projection for the finished biquad
+Run B11 is the whole of `.ci/run` on a clean clone of commit 76c385b under `taskset -c 0,1`,
+with an empty HOME: exit 0 in 517 s. That commit draws the biquad, judges every row of the
+biquad on its extraction and rebuilds the biquad's layout in both faults. Its stage times,
+and the checks of the biquad's sign-off run inside the signoff stage, follow.
 
-Estimates, not measurements; each line says what it scales from.
+| stage of .ci/run | B11, 2 cores |
+|---|---|
+| venv | 17 s |
+| test (646 tests and 2 listed misses, one process) | 81 s |
+| signoff (both runs) | 353 s |
+| klvs (25 cells) | 44 s |
+| rules (25 cells) | 22 s |
 
-| part | count | cost each | core-seconds |
+| check in signoff/biquad.toml | B11, 2 cores |
+|---|---|
+| drc (ota, ota2, biquad) | 16 s |
+| lvs | 4 s |
+| pex | 4 s |
+| spec (ota, ota2 and every bench of the biquad at five corners on its extraction; 30 samples of ota2, lp, bp and psrr) | 297 s |
+| faults (cascode_removed and gm4_tail_doubled, netlists and the biquad's layout rebuilt, one row at five corners) | 21 s |
+
+The spec stage grew from B10's 80 s to 297 s. On the extracted biquad every run at 27 C and
+over steps gmin, 1.9 to 2.9 s of analysis an op ("The biquad's layout", section 12), where
+the schematic's converged directly.
+
+## 4. Projection against the drawn biquad
+
+The projection that this note made before the biquad was drawn follows, with run B11 beside
+it. Its rows are estimates, and each says what it scaled from.
+
+| part | count | cost each | projected core-seconds |
 |---|---|---|---|
 | AC and OP benches at five corners: lp, bp, psrr, op, vce, hp, bs, ap, noise, fit | 50 runs | 4 core-s: 1.1 core-s of ota2 (30 devices) times 3.5 for the biquad's ~100 devices | 200 |
 | tune, one deck a corner sweeping the k list (DR-8) | 5 runs of 8 points | 32 core-s | 160 |
@@ -131,18 +157,16 @@ Estimates, not measurements; each line says what it scales from.
 | six fault copies: rebuild the patched cell and the top, re-run one check | 6 | 40 core-s (Magic 5, DRC/LVS/PEX 15, one bench at five corners 20) | 240 |
 | DRC of the biquad (27,500 um^2, a cap array; ota2's 4,243 um^2 takes about 3 s) | 1 | about 20 s, single-threaded | 20 |
 
-About 1,400 core-seconds: on 8 cores about 3 to 4 minutes, on two about 12 minutes, with the
-DRC, which does not spread over cores, and the stages measured above added. A first venv
-install adds the pip download once. Both stay well inside the 50-minute budget; the
-projection is replaced by a measured table when the biquad is drawn (build order, step 4).
+In run B11 the biquad's spec stage, with op, lp, bp, tune, psrr and vce but none of hp, bs,
+ap, noise, fit or thd, took 297 s on two cores, and its two faults 21 s. The DRC of the
+three cells took 16 s. The whole of `.ci/run` took 517 s, within the 50-minute budget. The
+benches still to come (hp, bs, ap, noise, fit, thd) and four more faults remain to be
+measured.
 
 ## 5. Open
 
-- A fault that rebuilds a layout costs more than cascode_removed, which rebuilds only
-  the netlists because the biquad has no layout yet.
-- The cap array's DRC took 9.4 s on two cores for 17,672 um^2 (run B7), less than the
-  20 s assumed above for the whole biquad. The first biquad layout run will show the whole.
-- The biquad's benches on its schematic took 80 s of spec on two cores (run B10), every
-  operating point direct. On the extracted VDTAs the layout's shorted npn13G2 dummies make
-  ngspice step gmin at 27 C and over, up to 3.6 s of analysis an op (the VDTA study, run
-  V3), so the extracted biquad's spec stage will take longer than the schematic's.
+- A start that converges directly on the extracted biquad would take most of the spec
+  stage's growth back; the layout's shorted npn13G2 dummies keep ngspice stepping gmin
+  (listed miss taflay:miss:start_extracted).
+- The stretch benches and the layout faults are not built, so their cost is the
+  projection's.

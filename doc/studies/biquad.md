@@ -183,7 +183,7 @@ caught in the same check, at 2.25 to 2.37 V of VCE.
 
 ## 9. Open
 
-- Every row holds here on the schematic. Its extracted item waits for the biquad layout,
-  and signoff/pending keeps one row a row for it.
+- Every row holds here on the schematic. "The biquad's layout" judges each on the extracted
+  biquad.
 - f0 sits 0.031 MHz off centre towards the fast corners (section 6).
 - The OTA section study's ota2 figures (its runs S1 to S6) were taken with two devices a side.

@@ -20,9 +20,9 @@ the ihp-sg13g2 models on this machine.
 | L2 | commit 2c8c202 with the array in 9 rows and the channel lines 1.2 um apart | `signoff run signoff/biquad.toml` on 8 cores |
 | L3 | commit 2c8c202 with the array in 11 or 13 rows and the lines 0.8 or 1.2 um apart | a Magic build, `signoff run --only drc,lvs` and `signoff extract` for each |
 | L4 | commit 2c8c202 | `signoff run signoff/biquad.toml` on 8 cores |
-| L5 | commit 7e36b65, whose netlists and layouts are L4's | `doc/studies/biquad_layout.sh` on 6 cores |
+| L5 | commit 76c385b, whose netlists and layouts are L4's | `doc/studies/biquad_layout.sh` on 6 cores |
 | L6 | commit 7e36b65, on a copy of signoff/biquad.toml whose faults build with `make netlists` | `signoff run --only faults` on 6 cores |
-| B11 | the commit that adds this study, whose netlists and layouts are L4's | `.ci/run` on a clean clone under `taskset -c 0,1` (the CI budget) |
+| B11 | commit 76c385b, whose netlists and layouts are L4's | `.ci/run` on a clean clone under `taskset -c 0,1` ("CI budget") |
 
 ## 3. Floorplan
 
@@ -205,10 +205,13 @@ has two limits, and by its one limit otherwise.
 | psrr_lp_mc | sample 13 | 7.336 nA | 12.66 nA | 63.3 % |
 | psrr_bp_mc | sample 13 | 7.482 nA | 12.52 nA | 62.6 % |
 | lp_gain_ratio | slow_hot | 0.9938 | 0.0497 | 43.2 % |
+| ota_gm | slow_hot | 61.32 uS | 2.33 uS | 37.5 % |
+| ota_delay | slow_hot | 0.7727 ns | 0.3273 ns | 29.8 % |
+| ota_ratio | fast_hot | 0.99994 | 0.0558 | 48.5 % |
 | ota_ratio_mc | sample 14 | 1.0356 | 0.0237 | 20.6 % |
 
 The least room is Q's: sample 30 lies 3.1 sigma under the samples' mean of 0.7113, and
-tune_q_max keeps 5.2 % at slow_hot, k = 2.50.
+tune_q_max keeps 5.2 % at slow_hot.
 
 ## 11. Faults
 
@@ -229,11 +232,11 @@ bench's runs follow.
 
 | corner | how | iterations | analysis (s) |
 |---|---|---|---|
-| tt | true gmin stepping | 2,217 | 2.17 |
-| slow_hot | true gmin stepping | 1,906 | 2.45 |
+| tt | true gmin stepping | 2,217 | 2.27 |
+| slow_hot | true gmin stepping | 1,906 | 2.94 |
 | slow_cold | direct | 23 | 0.07 |
 | fast_cold | direct | 21 | 0.07 |
-| fast_hot | dynamic gmin stepping | 1,243 | 1.68 |
+| fast_hot | dynamic gmin stepping | 1,243 | 1.89 |
 
 On the schematic the op converges directly, at every corner and sample in the VDTA study
 (section 7) and at tt and slow_hot in 21 and 27 iterations in a probe on commit 2c8c202.
@@ -258,8 +261,8 @@ The stretch row area asks at most 30,000 um^2. vdta1, vdta2 and the array alone 
 A probe of run L3 with the array in 13 rows and the lines 1.2 um apart gave 49,420 um^2;
 it is not kept. The array's own stretch row cap_array_area (at most 18,000 um^2) misses in
 13 rows at 18,857 um^2, against 17,672 in 9, since its ring grows. Attempt 3 leaves the
-empty area inside the VDTAs and 25.6 um over vdta1 that only R1 and R2 use. The row would need the VDTAs' sections packed side by side, or the array beside
-them at a VDTA's height. The best figure is 48,075 um^2.
+empty area inside the VDTAs and the strip over vdta1 that only R1 and R2 use. The row would need the VDTAs' sections packed side by side, or the array beside
+them at a VDTA's height. The best figure is attempt 3's.
 
 ## 14. Density
 
@@ -273,13 +276,14 @@ filter node adds to the capacitance of section 5.
 
 ## 15. CI time
 
-Run B11, `.ci/run` on a clean clone under `taskset -c 0,1`, is in "CI budget".
+Run B11 passed in 517 s on two cores with an empty HOME. Its signoff stage took 353 s, of
+which the biquad's spec check took 297 s and its faults 21 s. "CI budget" gives every stage.
 
 ## 16. Open
 
 - The operating point of the extracted biquad needs gmin stepping at 27 C and over (listed
   miss taflay:miss:start_extracted).
-- The stretch row area stays out of reach at 48,075 um^2, and cap_array_area misses at
-  18,857 um^2; signoff prints both at every run.
+- The stretch rows area and cap_array_area stay unmet (section 13); signoff prints both at
+  every run.
 - The layout faults mirror_output_open, zplus_short, metal_spacing_cut and
   guard_ring_deleted and the guard-ring check are the next build step.

@@ -258,7 +258,8 @@ V3. The case stays a listed miss (taflay:miss:start_extracted).
 ## 8. Open
 
 - The stand-in's f0 at fast_cold is over the row (section 6), and its Q over 30 samples
-  comes within 0.005 of the row. The biquad's layout is re-centred on its own extraction.
+  comes within 0.005 of the row. "The biquad's layout" re-centres the biquad on its own
+  extraction.
 - The extracted op needs gmin stepping at 27 C and over while the layout's dummies are in
   the netlist (section 7).
 - N1 keeps 9.35 fF to VDD and the outputs tied to it (section 6). It also couples 13.5 fF
@@ -266,5 +267,5 @@ V3. The case stays a listed miss (taflay:miss:start_extracted).
   what ripple VCAS carries is not measured.
 - The two VDTAs take 23,142 um^2 together, against about 7,000 for five sections in the
   area plan. The bands and channels of the stacked floorplan and the four bypass bands cost
-  the difference. The area row is a stretch row and the biquad's floorplan is not drawn yet.
+  the difference. The area row is a stretch row; "The biquad's layout" records its attempts.
 - The supply current of the replicas is not measured by a bench yet.
