@@ -116,6 +116,12 @@ def test_biquad_pins_and_passives():
     assert re.search(rf"^XC2 IN2 VSS cap_cmim .* m={sizing.CAPACITORS.units2}$", text, re.M)
 
 
+def test_resistors_are_the_grids_rppd_cells():
+    assert render.resistor("R2").splitlines()[1] == ".subckt rppd_r2 A B VSS"
+    with pytest.raises(ValueError, match="unknown resistor 'R3'"):
+        render.resistor("R3")
+
+
 def test_no_ideal_element_in_the_biquad():
     body = [l for l in render.render_biquad().splitlines() if l and l[0] in "RCLVIEFGHBDQM"]
     assert body == []
