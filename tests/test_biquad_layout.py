@@ -31,6 +31,16 @@ def test_connections_follow_the_schematic():
     assert wiring["vdta1"]["N"] == "IN2" and wiring["vdta1"]["ZP"] == "N1"
     assert wiring["vdta2"]["P"] == "IN1" and wiring["vdta2"]["ZN2"] == "IOUT"
     assert [p for p, n in wiring["vdta1"].items() if n == "VDD"] == ["ZN", "XP", "VDD"]
+    assert wiring["rppd_r1"] == {"A": "IN1", "B": "VCM", "VSS": "VSS"}
+    assert wiring["rppd_r2"]["A"] == "IN3"
+
+
+def test_resistors_without_a_shared_end_fail(monkeypatch):
+    text = render.render_biquad()
+    monkeypatch.setattr(render, "render_biquad",
+                        lambda: text.replace("XR2 IN3 VCM VSS", "XR2 IN3 IN2 VSS"))
+    with pytest.raises(LayoutError, match="one net at B"):
+        biquad.build()
 
 
 def test_a_schematic_without_vdta2_fails(monkeypatch):

@@ -88,6 +88,22 @@ def test_a_table_without_signoffs_header_fails(tmp_path):
         margins.table(CONFIG, path, ROOT)
 
 
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "x"\nfigure = "a.b"\n', "row x in .* has no limit"),
+    ('[[spec]\nname = "x"\n', "cannot read"),
+])
+def test_a_garbled_configuration_fails(tmp_path, text, message):
+    config = tmp_path / "bad.toml"
+    config.write_text(text)
+    with pytest.raises(margins.MarginError, match=message):
+        margins.limits(config, tmp_path)
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(margins.MarginError, match="cannot read"):
+        margins.limits(tmp_path / "none.toml", tmp_path)
+
+
 def test_the_command_fails_on_a_bad_table(tmp_path, capsys):
     assert margins.main([str(CONFIG), str(tmp_path / "none.csv")]) == 1
     assert "margins: error" in capsys.readouterr().err

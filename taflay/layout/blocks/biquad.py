@@ -36,31 +36,37 @@ TM1_W      = cap_array.SPINE     # TopMetal1 spine of the array
 CHANNEL = ["VDD", "VCM", "IB1", "IB2", "IB3", "IB4", "IN1", "IN3", "N1", "IN2", "IOUT"]
 # lines that drop to the band over the array, each to its run, from the lowest run
 DOWN = ["IN2", "IOUT", "N1"]
-# lines that end on a Metal3 run over vdta1 under R1 and R2, from the lowest run
-UNDER_R = ["IN1", "IN3"]
 PORTS = ["IN1", "IN2", "IN3", "IOUT", "IB1", "IB2", "IB3", "IB4", "VCM", "VDD", "VSS"]
 ARRAY = "cap_c1c2"
-# resistor -> (net at A, net at B); A is at the cell's bottom, B on top
-RESISTOR_ENDS = {"R1": ("IN1", "VCM"), "R2": ("IN3", "VCM")}
+RING_EDGE = snap(rppd.INSET + rppd.RING)  # a resistor cell's edge to its ring's inner side
 
 
 # ------------------------------------------------------------------------------------------
 # The schematic's wiring
 # ------------------------------------------------------------------------------------------
 
+def _subckt_ports(text: str, name: str) -> list[str]:
+    for line in text.splitlines():
+        if line.startswith(f".subckt {name} "):
+            return line.split()[2:]
+    raise LayoutError(f"no .subckt line in the {name} schematic")
+
+
 def connections() -> dict[str, dict[str, str]]:
-    """VDTA -> its pin -> the biquad net, read from the biquad's schematic."""
+    """Each VDTA and resistor cell that the biquad places -> its pin -> the biquad net, read
+    from the biquad's schematic."""
+    cells = {v: vdta.vdta_ports(v) for v in render.VDTAS}
+    cells |= {c: _subckt_ports(render.resistor(r), c) for r, c in render.RESISTOR_CELLS.items()}
     out = {}
     for line in render.render_biquad().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("X") and fields[-1] in render.VDTAS:
-            name = fields[-1]
-            ports = vdta.vdta_ports(name)
+        if fields and fields[0].startswith("X") and fields[-1] in cells:
+            name, ports = fields[-1], cells[fields[-1]]
             if len(fields) - 2 != len(ports):
                 raise LayoutError(f"the biquad's {fields[0]} has {len(fields) - 2} nodes, "
                                   f"{name} has {len(ports)} pins")
             out[name] = dict(zip(ports, fields[1:-1]))
-    missing = [v for v in render.VDTAS if v not in out]
+    missing = [c for c in cells if c not in out]
     if missing:
         raise LayoutError(f"the biquad's schematic has no instance of {', '.join(missing)}")
     return out
@@ -112,6 +118,11 @@ def build(name: str = "biquad") -> Cell:
     kids = children()
     v1, v2, cap = kids["vdta1"], kids["vdta2"], kids[ARRAY]
     wiring = connections()
+    # resistor -> (net at A, net at B): A at the cell's bottom, B on top
+    ends = {r: (wiring[c]["A"], wiring[c]["B"]) for r, c in render.RESISTOR_CELLS.items()}
+    under = [a for a, _ in ends.values()]  # R1's run lowest: R1's stub crosses R2's run
+    if len(set(under)) != len(under) or len({b for _, b in ends.values()}) != 1:
+        raise LayoutError("R1 and R2 must have ends of their own at A and one net at B")
 
     rects: list[Rect] = []
     places: list[str] = []
@@ -126,9 +137,9 @@ def build(name: str = "biquad") -> Cell:
     y_v = snap(y_vss + RAIL_W / 2 + RAIL_GAP)
     top1 = snap(y_v + v1.height)
     top2 = snap(y_v + v2.height)
-    y_under = {n: snap(top1 + RISE_EDGE + k * RISE_PITCH) for k, n in enumerate(UNDER_R)}
+    y_under = {n: snap(top1 + RISE_EDGE + k * RISE_PITCH) for k, n in enumerate(under)}
     y_r = snap(max(y_under.values()) + PART_GAP)
-    r_height = max(kids[r].height for r in RESISTOR_ENDS)
+    r_height = max(kids[r].height for r in ends)
     y_vcm = snap(y_r + r_height + RISE_EDGE)
     y_rail = snap(max(top2, y_vcm + RUN_W / 2) + RAIL_GAP + RAIL_W / 2)
     height = snap(y_rail + RAIL_W / 2 + TOP_EDGE)
@@ -172,13 +183,13 @@ def build(name: str = "biquad") -> Cell:
     for net, y in y_runs.items():
         x_end = xs[net]
         left = snap(c1.cx - V5_AREA / 2) if net == "N1" else 0.0
-        rects.append(_run("metal5", left, snap(x_end + VIA_END), y))
+        run = _run("metal5", left, snap(x_end + VIA_END), y)
+        rects += [run, via("via4", x_end, y)]
         if net == "IN2":
             rects.append(_run("metal5", x_end, snap(c2.cx + V5_AREA / 2), y))
-        rects.append(via("via4", x_end, y))
         spans[net].append(y)
         if net != "N1":
-            pins[net] = [_run("metal5", 0.0, snap(x_end + VIA_END), y)]
+            pins[net] = [run]
 
     # VSS rail under the VDTAs: their spines, the array by its right TopMetal1 spine
     vss = Rect("metal1", 0.0, snap(y_vss - RAIL_W / 2), width, snap(y_vss + RAIL_W / 2))
@@ -198,16 +209,17 @@ def build(name: str = "biquad") -> Cell:
     right = spine.x0
     for r in ("R2", "R1"):
         k = kids[r]
-        rects.append(Rect("metal1", snap(r_x[r] + k.width - 0.35), snap(ring_y - 0.25),
+        rects.append(Rect("metal1", snap(r_x[r] + k.width - RING_EDGE), snap(ring_y - 0.25),
                           right, snap(ring_y + 0.25)))
-        right = snap(r_x[r] + 0.35)
-        a_net, b_net = RESISTOR_ENDS[r]
+        right = snap(r_x[r] + RING_EDGE)
+        a_net, _ = ends[r]
         a, b = k.pin("A").moved(r_x[r], y_r), k.pin("B").moved(r_x[r], y_r)
         rects += [Rect("metal2", a.x0, snap(y_under[a_net] - VIA_END), a.x1, snap(a.y0 + 0.5)),
                   via("via2", a.cx, y_under[a_net]),
                   Rect("metal2", b.x0, snap(b.y1 - 0.5), b.x1, snap(y_vcm + VIA_END)),
                   via("via2", b.cx, y_vcm)]
-    for net, y in list(y_under.items()) + [("VCM", y_vcm)]:
+    b_net = next(b for _, b in ends.values())
+    for net, y in list(y_under.items()) + [(b_net, y_vcm)]:
         run = _run("metal3", 0.0, snap(xs[net] + VIA_END), y)
         rects += [run, via("via3", xs[net], y)]
         spans[net].append(y)
