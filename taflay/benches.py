@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from taflay import design
+from taflay.netlist import spice
 
 ROOT      = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "templates"
@@ -47,7 +48,7 @@ VCAS_NET = re.compile(r"(^|.*[._])vcas$")
 
 
 def hbt_start(hbts) -> str:
-    """Nodeset terms for every inner node of the given HBTs (taflay.checks.vce.Hbt):
+    """Nodeset terms for every inner node of the given HBTs (taflay.netlist.spice.Hbt):
     bases at VCM, emitters VBE under it, collectors VCE over their emitters."""
     levels = {}
     for h in hbts:
@@ -62,16 +63,16 @@ def hbt_start(hbts) -> str:
 def start(text: str, top: str = "biquad") -> str:
     """The whole nodeset for a netlist of top, schematic or extracted, its inner nodes named
     as ngspice names them under XDUT."""
-    from taflay.checks import vce
-    cells = vce.parse(text)
-    hbts = [h for h in vce.flatten(cells, top) if not h.dummy]
+    cells = spice.parse(text)
+    hbts = [h for h in spice.flatten(cells, top) if not h.dummy]
     if not hbts:
-        raise vce.VceError(f"no npn13G2 below {top} to start")
-    thermal = [f"v({vce.TOP}.{h.name}.{THERMAL})=0" for h in hbts]
+        raise spice.NetlistError(f"no npn13G2 below {top} to start")
+    thermal = [f"v({spice.TOP}.{h.name}.{THERMAL})=0" for h in hbts]
+
     nets = set()
-    for _, net, number, tokens in vce.walk(cells, top):
+    for _, net, number, tokens in spice.walk(cells, top):
         if tokens[0][0].lower() == "x":
-            nets.update(net(n) for n in vce.instance(number, tokens)[0])
+            nets.update(net(n) for n in spice.instance(number, tokens)[0])
     vcas = [f"v({n})={VCAS_AT:.2f}" for n in sorted(nets) if VCAS_NET.match(n)]
     return " ".join([NODESET, hbt_start(hbts)] + thermal + vcas)
 

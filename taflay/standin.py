@@ -10,8 +10,7 @@ import sys
 from pathlib import Path
 
 from taflay import benches
-from taflay.checks import vce
-from taflay.netlist import render
+from taflay.netlist import render, spice
 
 ROOT      = Path(__file__).resolve().parents[1]
 OUT       = ROOT / "build" / "studies" / "standin"
@@ -138,7 +137,7 @@ def main(argv: list[str]) -> int:
         return 0
     try:
         paths = write()
-    except (StandinError, vce.VceError) as error:
+    except (StandinError, spice.NetlistError) as error:
         print(f"standin: error: {error}", file=sys.stderr)
         return 1
     for p in paths:

@@ -10,6 +10,7 @@ from typing import Callable, Mapping
 import numpy as np
 
 from taflay.design import C1, C2, G1, G2, GM1, GM2, GM3, GM4, f0
+from taflay.netlist import spice
 
 # Small-signal ground. VCM and VSS carry no signal, so a control or reference on them is zero.
 REFERENCES = ("VCM", "VSS")
@@ -460,11 +461,9 @@ def from_schematic(text: str, vdtas: Mapping[str, tuple[str, str]],
                    top: str = "biquad") -> Table:
     """The node table wired by a biquad netlist: each VDTA's sections (X1, X2, whose gm
     `vdtas` names) and the passives XR1, XR2, XC1 and XC2 of the top."""
-    from taflay.checks.vce import VceError, instance, parse
-
     try:
-        cells = parse(text)
-    except VceError as error:
+        cells = spice.parse(text)
+    except spice.NetlistError as error:
         raise TopologyError(f"the schematic cannot be read: {error}") from None
     if top not in cells:
         raise TopologyError(f"no .subckt {top} in the schematic")
@@ -476,13 +475,13 @@ def from_schematic(text: str, vdtas: Mapping[str, tuple[str, str]],
 
     outputs, passives, pin = [], [], None
     for number, tokens in cells[top].instances:
-        nodes, model = instance(number, tokens)
+        nodes, model = spice.instance(number, tokens)
         name = tokens[0].lower()
         if model in vdtas:
             vdta = cells[model]
             nets = dict(zip(vdta.ports, nodes))
             for inner_number, inner in vdta.instances:
-                pins, cell = instance(inner_number, inner)
+                pins, cell = spice.instance(inner_number, inner)
                 index = inner[0].lower()
                 if index not in ("x1", "x2") or cell not in cells:
                     continue

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from taflay import benches, design, topology
+from taflay.netlist import spice
 from tests import ngspice
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -353,19 +354,18 @@ def test_supply_of_the_schematic_is_the_hand_sum(tmp_path):
 
 
 def test_start_names_every_emitter_of_the_schematic(tmp_path):
-    from taflay.checks import vce
     from taflay.netlist import render
     deck = [p for p in benches.write_all(tmp_path) if p.stem == "bp"][0].read_text()
     start = re.search(r"^\.nodeset (.*)$", deck, re.MULTILINE).group(1).split()
-    hbts = vce.flatten(vce.parse(render.render_biquad()), render.TOP)
+    hbts = spice.flatten(spice.parse(render.render_biquad()), render.TOP)
     emitters = {h.emitter for h in hbts}
     assert len(emitters) == 7  # five sections' tails, ota2's second, two replicas
     assert {f"v({e})={benches.VCM - benches.VBE:.2f}" for e in emitters} <= set(start)
 
 
 def test_start_levels_of_each_terminal():
-    from taflay.checks.vce import Hbt
-    hbts = [Hbt("xq1", "xdut.c1", "in1", "xdut.e1"), Hbt("xq2", "vdd", "xdut.n1", "xdut.e1")]
+    hbts = [spice.Hbt("xq1", "xdut.c1", "in1", "xdut.e1"),
+            spice.Hbt("xq2", "vdd", "xdut.n1", "xdut.e1")]
     start = benches.hbt_start(hbts).split()
     emitter = benches.VCM - benches.VBE
     assert start == [f"v(xdut.c1)={emitter + benches.VCE:.2f}", f"v(xdut.e1)={emitter:.2f}",

@@ -3,6 +3,7 @@
 # ==========================================================================================
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -309,8 +310,23 @@ def test_missing_or_garbled_gds_raises(built, tmp_path, content):
         content = good[:len(good) // 2]
     if content is not None:
         path.write_bytes(content)
-    with pytest.raises(LayoutError, match="no layout|unreadable layout"):
+    with pytest.raises(gds.GdsError, match="no layout|unreadable layout"):
         gds.add_extblock(path)
+
+
+def test_garbled_gds_from_magic_names_its_file(tmp_path, monkeypatch):
+    """A build whose Magic run leaves a GDS that klayout cannot read fails on that file."""
+    cell = grid_cell("rppd_w05")
+
+    def magic(args, cwd, **_):
+        (Path(cwd) / f"{cell.name}.gds").write_bytes(b"not a stream file\n" * 8)
+        return subprocess.CompletedProcess(args, 0)
+
+    monkeypatch.setattr(tcl.subprocess, "run", magic)
+    written = tmp_path / "build" / "magic" / cell.name / f"{cell.name}.gds"
+    message = f"^rppd_w05: unreadable layout {re.escape(str(written))}"
+    with pytest.raises(LayoutError, match=message):
+        tcl.run(cell, tmp_path)
 
 
 # ---------------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ import pytest
 from taflay import benches, standin
 from taflay.layout import tcl
 from taflay.layout.blocks import vdta
-from taflay.netlist import render
+from taflay.netlist import render, spice
 from tests import ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -99,17 +99,15 @@ def test_start_of_a_flat_extraction():
 
 
 def test_start_of_the_schematic_holds_every_thermal_node_and_vcas():
-    from taflay.checks import vce
     text = render.render_biquad()
-    hbts = vce.flatten(vce.parse(text), render.TOP)
+    hbts = spice.flatten(spice.parse(text), render.TOP)
     terms = set(benches.start(text).split())
     assert {f"v(xdut.{h.name}.t)=0" for h in hbts} <= terms
     assert {"v(xdut.x1.vcas)=2.45", "v(xdut.x2.vcas)=2.45"} <= terms
 
 
 def test_a_netlist_without_hbts_has_no_start():
-    from taflay.checks import vce
-    with pytest.raises(vce.VceError, match="no npn13G2"):
+    with pytest.raises(spice.NetlistError, match="no npn13G2"):
         benches.start(".subckt biquad A B\nR1 A B 1k\n.ends biquad\n")
 
 

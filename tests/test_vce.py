@@ -12,6 +12,7 @@ import pytest
 
 from taflay import benches
 from taflay.checks import vce
+from taflay.netlist import spice
 from tests import ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -99,6 +100,8 @@ def test_fails(tmp_path, header, case, top, message):
     assert run.returncode != 0
     assert figures == {}
     assert message.lower() in run.stderr.lower()
+    assert run.stderr.startswith("vce: error: ")
+    assert run.stderr.count("\n") == 1  # one line, no traceback
 
 
 def test_failed_simulation(tmp_path):
@@ -113,7 +116,7 @@ def test_failed_simulation(tmp_path):
 def test_time_out(tmp_path, header, monkeypatch):
     monkeypatch.setattr(vce, "TIMEOUT", 1e-3)
     netlist = (CASES / "vce_known.spice").read_text()
-    hbts = vce.flatten(vce.parse(netlist), "biquad")
+    hbts = spice.flatten(spice.parse(netlist), "biquad")
     text = vce.deck(hbts, "biquad", list(vce.NETS), header, CASES / "vce_known.spice", 3.3,
                     benches.start(netlist))
     with pytest.raises(vce.VceError, match="ran past"):
@@ -121,42 +124,8 @@ def test_time_out(tmp_path, header, monkeypatch):
 
 
 # ------------------------------------------------------------------------------------------
-# Parser and deck
+# Ports, values and deck
 # ------------------------------------------------------------------------------------------
-def test_flat():
-    cells = vce.parse((CASES / "vce_flat.spice").read_text())
-    assert vce.flatten(cells, "biquad") == [
-        vce.Hbt("x26", "vss", "vss", "vss"),
-        vce.Hbt("x28", "xdut.x1_x1_c2", "vcm", "xdut.x1_x1_e1"),
-        vce.Hbt("x30", "xdut.x1_x1_c1", "in2", "xdut.x1_x1_e1"),
-        vce.Hbt("x31", "xdut.x2_cr", "vcm", "xdut.x2_er"),
-    ]
-
-
-def test_hierarchy():
-    cells = vce.parse((CASES / "vce_known.spice").read_text())
-    assert vce.flatten(cells, "biquad") == [
-        vce.Hbt("x1.xq1", "xdut.c1", "vcm", "xdut.e1"),
-        vce.Hbt("x1.xq2", "xdut.x1.ci", "vcm", "xdut.e1"),
-        vce.Hbt("xqt", "xdut.ct", "xdut.bt", "xdut.et"),
-        vce.Hbt("xqd", "vss", "vss", "vss"),
-    ]
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt top A\nXQ1 A A npn13G2\n.ends\n", "has 2 nodes"),
-    (".subckt top A\nX1 npn13G2\n.ends\n", "too few nodes"),
-    (".subckt top A\nQ1 A A\n.ends\n", "not understood"),
-    (".subckt top A\n.include cells.spice\n.ends\n", "unexpected card"),
-    ("+ A B\n", "continuation"),
-    (".ends\n", "outside any .subckt"),
-    ("R1 A B 1k\n", "outside any .subckt"),
-])
-def test_garbled(text, message):
-    with pytest.raises(vce.VceError, match=message):
-        vce.flatten(vce.parse(text), "top")
-
-
 def test_ports():
     ports = [net.lower() for net in reversed(vce.NETS)]
     assert vce.connect(ports) == list(reversed(vce.NETS))
@@ -167,7 +136,7 @@ def test_ports():
 
 
 def test_values():
-    hbts = [vce.Hbt("xqa", "a", "b", "c"), vce.Hbt("xqb", "d", "b", "c")]
+    hbts = [spice.Hbt("xqa", "a", "b", "c"), spice.Hbt("xqb", "d", "b", "c")]
     assert vce.values("vce0 = 7.0e-01\nvce1 = 5.0e-01\n", hbts) == [0.7, 0.5]
     with pytest.raises(vce.VceError, match="no VCE for xqb"):
         vce.values("vce0 = 7.0e-01\nvce1 = nan\n", hbts)
@@ -178,7 +147,7 @@ def test_values():
 
 
 def test_deck(tmp_path):
-    hbts = [vce.Hbt("xqa", "xdut.c", "vcm", "0")]
+    hbts = [spice.Hbt("xqa", "xdut.c", "vcm", "0")]
     start = benches.NODESET + " " + benches.hbt_start(hbts)
     text = vce.deck(hbts, "biquad", list(vce.NETS), tmp_path / "h", tmp_path / "n", 3.3, start)
     assert f".include {ROOT / 'benches' / 'bias_source.sp'}" in text

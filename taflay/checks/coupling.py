@@ -7,10 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-from taflay.checks import vce
+from taflay.netlist import spice
 
 SUPPLY = "vdd"
-PREFIX = f"{vce.TOP}."
+PREFIX = f"{spice.TOP}."
 SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
@@ -32,9 +32,9 @@ def capacitors(text: str, top: str) -> dict[tuple[str, str], float]:
     """Every capacitor below top summed by the pair of nets it joins, named as under the
     top (a port by its name, an inner net by its path, x1.x2_vbp)."""
     try:
-        cells = vce.parse(text)
-        elements = list(vce.walk(cells, top))
-    except vce.VceError as error:
+        cells = spice.parse(text)
+        elements = list(spice.walk(cells, top))
+    except spice.NetlistError as error:
         raise CouplingError(str(error)) from None
     pairs: dict[tuple[str, str], float] = {}
     for _, net, number, tokens in elements:

@@ -12,8 +12,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from taflay.layout.tcl import LayoutError
-
 # GDS layers of the kit
 GATPOLY  = (5, 0)
 NSD      = (7, 0)
@@ -23,6 +21,10 @@ EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
 
 PSD_ENC = 0.18  # pSD and EXTBlock past the resistor's poly (Rppd.b, Rppd.d)
+
+
+class GdsError(Exception):
+    """A GDS that is missing, unreadable or empty."""
 
 
 def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
@@ -47,7 +49,7 @@ def extblock(layout: db.Layout, cell: db.Cell) -> db.Region:
             + _region(layout, cell, SALBLOCK).interacting(body)).merged()
 
 
-def read(path: Path, error: type[Exception] = LayoutError) -> db.Layout:
+def read(path: Path, error: type[Exception] = GdsError) -> db.Layout:
     """A GDS read with klayout.db; a missing or unreadable file raises `error`."""
     path = Path(path)
     if not path.is_file():
@@ -65,7 +67,7 @@ def add_extblock(path: Path) -> list[str]:
     of the cells that changed. A GDS with nothing to add is not rewritten."""
     layout = read(path)
     if layout.cells() == 0:
-        raise LayoutError(f"GDS {path} holds no cell")
+        raise GdsError(f"GDS {path} holds no cell")
 
     changed = []
     target = layout.layer(*EXTBLOCK)

@@ -9,6 +9,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from taflay.layout import gds
+
 GRID    = 0.005  # um, the kit's manufacturing grid
 VIA     = 0.20   # a Via1..Via3 square; Magic cuts one 0.19 um via in it
 VIA_END = 0.15   # metal runs this far past a via's centre: 0.05 past it (V1.c1, V2.c1, V3.c1)
@@ -169,7 +171,6 @@ def run(cell: Cell, root: Path) -> Path:
     A failed or silent Magic run (no GDS) raises; its log stays in the run folder. Every cell
     of the GDS then gets the EXTBlock its rppd bodies need, which Magic does not write.
     """
-    from taflay.layout import gds as gdsii  # imported here: it imports this module
     rundir = root / "build" / "magic" / cell.name
     if rundir.exists():
         shutil.rmtree(rundir)  # load reads an old .mag: a rerun would double instances
@@ -182,14 +183,17 @@ def run(cell: Cell, root: Path) -> Path:
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "build.tcl"],
                               cwd=rundir, stdout=log, stderr=subprocess.STDOUT, env=env,
                               stdin=subprocess.DEVNULL, timeout=600)
-    gds = rundir / f"{cell.name}.gds"
-    if proc.returncode != 0 or not gds.exists():
+    written = rundir / f"{cell.name}.gds"
+    if proc.returncode != 0 or not written.exists():
         raise LayoutError(f"magic failed for {cell.name} (exit {proc.returncode}); "
                           f"see {rundir / 'magic.log'}")
-    gdsii.add_extblock(gds)
+    try:
+        gds.add_extblock(written)
+    except gds.GdsError as error:
+        raise LayoutError(f"{cell.name}: {error}") from None
 
     (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
-    shutil.copy(gds, root / "build" / "gds" / f"{cell.name}.gds")
+    shutil.copy(written, root / "build" / "gds" / f"{cell.name}.gds")
     return root / "build" / "gds" / f"{cell.name}.gds"
 
 

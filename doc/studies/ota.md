@@ -164,9 +164,9 @@ lp_gain's ±0.5 dB; the own row ota_ratio_mc judges the extracted cell in every 
   shows; this study's ota2 figures are not re-run.
 - The biquad-level consequences (f0, Q, LP gain over mismatch) are the bp and lp benches' work
   (pending rows of biquad:spec:*).
-- The VCE of each HBT is the vce check's (issue 3). An uncommitted first version of the ota
-  bench printed the pair's VCE at the corners of S1: 0.48 V (slow_hot) to 0.67 V (fast_cold),
-  inside 0.3 to 1.0 V; the vce check will judge it on the biquad.
+- The VCE of each HBT is the vce check's. An uncommitted first version of the ota bench
+  printed the pair's VCE at the corners of S1, from 0.48 V (slow_hot) to 0.67 V (fast_cold),
+  inside 0.3 to 1.0 V. The vce check will judge it on the biquad.
 - Area. The drawn ota takes 2,153 um^2 and ota2 4,243 um^2 (section 8). Two VDTAs built from
   them (vdta1 two ota sections, vdta2 an ota2 and an ota) come to about 10,700 um^2 against
   the plan's 7,000 (its section 6); with the plan's other parts (cap array 15,500, R1 and R2
