@@ -12,7 +12,7 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv netlists layout top benches signoff klvs rules test
+.PHONY: venv netlists layout top benches signoff klvs rules check-rings test
 
 venv: .venv/.done
 
@@ -48,6 +48,10 @@ klvs: netlists layout
 # LU.b and the wide-metal space rules measured on every built GDS, a line a cell
 rules: layout
 	$(PY) -m taflay.checks.rules
+
+# Every npn13G2 and MIM of the built biquad inside its tap rings; the GDS is not rebuilt
+check-rings: venv
+	$(PY) -m taflay.checks.guard_rings build/gds/biquad.gds
 
 test: venv
 	$(PY) -m pytest -q

@@ -84,3 +84,61 @@ def test_clean_design_has_no_patched_cell():
     text = render.render_biquad()
     assert "ota_t8" not in text
     assert all(l.split()[-1] == "m=4" for l in text.splitlines() if l.startswith("XMT"))
+
+
+# ------------------------------------------------------------------------------------------
+# Layout faults on the biquad
+# ------------------------------------------------------------------------------------------
+
+def test_mirror_output_open_drops_one_via_of_ota2s_tail(tmp_path):
+    code = """
+        from taflay.layout.blocks import ota
+        for base in ("ota", "ota2"):
+            tail = next(c for c in ota.build(base).children if c.name.endswith("_tail"))
+            print(base, tail.tcl.count("paint via2"))
+    """
+    clean = run(ROOT, code).split()
+    faulty = run(patched(tmp_path, "mirror_output_open"), code).split()
+    assert faulty[1] == clean[1] and int(faulty[3]) == int(clean[3]) - 1
+
+
+def test_zplus_short_joins_n1_and_vcm_on_metal1(tmp_path):
+    code = """
+        from taflay.layout.blocks import biquad
+        cell = biquad.build()
+        x = {n: biquad.tcl.snap(cell.children[0].width + biquad.CH_EDGE
+                                + biquad.CHANNEL.index(n) * biquad.CH_PITCH)
+             for n in ("VCM", "N1")}
+        lines = cell.tcl.splitlines()
+        bars = [b for b, p in zip(lines, lines[1:]) if p == "paint metal1"
+                and float(b.split()[1]) < x["VCM"] < x["N1"] < float(b.split()[3])]
+        print(len(bars))
+    """
+    # the rails and the array's ring span the channel too
+    clean = int(run(ROOT, code))
+    assert int(run(patched(tmp_path, "zplus_short"), code)) == clean + 1
+
+
+def test_metal_spacing_cut_puts_the_vdtas_0_1_um_over_the_vss_rail(tmp_path):
+    code = """
+        import re
+        from taflay.layout.blocks import biquad
+        cell = biquad.build()
+        y_v = float(re.search(r"box \\S+ (\\S+) .*\\ngetcell vdta2 ", cell.tcl).group(1))
+        rail = next(r for r in cell.pins["VSS"] if r.layer == "metal1")
+        print(round(y_v - rail.y1, 3))
+    """
+    assert run(ROOT, code).split() == ["1.0"]
+    assert run(patched(tmp_path, "metal_spacing_cut"), code).split() == ["0.1"]
+
+
+def test_guard_ring_deleted_drops_vdta1s_replica_well_alone(tmp_path):
+    code = """
+        from taflay.layout.blocks import vdta
+        for name in ("vdta1", "vdta2"):
+            band = vdta.band(f"{name}_rep", 80.0)
+            print(name, band.tcl.count("identify XWELL"), band.tcl.count("identify XSUB"))
+    """
+    assert run(ROOT, code).split() == ["vdta1", "1", "1", "vdta2", "1", "1"]
+    assert run(patched(tmp_path, "guard_ring_deleted"), code).split() == [
+        "vdta1", "0", "1", "vdta2", "1", "1"]

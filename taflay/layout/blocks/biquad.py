@@ -11,7 +11,7 @@ from __future__ import annotations
 from taflay.layout import build as grid
 from taflay.layout import tcl
 from taflay.layout.blocks import ota, vdta
-from taflay.layout.primitives import cap_array, rppd
+from taflay.layout.primitives import cap_array, guard_ring, rppd
 from taflay.layout.tcl import VIA_END, Cell, LayoutError, Rect, snap, via
 from taflay.netlist import render
 
@@ -38,6 +38,7 @@ CHANNEL = ["VDD", "VCM", "IB1", "IB2", "IB3", "IB4", "IN1", "IN3", "N1", "IN2", 
 DOWN = ["IN2", "IOUT", "N1"]
 PORTS = ["IN1", "IN2", "IN3", "IOUT", "IB1", "IB2", "IB3", "IB4", "VCM", "VDD", "VSS"]
 ARRAY = "cap_c1c2"
+RING = "biquad_ring"  # the substrate ring round the array
 RING_EDGE = snap(rppd.INSET + rppd.RING)  # a resistor cell's edge to its ring's inner side
 
 
@@ -78,6 +79,8 @@ def children() -> dict[str, Cell]:
     kids[ARRAY] = cap_array.build(ARRAY, **params)
     for r, cell in render.RESISTOR_CELLS.items():
         kids[r] = rppd.build(cell, **grid.GRID[cell][1])
+    kids[RING] = guard_ring.build(RING, "substrate", kids[ARRAY].width, kids[ARRAY].height,
+                                  ota.RING_W)
     return kids
 
 
@@ -110,13 +113,13 @@ def _run(layer: str, x0: float, x1: float, y: float) -> Rect:
 # ------------------------------------------------------------------------------------------
 
 def build(name: str = "biquad") -> Cell:
-    """Draw the biquad: the array at the bottom, the band of runs over it, vdta1 mirrored
-    and vdta2 side by side over the band with the channel between them, R1 and R2 over
-    vdta1, and the VDD rail on top."""
+    """Draw the biquad: the array in its substrate ring at the bottom, the band of runs
+    over it, vdta1 mirrored and vdta2 side by side over the band with the channel between
+    them, R1 and R2 over vdta1, and the VDD rail on top."""
     if name != render.TOP:
         raise LayoutError(f"the biquad block draws {render.TOP}, not {name!r}")
     kids = children()
-    v1, v2, cap = kids["vdta1"], kids["vdta2"], kids[ARRAY]
+    v1, v2, cap, ring = kids["vdta1"], kids["vdta2"], kids[ARRAY], kids[RING]
     wiring = connections()
     # resistor -> (net at A, net at B): A at the cell's bottom, B on top
     ends = {r: (wiring[c]["A"], wiring[c]["B"]) for r, c in render.RESISTOR_CELLS.items()}
@@ -131,8 +134,11 @@ def build(name: str = "biquad") -> Cell:
     # floorplan
     width_ch = snap(2 * CH_EDGE + (len(CHANNEL) - 1) * CH_PITCH)
     x_v2 = snap(v1.width + width_ch)
-    width = snap(max(cap.width, x_v2 + v2.width))
-    y_runs = {n: snap(cap.height + BAND_EDGE + k * BAND_PITCH) for k, n in enumerate(DOWN)}
+    width = snap(max(ring.width, x_v2 + v2.width))
+    # the array sits in its ring's hole; the ring's top side runs under the band
+    hole = guard_ring.hole_origin(ota.RING_W)
+    y_runs = {n: snap(hole + cap.height + BAND_EDGE + k * BAND_PITCH)
+              for k, n in enumerate(DOWN)}
     y_vss = snap(max(y_runs.values()) + BAND_PITCH + RAIL_W / 2)
     y_v = snap(y_vss + RAIL_W / 2 + RAIL_GAP)
     top1 = snap(y_v + v1.height)
@@ -145,7 +151,8 @@ def build(name: str = "biquad") -> Cell:
     height = snap(y_rail + RAIL_W / 2 + TOP_EDGE)
     xs = {n: snap(v1.width + CH_EDGE + k * CH_PITCH) for k, n in enumerate(CHANNEL)}
 
-    places.append(tcl.place(ARRAY, "XC", 0.0, 0.0))
+    places.append(tcl.place(RING, "XRING", 0.0, 0.0))
+    places.append(tcl.place(ARRAY, "XC", hole, hole))
     places.append(tcl.place("vdta1", "X1", v1.width, y_v, "h"))
     places.append(tcl.place("vdta2", "X2", x_v2, y_v))
 
@@ -175,7 +182,7 @@ def build(name: str = "biquad") -> Cell:
             spans[net].append(y)
 
     # the band: C1 and C2 spines raised on TopMetal1 to their runs, the others to the left
-    c1, c2 = cap.pin("C1"), cap.pin("C2")
+    c1, c2 = cap.pin("C1").moved(hole, hole), cap.pin("C2").moved(hole, hole)
     for net, spine in (("N1", c1), ("IN2", c2)):
         y = y_runs[net]
         rects += [Rect("metal6", spine.x0, snap(spine.y1 - TM1_W), spine.x1,
@@ -196,9 +203,13 @@ def build(name: str = "biquad") -> Cell:
     rects.append(vss)
     for x0 in (snap(v1.width - ota.SPINE), x_v2):
         rects.append(Rect("metal1", x0, vss.y0, snap(x0 + ota.SPINE), snap(y_v + 0.5)))
-    tie = max(cap.pins["VSS"], key=lambda r: (r.layer == "metal6", r.x0))
+    tie = max(cap.pins["VSS"], key=lambda r: (r.layer == "metal6", r.x0)).moved(hole, hole)
     rects += [Rect("metal6", tie.x0, snap(tie.y1 - TM1_W), tie.x1, snap(y_vss + TM1_W / 2)),
               _top_via(tie.cx, y_vss)] + _stack(tie.cx, y_vss, "metal5")
+
+    # the array's ring to the rail, up from its top right corner
+    _, top_side, _, right_side = ring.pins["VSS"]
+    rects.append(Rect("metal1", right_side.x0, top_side.y0, right_side.x1, y_vss))
     pins["VSS"] = [vss]
 
     # over vdta1: R1 and R2's ends to their runs, R's rings to vdta1's VSS spine

@@ -30,6 +30,10 @@ cell below it, as a fault's copy does.
 - `make rules`, taflay's own measure of two of the kit's rules on every built GDS: the
   greatest distance from N+ Activ outside a well to a substrate tie (LU.b) and the least
   space beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), a line a cell with its place.
+- `make check-rings`, taflay's guard-ring check on the built biquad: every npn13G2 in a
+  contacted p-tap ring outside NWell, that ring inside a contacted n-tap ring in NWell, and
+  every MIM in a p-tap ring. Rings inside kit cells do not count. It prints a line a device
+  kind with the count checked, a line for each device not enclosed, and a verdict line.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
 - Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
   pytest from requirements.txt into .venv, and klayout for the checks on GDS).
@@ -43,18 +47,19 @@ cell below it, as a fault's copy does.
 | signoff/pending | every item not built or not met yet |
 | taflay/design.py, sizing.py | hand analysis of the design point (eq. (8), tail currents); device sizes |
 | taflay/topology.py | the filter's node table solved against eqs. (2) to (7), with stray capacitors, and the table a schematic wires |
-| taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad |
-| taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2), biquad (the filter: both VDTAs, C1 and C2, R1 and R2) |
+| taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad; spice.py, the one SPICE netlist reader |
+| taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2), biquad (the filter: both VDTAs, C1 and C2 in a substrate ring, R1 and R2) |
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
 | taflay/checks/coupling.py | wiring capacitance of chosen nets of an extracted netlist, to VDD and in total |
 | taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA and biquad layout studies |
 | taflay/margins.py | each row's room at its worst place, from signoff's spec/values.csv |
 | benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr); the biquad's bias currents IB1 to IB4 |
 | taflay/benches.py | renders the decks: the tuning list, the PSRR set-up and the operating-point start of any netlist of the biquad |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled, mirror_output_open, zplus_short, metal_spacing_cut, guard_ring_deleted |
 | taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
 | taflay/checks/rules.py | `make rules`: LU.b and the wide-metal space rules measured on every drawn cell |
+| taflay/checks/guard_rings.py | `make check-rings`: every npn13G2 and MIM of the biquad inside its tap rings |
 | doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, and their scripts), ci-budget.md |
 
-CI runs `.ci/run`: `make test`, then `make signoff`, `make klvs` and `make rules`, with each
-stage's time, the pending list and the verdict lines.
+CI runs `.ci/run`: `make test`, then `make signoff`, `make klvs`, `make rules` and
+`make check-rings`, with each stage's time, the pending list and the verdict lines.
