@@ -24,9 +24,9 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B11 by "CI
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B12 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
-vdta2" and L1 to L6 by "The biquad's layout". The table follows.
+vdta2" and L1 to L7 by "The biquad's layout". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +79,17 @@ vdta2" and L1 to L6 by "The biquad's layout". The table follows.
    * - DR-6. A ring check that accepts either ring, or the kit cell's own ring, passes when an
        hbt_pair's n-well ring is deleted.
      - high
-     - Each HBT sits in a p-tap ring outside NWell inside an n-tap ring; the kit cell's ring
-       does not count.
-     - tests/test_guard_ring.py::test_hole_and_box_are_clear_of_the_ring (the rings drawn).
-       Build step 5 adds the ring check with each ring kind deleted in turn and the
-       guard_ring_deleted fault.
+     - Each HBT sits in a p-tap ring outside NWell inside an n-tap ring, and the array of C1
+       and C2 in a p-tap ring. The kit cell's ring does not count.
+     - tests/test_guard_ring.py::test_hole_and_box_are_clear_of_the_ring (the rings drawn);
+       the ring check ``make check-rings`` with
+       tests/test_guard_rings.py::test_hbt_without_its_n_tap_ring_fails,
+       ::test_hbt_without_its_p_tap_ring_fails, ::test_a_ring_with_a_one_contact_gap_is_open,
+       ::test_the_kit_cells_own_ring_alone_does_not_count and
+       ::test_the_kits_npn13g2_read_from_its_gds. Run L7: 50 of 50 npn13G2 and 195 of 195 MIMs
+       enclosed on the biquad, and the guard_ring_deleted fault caught with 6 npn13G2 not
+       enclosed. In the same run the layout faults mirror_output_open and zplus_short fail
+       lvs and metal_spacing_cut fails drc.
    * - DR-7. ``noise i(vs)`` stops ngspice 45 with "bad syntax", so the noise bench cannot run.
      - medium
      - .noise on the voltage of a 1 V/A CCVS that senses I(IOUT).
@@ -94,8 +100,9 @@ vdta2" and L1 to L6 by "The biquad's layout". The table follows.
      - The VDTAs are listed only until the biquad layout covers them; a fault build remakes
        the patched cell and the top; the tuning bench is one deck a corner.
      - The CI budget, runs B1 and B2 (every stage on 8 and on 2 cores), B4 and B5 (with
-       the VDTAs and cascode_removed) and B11 (the extracted biquad and both faults on 2
-       cores, 517 s in all).
+       the VDTAs and cascode_removed), B11 (the extracted biquad and both faults on 2
+       cores, 517 s in all) and B12 (all six faults on 2 cores, 54 s of them, 570 s in
+       all).
    * - DR-9. Three outputs a section and a copy of IB for cascode bias draw 73 to 82 uA at
        fast_hot against the 80 uA row.
      - high
@@ -194,7 +201,8 @@ vdta2" and L1 to L6 by "The biquad's layout". The table follows.
        the biquad cell and every cell below it from the patched sources.
      - The faults check of run L4: both caught on the extraction of the copy's layout,
        vce_max 2.25 to 2.37 V and Q 0.317 to 0.333 over the corners. In run L6, built with
-       ``make netlists`` alone, both survived.
+       ``make netlists`` alone, both survived. The four layout faults build with
+       ``make top`` and are caught in run L7.
    * - DR-20. The plan's configuration drops ota2, on which ota_ratio and ota_ratio_mc are
        judged.
      - medium

@@ -1,3 +1,3 @@
 # ==========================================================================================
-# taflay/checks/__init__.py: checks that the sign-off runs as bench commands
+# taflay/checks/__init__.py: own checks, bench commands and layout measures
 # ==========================================================================================

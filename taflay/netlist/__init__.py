@@ -1,3 +1,3 @@
 # ==========================================================================================
-# taflay/netlist/__init__.py: the cells' schematics from Jinja2 templates
+# taflay/netlist/__init__.py: schematics from Jinja2 templates, and the SPICE reader
 # ==========================================================================================

@@ -143,6 +143,31 @@ The spec stage grew from B10's 80 s to 297 s. On the extracted biquad every run 
 over steps gmin, 1.9 to 2.9 s of analysis an op ("The biquad's layout", section 12), where
 the schematic's converged directly.
 
+Run B12 is the whole of `.ci/run` on a clean clone of commit ad5acdf under `taskset -c 0,1`,
+with an empty HOME and no other variable than PATH and PDK_ROOT: exit 0 in 570 s. That
+commit adds the array's substrate ring, the four layout faults and the guard-ring stage.
+Its stage times, and the checks of the biquad's sign-off run inside the signoff stage,
+follow.
+
+| stage of .ci/run | B12, 2 cores |
+|---|---|
+| venv | 15 s |
+| test (689 tests and 2 listed misses, one process) | 89 s |
+| signoff (both runs) | 385 s |
+| klvs (25 cells) | 47 s |
+| rules (25 cells) | 34 s |
+| rings (the biquad) | under 1 s |
+
+| check in signoff/biquad.toml | B12, 2 cores |
+|---|---|
+| drc (ota, ota2, biquad) | 13 s |
+| lvs | 7 s |
+| pex | 7 s |
+| spec (as in B11) | 297 s |
+| faults (the six: two schematic faults as in B11, four that redraw the biquad and re-run lvs, drc or the ring check) | 54 s |
+
+The four layout faults added 33 s. Each rebuilds the biquad with Magic and runs one check.
+
 ## 4. Projection against the drawn biquad
 
 The projection that this note made before the biquad was drawn follows, with run B11 beside
@@ -159,14 +184,13 @@ it. Its rows are estimates, and each says what it scaled from.
 
 In run B11 the biquad's spec stage, with op, lp, bp, tune, psrr and vce but none of hp, bs,
 ap, noise, fit or thd, took 297 s on two cores, and its two faults 21 s. The DRC of the
-three cells took 16 s. The whole of `.ci/run` took 517 s, within the 50-minute budget. The
-benches still to come (hp, bs, ap, noise, fit, thd) and four more faults remain to be
-measured.
+three cells took 16 s. The whole of `.ci/run` took 517 s, within the 50-minute budget. In
+run B12 the six faults took 54 s against the projection's 240 core-s, and the whole run 570
+s. The benches still to come (hp, bs, ap, noise, fit, thd) remain to be measured.
 
 ## 5. Open
 
 - A start that converges directly on the extracted biquad would take most of the spec
   stage's growth back; the layout's shorted npn13G2 dummies keep ngspice stepping gmin
   (listed miss taflay:miss:start_extracted).
-- The stretch benches and the layout faults are not built, so their cost is the
-  projection's.
+- The stretch benches and the eq. (8) fit are not built, so their cost is the projection's.

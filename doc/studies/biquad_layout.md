@@ -7,7 +7,8 @@ array of C1 and C2 and the rppd segments of R1 and R2. It then runs every bench 
 biquad on its schematic" on the extracted cell at the five corners and over 30 fixed-seed
 mismatch samples at tt. Section 7 explains the move from the schematic's figures by the
 extracted capacitance. Section 8 records the re-centring of C1 and C2, and section 13 the
-attempts at the stretch row area.
+attempts at the stretch row area. Section 15 gives the guard rings and their check, and
+section 16 the four planted layout faults.
 
 ## 2. Runs
 
@@ -22,7 +23,13 @@ the ihp-sg13g2 models on this machine.
 | L4 | commit 2c8c202 | `signoff run signoff/biquad.toml` on 8 cores |
 | L5 | commit 76c385b, whose netlists and layouts are L4's | `doc/studies/biquad_layout.sh` on 6 cores |
 | L6 | commit 7e36b65, on a copy of signoff/biquad.toml whose faults build with `make netlists` | `signoff run --only faults` on 6 cores |
+| L7 | commit ad5acdf, the array in its substrate ring and six faults | the signoff and rings stages of run B12 |
 | B11 | commit 76c385b, whose netlists and layouts are L4's | `.ci/run` on a clean clone under `taskset -c 0,1` ("CI budget") |
+| B12 | commit ad5acdf | `.ci/run` on a clean clone under `taskset -c 0,1` ("CI budget") |
+
+Sections 5 to 12 are of runs L4 and L5, before the array had its substrate ring. The ring
+moves every part above the array up by 2.22 um. Sections 3 and 4 describe the cell with the
+ring, and section 15 gives the rows measured with it.
 
 ## 3. Floorplan
 
@@ -38,16 +45,19 @@ The parts and their places follow, in um, from the cell's lower-left corner.
 
 | part | cell | place (x, y) | size (w x h) | area (um^2) |
 |---|---|---|---|---|
-| C1 and C2, 86 and 45 units of 0.1 pF and 64 dummies in a 15 x 13 grid with its ring | cap_c1c2 | 0, 0 | 134.49 x 140.21 | 18,857 |
-| VDTA1, mirrored | vdta1 | 0, 149.01 | 53.08 x 158.68 | 8,423 |
-| channel, 11 Metal4 lines | (top cell) | 53.08, 149.01 | 10.00 x 184.27 | 1,843 |
-| VDTA2 | vdta2 | 63.08, 149.01 | 79.88 x 184.27 | 14,719 |
-| R1, 5 segments of 1 x 9.85 um and a dummy at each end | rppd_r1 | 21.32, 311.69 | 11.16 x 12.67 | 141 |
-| R2, 9 segments of 1 x 10.79 um and a dummy at each end | rppd_r2 | 34.48, 311.69 | 16.60 x 13.61 | 226 |
-| biquad | biquad | 0, 0 | 142.96 x 336.28 | 48,075 |
+| substrate ring of the array, 0.5 um of contacted p-tap on VSS | biquad_ring | 0, 0 | 138.93 x 144.65 | |
+| C1 and C2, 86 and 45 units of 0.1 pF and 64 dummies in a 15 x 13 grid with its ring | cap_c1c2 | 2.22, 2.22 | 134.49 x 140.21 | 18,857 |
+| VDTA1, mirrored | vdta1 | 0, 151.23 | 53.08 x 158.68 | 8,423 |
+| channel, 11 Metal4 lines | (top cell) | 53.08, 151.23 | 10.00 x 184.27 | 1,843 |
+| VDTA2 | vdta2 | 63.08, 151.23 | 79.88 x 184.27 | 14,719 |
+| R1, 5 segments of 1 x 9.85 um and a dummy at each end | rppd_r1 | 21.32, 313.91 | 11.16 x 12.67 | 141 |
+| R2, 9 segments of 1 x 10.79 um and a dummy at each end | rppd_r2 | 34.48, 313.91 | 16.60 x 13.61 | 226 |
+| biquad, drawn from y = 0.83 up | biquad | 0, 0 | 142.96 x 338.50 | 48,273 |
 
-The picture is `doc/studies/biquad_floorplan.png`, written by `doc/studies/biquad_floorplan.py`
-from run L4's GDS. It shows Activ, NWell, GatPoly, Metal1, Metal4, Metal5, MIM and both top
+The ring's cell reserves 0.83 um outside its tap, which holds no shape, so the biquad's
+bounding box starts there. Its area is that of the box, 142.96 x 337.67 um. The picture is
+`doc/studies/biquad_floorplan.png`, written by `doc/studies/biquad_floorplan.py` from the
+GDS of commit ad5acdf. It shows Activ, NWell, GatPoly, Metal1, Metal4, Metal5, MIM and both top
 metals.
 
 ![The biquad's layout](biquad_floorplan.png)
@@ -58,16 +68,17 @@ Every port is a label on metal in the top cell, at the cell's edge.
 
 | port | layer | edge | place |
 |---|---|---|---|
-| IN1, IN3, VCM | Metal3 | left | y = 308.89, 309.69, 326.50 |
-| IN2, IOUT | Metal5 | left | y = 142.21, 143.81 |
+| IN1, IN3, VCM | Metal3 | left | y = 311.11, 311.91, 328.72 |
+| IN2, IOUT | Metal5 | left | y = 144.43, 146.03 |
 | IB1 to IB4 | Metal4 | top | x = 55.68, 56.48, 57.28, 58.08 |
-| VDD | Metal1 rail, full width | top | y = 334.28 to 335.28 |
-| VSS | Metal1 rail, full width | between the array and the VDTAs | y = 147.01 to 148.01 |
+| VDD | Metal1 rail, full width | top | y = 336.50 to 337.50 |
+| VSS | Metal1 rail, full width | between the array and the VDTAs | y = 149.23 to 150.23 |
 
-The VSS rail joins both VDTAs' VSS spines and the array's right TopMetal1 VSS spine. R1's
-and R2's substrate rings reach vdta1's VSS spine on Metal1. The biquad is clean in signoff's
-DRC and LVS (161 devices and 11 ports match, run L4), in `make klvs` and in `make rules`
-(run B11). The schematic holds R1 and R2 as the same rppd segments and dummies; the array's
+The VSS rail joins both VDTAs' VSS spines, the array's right TopMetal1 VSS spine and, by a
+Metal1 riser from its top right corner, the array's substrate ring. R1's and R2's substrate
+rings reach vdta1's VSS spine on Metal1. The biquad is clean in signoff's DRC and LVS (161
+devices and 11 ports match, runs L4 and L7), in `make klvs` and in `make rules` (runs B11
+and B12). The schematic holds R1 and R2 as the same rppd segments and dummies; the array's
 dummies are shorted, which both LVS runs drop.
 
 ## 5. Extracted capacitance of the filter nodes
@@ -261,8 +272,11 @@ The stretch row area asks at most 30,000 um^2. vdta1, vdta2 and the array alone 
 A probe of run L3 with the array in 13 rows and the lines 1.2 um apart gave 49,420 um^2;
 it is not kept. The array's own stretch row cap_array_area (at most 18,000 um^2) misses in
 13 rows at 18,857 um^2, against 17,672 in 9, since its ring grows. Attempt 3 leaves the
-empty area inside the VDTAs and the strip over vdta1 that only R1 and R2 use. The row would need the VDTAs' sections packed side by side, or the array beside
-them at a VDTA's height. The best figure is attempt 3's.
+empty area inside the VDTAs and the strip over vdta1 that only R1 and R2 use. The row would
+need the VDTAs' sections packed side by side, or the array beside them at a VDTA's height.
+The best figure without rings round the array is attempt 3's. The array's substrate ring
+(section 15) then adds 198 um^2, to 48,273 um^2 in run L7, which is the figure that
+signoff prints now. The pending list holds both stretch rows as taflay:stretch rows.
 
 ## 14. Density
 
@@ -274,16 +288,92 @@ filler of Activ, GatPoly, Metal1 to Metal4 and TopMetal2 outside the devices, ke
 array and the pairs' rings, and then its DRC and extraction again, since filler next to a
 filter node adds to the capacitance of section 5.
 
-## 15. CI time
+## 15. Guard rings
+
+Every npn13G2 of the biquad lies in a substrate ring, a closed loop of contacted p-tap on VSS
+outside NWell, drawn by the guard_ring primitive. That ring lies in an n-well ring, a loop of
+contacted n-tap on VDD in NWell. The array of C1 and C2 now lies in a substrate ring of its
+own, cell biquad_ring, which joins the VSS rail by a Metal1 riser at its top right corner.
+Its top side runs under the band of Metal5 runs, so the ring lifts the rest of the cell by
+its hole's offset of 2.22 um, not by its whole width.
+
+`make check-rings` (taflay/checks/guard_rings.py) reads build/gds/biquad.gds with KLayout.
+It leaves out the shapes of kit cells: the npn13G2 read from the kit's GDS, whose own p+
+ring is closed but has no contact, and the cells of Magic's kit generators. A ring is a
+polygon of tap diffusion with a hole and a contact under Metal1 on it. Its output on run
+L7 follows.
+
+    rings biquad: npn13G2 50 of 50 in a p-tap ring inside an n-tap ring
+    rings biquad: cmim 195 of 195 in a p-tap ring
+    rings: pass
+
+The 50 npn13G2 are the schematic's 36 and the 14 shorted dummies, one at each end of the
+seven pair rows. The 195 MIMs are the array's 15 x 13 grid with its ring of dummy units.
+tests/test_guard_rings.py counts both apart from the check: the HBTs from the schematic
+and from the GDS's TRANS shapes, the MIMs from the array's grid. Its small layouts drawn
+with klayout.db cover each ring kind deleted in turn, a ring cut open by a gap of one
+contact, a ring without a contact, a p-tap ring in NWell, a device outside every ring, two
+devices of which one is enclosed in both orders, the kit cell's ring alone (also the real
+cell read from the kit's GDS), and a missing and a garbled GDS. Each fails as it should.
+
+![One pair's rings](guard_rings_pair.png)
+
+The picture shows vdta1's replica pair: six npn13G2 with their own p+ rings, the substrate
+ring round them and the n-well ring round that. `doc/studies/guard_rings_view.py` draws it
+and the array's lower left corner inside its ring (guard_rings_array.png) from the GDS of
+commit ad5acdf.
+
+The ring leaves the rows where they were. The figures of run L7 follow.
+
+| corner | f0 (MHz) | Q | LP (dB) | f0 at k 0.40 / 2.50 (MHz) | Q least / greatest over k | supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | 1.5846 | 0.7101 | -0.0223 | 0.6158 / 4.2373 | 0.7056 / 0.7196 | 57.24 |
+| slow_hot | 1.4145 | 0.7306 | -0.0532 | 0.5477 / 3.6083 | 0.7271 / 0.7369 | 63.96 |
+| slow_cold | 1.4494 | 0.7112 | -0.0322 | 0.5627 / 3.8757 | 0.7052 / 0.7216 | 49.19 |
+| fast_cold | 1.7701 | 0.6980 | -0.0101 | 0.6894 / 4.7298 | 0.6935 / 0.7082 | 55.90 |
+| fast_hot | 1.7237 | 0.7136 | -0.0175 | 0.6699 / 4.5881 | 0.7124 / 0.7240 | 72.59 |
+
+Against run L4 (section 6), f0 moves by at most 0.02 % and Q by at most 0.0001. PSRR reads
+6.46 to 7.13 nA (LP) and 6.62 to 7.28 nA (BP), and VCE 0.4477 to 0.6644 V, as before. The
+30 samples at tt read LP -0.2691 to 0.2012 dB, f0 1.4664 to 1.6178 MHz and Q 0.6832 to
+0.7449. These moved as in section 8, since the ring renumbers the extracted devices and each
+sample's draw falls to others. `taflay.margins` on run L7 puts the least room at tune_q_max
+(5.2 % at slow_hot); the mismatch rows keep 23.1 % (lp_gain_mc), 23.7 % (f0_nominal_mc)
+and 23.2 % (q_butterworth_mc).
+
+## 16. Layout faults
+
+Four planted faults test the checks on the drawn biquad. Each is a patch in tests/faults/
+that signoff applies to a copy, built with `make top`, which redraws the biquad and every
+cell below it. The faults and signoff's verdicts in run L7 follow.
+
+| fault | the patch | caught by | verdict |
+|---|---|---|---|
+| mirror_output_open | the Via2 from one tail unit's drain to E1 left out of ota2's tail mirror (gm3) | lvs | sg13_hv_nmos 32 in the layout and 31 in the schematic, 62 nets against 61, the open drain at (82.83, 152.18) |
+| zplus_short | a Metal1 bar with via stacks from the N1 line to the VCM line in the channel | lvs | 60 nets against 61, n1's devices on VCM |
+| metal_spacing_cut | both VDTAs 0.1 um over the VSS rail, so their VDD spines end 0.1 um from it | drc | M1.b (0.18 um) at 4 places, the first at (0.575, 150.28) |
+| guard_ring_deleted | the n-well ring of vdta1's replica pair left out | `make check-rings` | 6 npn13G2 not enclosed, "no n-tap ring around its p-tap ring"; 44 of 50 |
+
+With them the faults check passed 6 of 6 in run L7, the two schematic faults of section 11
+included. guard_ring_deleted keeps LVS and DRC clean, so only the ring check can catch it.
+
+`make rules` on a copy with metal_spacing_cut passes. The facing run of spine and rail is
+the spine's width, 1.0 um, and the wide-metal rules of "taflay/checks/rules.py" need a run
+over 1 um. The 0.1 um space is the kit's basic rule M1.b, which the kit's deck reports and
+the own script does not measure. `make check-rings` passes on that copy too.
+
+## 17. CI time
 
 Run B11 passed in 517 s on two cores with an empty HOME. Its signoff stage took 353 s, of
-which the biquad's spec check took 297 s and its faults 21 s. "CI budget" gives every stage.
+which the biquad's spec check took 297 s and its faults 21 s. Run B12, with the four layout
+faults and the ring check, passed in 570 s. Its signoff stage took 385 s, of which spec
+took 297 s and the six faults 54 s. "CI budget" gives every stage.
 
-## 16. Open
+## 18. Open
 
 - The operating point of the extracted biquad needs gmin stepping at 27 C and over (listed
   miss taflay:miss:start_extracted).
 - The stretch rows area and cap_array_area stay unmet (section 13); signoff prints both at
-  every run.
-- The layout faults mirror_output_open, zplus_short, metal_spacing_cut and
-  guard_ring_deleted and the guard-ring check are the next build step.
+  every run, and the pending list holds both.
+- The check counts a ring by its shape and contacts. It does not see which net a ring is on,
+  which LVS judges.
