@@ -1,18 +1,18 @@
 # ==========================================================================================
 # doc/studies/guard_rings_view.py: one pair's two rings, and the array's corner
 # ==========================================================================================
-"""Run with the KLayout Python ($PYTHON_EXE) from the project's root after `make layout`."""
+"""Run with the KLayout Python ($PYTHON_EXE) from the project's root after `make layout`;
+it borrows the floorplan script's view, from the same folder."""
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
+
+from biquad_floorplan import GDS, open_view
 
 ROOT   = Path(__file__).resolve().parents[2]
-GDS    = ROOT / "build" / "gds" / "biquad.gds"
 OUT    = ROOT / "doc" / "studies"
 PIXELS = (800, 400)
 MARGIN = 1.0  # um round the ring
@@ -41,20 +41,7 @@ def main() -> int:
     if not GDS.is_file():
         print(f"rings view: no {GDS} (run make layout first)", file=sys.stderr)
         return 1
-    props = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                 "sg13g2.lyp")
-    view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    if props.is_file():
-        view.load_layer_props(str(props))
-    view.max_hier()
-    layers = view.begin_layers()
-    while not layers.at_end():
-        node = layers.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
-        layers.next()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
+    view = open_view(SHOWN)
 
     layout = view.cellview(0).layout()
     for picture, (name, (a, b, c, d)) in VIEWS.items():
