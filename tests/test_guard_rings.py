@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from taflay.checks import guard_rings
-from taflay.layout import tcl
+from taflay.layout import gds, tcl
 from taflay.layout.blocks import biquad
 from taflay.layout.primitives import cap_array
 from taflay.netlist import render, spice
@@ -193,6 +193,19 @@ def test_a_p_tap_ring_that_crosses_the_n_tap_ring_is_not_inside_it():
     assert not d.check().good
 
 
+@pytest.mark.parametrize("inset, enclosed", [(0.0, True), (0.005, False)])
+def test_a_hole_just_round_the_device_and_one_grid_step_inside_it(inset, enclosed):
+    # the p ring's hole equals the device's box, then reaches 5 nm into it on the left
+    d = Drawing()
+    x0, y0, x1, y1 = HBT
+    d.hbt(0, 0)
+    d.ring("p", x0 + inset - TAP_W, y0 - TAP_W, x1 + TAP_W, y1 + TAP_W)
+    d.ring("n", x0 - 4.0, y0 - 4.0, x1 + 4.0, y1 + 4.0)
+    ringed_mim(d, 30, 0)
+    expected = [] if enclosed else [("npn13G2", "no p-tap ring around it")]
+    assert reasons(d.check()) == expected
+
+
 def test_a_device_outside_every_ring_fails():
     d = Drawing()
     ringed_hbt(d, 0, 0)
@@ -307,8 +320,8 @@ def test_main_passes_a_good_layout_and_fails_a_bad_one(tmp_path, capsys):
 # ------------------------------------------------------------------------------------------
 
 def test_the_drawn_biquad_has_every_device_ringed(tmp_path):
-    gds = tcl.run(biquad.build(), tmp_path)
-    verdict = guard_rings.check(gds)
+    path = tcl.run(biquad.build(), tmp_path)
+    verdict = guard_rings.check(path)
     assert verdict.good, "\n".join(verdict.lines())
 
     # counted apart: the schematic's 36 HBTs and the 14 shorted dummies, one at each end of
@@ -316,8 +329,8 @@ def test_the_drawn_biquad_has_every_device_ringed(tmp_path):
     hbts = spice.flatten(spice.parse(render.render_biquad()), render.TOP)
     assert len(hbts) == 36
     layout = db.Layout()
-    layout.read(str(gds))
-    trans = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(26, 0))).merged()
+    layout.read(str(path))
+    trans = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*gds.KIT_LAYERS["TRANS"]))).merged()
     assert verdict.checked["npn13G2"] == len(hbts) + 14 == trans.count()
 
     # every unit of the array's grid, its ring of dummies included

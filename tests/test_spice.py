@@ -13,24 +13,19 @@ CASES = Path(__file__).with_name("cases")
 # ------------------------------------------------------------------------------------------
 # The npn13G2 below a top
 # ------------------------------------------------------------------------------------------
-def test_flat():
-    cells = spice.parse((CASES / "vce_flat.spice").read_text())
-    assert spice.flatten(cells, "biquad") == [
-        spice.Hbt("x26", "vss", "vss", "vss"),
-        spice.Hbt("x28", "xdut.x1_x1_c2", "vcm", "xdut.x1_x1_e1"),
-        spice.Hbt("x30", "xdut.x1_x1_c1", "in2", "xdut.x1_x1_e1"),
-        spice.Hbt("x31", "xdut.x2_cr", "vcm", "xdut.x2_er"),
-    ]
-
-
-def test_hierarchy():
-    cells = spice.parse((CASES / "vce_known.spice").read_text())
-    assert spice.flatten(cells, "biquad") == [
-        spice.Hbt("x1.xq1", "xdut.c1", "vcm", "xdut.e1"),
-        spice.Hbt("x1.xq2", "xdut.x1.ci", "vcm", "xdut.e1"),
-        spice.Hbt("xqt", "xdut.ct", "xdut.bt", "xdut.et"),
-        spice.Hbt("xqd", "vss", "vss", "vss"),
-    ]
+@pytest.mark.parametrize("case, hbts", [
+    ("vce_flat.spice", [("x26", "vss", "vss", "vss"),
+                        ("x28", "xdut.x1_x1_c2", "vcm", "xdut.x1_x1_e1"),
+                        ("x30", "xdut.x1_x1_c1", "in2", "xdut.x1_x1_e1"),
+                        ("x31", "xdut.x2_cr", "vcm", "xdut.x2_er")]),
+    ("vce_known.spice", [("x1.xq1", "xdut.c1", "vcm", "xdut.e1"),
+                         ("x1.xq2", "xdut.x1.ci", "vcm", "xdut.e1"),
+                         ("xqt", "xdut.ct", "xdut.bt", "xdut.et"),
+                         ("xqd", "vss", "vss", "vss")]),
+])
+def test_hbts_below_the_top(case, hbts):
+    cells = spice.parse((CASES / case).read_text())
+    assert spice.flatten(cells, "biquad") == [spice.Hbt(*h) for h in hbts]
 
 
 # ------------------------------------------------------------------------------------------

@@ -21,16 +21,9 @@ from taflay.layout import gds as gdsii
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# layer -> (GDS layer, datatype)
-LAYERS: dict[str, tuple[int, int]] = {
-    "Activ":     (1, 0),
-    "Cont":      (6, 0),
-    "nSD:block": (7, 21),
-    "Metal1":    (8, 0),
-    "pSD":       (14, 0),
-    "NWell":     (31, 0),
-    "MIM":       (36, 0),
-}
+# the layers a ring and its devices are read from
+LAYERS = {name: gdsii.KIT_LAYERS[name] for name in (
+    "Activ", "Cont", "nSD:block", "Metal1", "pSD", "NWell", "MIM")}
 
 HBT = "npn13G2"
 # Kit cells whose shapes make no ring: the npn13G2 read from the kit's GDS with its

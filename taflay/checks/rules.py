@@ -20,23 +20,10 @@ from taflay.layout import gds as gdsii
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# layer -> (GDS layer, datatype), from the layer table of SG13G2 Layout Rules 2
-LAYERS: dict[str, tuple[int, int]] = {
-    "Activ":       (1, 0),
-    "nSD":         (7, 0),
-    "nSD:block":   (7, 21),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "pSD":         (14, 0),
-    "IND":         (27, 0),
-    "Metal3":      (30, 0),
-    "NWell":       (31, 0),
-    "PWell":       (46, 0),
-    "PWell:block": (46, 21),
-    "Metal4":      (50, 0),
-    "Metal5":      (67, 0),
-    "TopMetal2":   (134, 0),
-}
+# the layers measured here, by their names in the kit's layer table
+LAYERS = {name: gdsii.KIT_LAYERS[name] for name in (
+    "Activ", "nSD", "nSD:block", "Metal1", "Metal2", "pSD", "IND", "Metal3", "NWell",
+    "PWell", "PWell:block", "Metal4", "Metal5", "TopMetal2")}
 
 LU_B = 20.0  # um, greatest distance from N+ Activ in PWell to a substrate tie
 

@@ -12,13 +12,36 @@ from pathlib import Path
 
 import klayout.db as db
 
-# GDS layers of the kit
-GATPOLY  = (5, 0)
-NSD      = (7, 0)
-PSD      = (14, 0)
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
-POLYRES  = (128, 0)
+# GDS layers of the kit, (layer, datatype), from the layer table of SG13G2 Layout Rules 2
+KIT_LAYERS: dict[str, tuple[int, int]] = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "nSD:block":   (7, 21),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "TRANS":       (26, 0),
+    "IND":         (27, 0),
+    "SalBlock":    (28, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "MIM":         (36, 0),
+    "PWell":       (46, 0),
+    "PWell:block": (46, 21),
+    "Metal4":      (50, 0),
+    "Metal5":      (67, 0),
+    "EXTBlock":    (111, 0),
+    "PolyRes":     (128, 0),
+    "TopMetal2":   (134, 0),
+}
+GATPOLY  = KIT_LAYERS["GatPoly"]
+NSD      = KIT_LAYERS["nSD"]
+PSD      = KIT_LAYERS["pSD"]
+SALBLOCK = KIT_LAYERS["SalBlock"]
+EXTBLOCK = KIT_LAYERS["EXTBlock"]
+POLYRES  = KIT_LAYERS["PolyRes"]
 
 PSD_ENC = 0.18  # pSD and EXTBlock past the resistor's poly (Rppd.b, Rppd.d)
 
