@@ -55,6 +55,8 @@ class Segmented:
     w: float        # rppd width
     l: float        # one segment's body
     segments: int   # in series, each with its two heads
+    dummies: int    # bodies of the same size beyond each end
+    tie: str        # where the dummies' heads go, one of TIES
 
 
 @dataclass(frozen=True)
@@ -80,8 +82,13 @@ RESISTORS = Resistors(w=1.0, l1=50.33, l2=99.295)
 # its width R2 tracks it in sheet and width offset, and the kit's local mismatch (1.5 % um
 # over the root of the body's area, 0.01 um^1.5 of width) leaves sigma(RB / R2) near 0.3 %
 # against Q's 10 %. A 0.5 um R2 would take a quarter of the area but not track RB's width.
-SEGMENTED = {"R1": Segmented(w=1.0, l=9.85, segments=5),
-             "R2": Segmented(w=1.0, l=10.79, segments=9)}
+SEGMENTED = {"R1": Segmented(w=1.0, l=9.85,  segments=5, dummies=1, tie="VSS"),
+             "R2": Segmented(w=1.0, l=10.79, segments=9, dummies=1, tie="VSS")}
+
+# Where a dummy's two heads go. VSS is the substrate ring: the dummy's poly then sits at the
+# substrate's potential and loads neither A nor B. ends joins them to the end of the resistor
+# beside it (A or B), so that no field stands between a dummy and its neighbour.
+TIES = ("VSS", "ends")
 
 # 1.5 fF/um2 and 40 aF/um of sidewall: an 8.11 um square is 99.96 fF. The design's 82 and
 # 47 units gave Q 0.6786 at tt on the extracted biquad, where the array's C1 to C2 coupling

@@ -8,8 +8,10 @@ import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "taflay"
 CHECKS  = "taflay.checks"
+LAYOUT  = "taflay.layout"
+NETLIST = "taflay.netlist"
 # The schematics, the reader and the hand analysis, with all they import
-BELOW   = ("taflay.netlist", "taflay.topology", "taflay.design")
+BELOW   = (NETLIST, "taflay.topology", "taflay.design")
 
 
 def module_name(path: Path) -> str:
@@ -90,6 +92,22 @@ def route(start: str, goal: str, within: set[str] | None = None) -> list[str] | 
     return None
 
 
+def members(prefix: str) -> list[str]:
+    """The package's modules, or the one module of that name."""
+    return [m for m in MODULES if m == prefix or m.startswith(prefix + ".")]
+
+
+def chains(low: str, high: str) -> list[str]:
+    """Each module of low that reaches a module of high, by a shortest chain, as a -> b."""
+    found = []
+    for name in members(low):
+        for other in members(high):
+            chain = route(name, other)
+            if chain is not None:
+                found.append(" -> ".join(chain))
+    return found
+
+
 def loop(group: list[str]) -> str:
     """One import loop through the group's first module, as a -> b -> a."""
     first, members = group[0], set(group)
@@ -107,6 +125,7 @@ def test_every_module_is_read():
     assert "taflay.netlist.spice" in MODULES
     assert GRAPH["taflay.checks.vce"] >= {"taflay.benches", "taflay.netlist.spice"}
     assert "taflay.layout.gds" in GRAPH["taflay.layout.tcl"]
+    assert "taflay.netlist.render" in GRAPH["taflay.layout.primitives.rppd"]
 
 
 def test_a_planted_cycle_is_found(monkeypatch):
@@ -128,10 +147,26 @@ def test_no_two_modules_import_each_other():
 def test_the_checks_stand_on_top(low):
     """No module of the schematics or the hand analysis reaches the checks, even through
     another module."""
-    reached = []
-    for name in (m for m in MODULES if m == low or m.startswith(low + ".")):
-        for check in (m for m in MODULES if m == CHECKS or m.startswith(CHECKS + ".")):
-            chain = route(name, check)
-            if chain is not None:
-                reached.append(" -> ".join(chain))
+    reached = chains(low, CHECKS)
     assert not reached, f"{low} reaches the checks:\n" + "\n".join(reached)
+
+
+def test_the_schematics_stand_below_the_layout():
+    """No module of the schematics reaches the layout, even through another module."""
+    reached = chains(NETLIST, LAYOUT)
+    assert not reached, f"{NETLIST} reaches the layout:\n" + "\n".join(reached)
+
+
+def test_a_planted_layout_import_is_found(tmp_path, monkeypatch):
+    # An import inside a function, one module away from the schematics
+    planted = tmp_path / "planted.py"
+    planted.write_text("def resistor():\n    from taflay.layout import build\n    return build\n")
+    monkeypatch.setitem(MODULES, "taflay.planted", planted)
+    monkeypatch.setitem(GRAPH, "taflay.planted", imported("taflay.planted"))
+    monkeypatch.setitem(GRAPH, "taflay.sizing", GRAPH["taflay.sizing"] | {"taflay.planted"})
+
+    chain = "taflay.netlist.render -> taflay.sizing -> taflay.planted -> taflay.layout.build"
+    assert GRAPH["taflay.planted"] == {"taflay.layout.build"}
+    assert chain in chains(NETLIST, LAYOUT)
+    with pytest.raises(AssertionError, match=chain):
+        test_the_schematics_stand_below_the_layout()

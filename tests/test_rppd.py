@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+from dataclasses import asdict
 from pathlib import Path
 
 import klayout.db as db
@@ -14,6 +15,7 @@ from taflay.layout import gds, tcl
 from taflay.layout.build import GRID
 from taflay.layout.primitives import rppd
 from taflay.layout.tcl import LayoutError
+from taflay.netlist import render
 from tests import ngspice
 
 KIT_GDS = (Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_pr"
@@ -114,6 +116,11 @@ def test_drawn_bodies_are_the_schematic(built, name):
         + [True] * dummies
 
 
+def test_biquad_schematic_places_the_drawn_text():
+    for key, name in render.RESISTOR_CELLS.items():
+        assert render.resistor(key) == grid_cell(name).spice
+
+
 def test_r1_layout_against_r2_schematic_fails(built):
     (_, r1_gds), (r2, _) = built["rppd_r1"], built["rppd_r2"]
     spice = r2.spice.replace("rppd_r2", "rppd_r1")
@@ -185,8 +192,7 @@ def test_drawn_r1_r2_are_the_design_point(r1_r2):
 
 def test_grid_cells_are_the_segmented_sizes():
     for name, key in (("rppd_r1", "R1"), ("rppd_r2", "R2")):
-        s, params = sizing.SEGMENTED[key], GRID[name][1]
-        assert (params["w"], params["l"], params["segments"]) == (s.w, s.l, s.segments)
+        assert GRID[name][1] == asdict(sizing.SEGMENTED[key])
 
 
 def test_hand_formula_is_the_model(r1_r2):
@@ -362,6 +368,11 @@ GOOD = {"w": 1.0, "l": 9.85, "segments": 5, "dummies": 1, "tie": "VSS"}
 def test_bad_parameter_raises(change, message):
     with pytest.raises(LayoutError, match=f"^rppd bad: {message}"):
         rppd.build("bad", **{**GOOD, **change})
+
+
+def test_schematic_refuses_an_unknown_tie():
+    with pytest.raises(ValueError, match="^rppd bad: tie must be one of VSS, ends"):
+        render.segmented("bad", **{**GOOD, "tie": "GND"})
 
 
 @pytest.mark.parametrize("what, past, at", [

@@ -1,12 +1,14 @@
 # ==========================================================================================
-# taflay/netlist/render.py: the cells' schematics from the Jinja2 templates
+# taflay/netlist/render.py: the cells' schematics, from the templates and the sizing
 # ==========================================================================================
 """Render the cells' schematics into build/netlist. A VDTA's or the biquad's file holds every
-subcircuit below it."""
+subcircuit below it. R1 and R2 are written here without a template, and the layout's rppd
+primitive takes its schematic from here too."""
 from __future__ import annotations
 
 import argparse
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import jinja2
@@ -36,6 +38,9 @@ TOP = "biquad"
 RESISTOR_CELLS = {"R1": "rppd_r1", "R2": "rppd_r2"}
 
 
+# ------------------------------------------------------------------------------------------
+# The OTAs and the VDTAs
+# ------------------------------------------------------------------------------------------
 def _env() -> jinja2.Environment:
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -91,14 +96,46 @@ def render_vdta(name: str, size: sizing.Sizing | None = None, children: bool = T
         section2=section_cell(second), children="".join(kids) if children else "")
 
 
+# ------------------------------------------------------------------------------------------
+# R1 and R2
+# ------------------------------------------------------------------------------------------
+def series_nets(segments: int) -> list[str]:
+    """The series chain's nets, A to B."""
+    return ["A"] + [f"N{k}" for k in range(1, segments)] + ["B"]
+
+
+def segmented(name: str, w: float, l: float, segments: int, dummies: int, tie: str) -> str:
+    """An rppd resistor of `segments` bodies of w x l um in series from A to B, with `dummies`
+    bodies at each end tied as `tie` says, one line a body in the layout's order."""
+    if tie not in sizing.TIES:
+        raise ValueError(f"rppd {name}: tie must be one of {', '.join(sizing.TIES)}, "
+                         f"got {tie!r}")
+    chain = series_nets(segments)
+    left, right = ("VSS", "VSS") if tie == "VSS" else ("A", "B")
+    ends = "VSS" if tie == "VSS" else "A and B"
+
+    # Left dummies, the chain, right dummies
+    pairs = [(left, left)] * dummies
+    pairs += [(chain[k], chain[k + 1]) for k in range(segments)]
+    pairs += [(right, right)] * dummies
+    body = [f"XR{i} {a} {b} VSS rppd w={w:g}u l={l:g}u m=1 b=0"
+            for i, (a, b) in enumerate(pairs)]
+
+    head = (f"* rppd {name}: {segments} bodies of {w:g} x {l:g} um in series; dummies "
+            + (f"{dummies} a side on {ends}" if dummies else "none"))
+    return "\n".join([head, f".subckt {name} A B VSS"] + body + [f".ends {name}"]) + "\n"
+
+
 def resistor(name: str) -> str:
-    """R1's or R2's cell as the rppd primitive draws it, segments and dummies included."""
-    from taflay.layout import build
-    from taflay.layout.primitives import rppd
+    """R1's or R2's cell, segments and dummies included."""
     if name not in RESISTOR_CELLS:
         raise ValueError(f"unknown resistor {name!r}; resistors are {', '.join(RESISTOR_CELLS)}")
-    cell = RESISTOR_CELLS[name]
-    return rppd.build(cell, **build.GRID[cell][1]).spice
+    return segmented(RESISTOR_CELLS[name], **asdict(sizing.SEGMENTED[name]))
+
+
+# ------------------------------------------------------------------------------------------
+# The biquad and the files
+# ------------------------------------------------------------------------------------------
 
 
 def render_biquad(size: sizing.Sizing | None = None) -> str:

@@ -13,6 +13,8 @@ import math
 from taflay.layout.primitives.guard_ring import MIN_WIDTH as RING, _contacts, _loop
 from taflay.layout.tcl import (VIA, VIA_END, Cell, LayoutError, Rect, gencell, paint_all,
                                ports, snap, via)
+from taflay.netlist import render
+from taflay.sizing import TIES
 
 W_MIN = 0.50  # the kit's narrowest body (Rppd.a)
 L_MIN = 0.50  # the kit's shortest body (Rppd.e)
@@ -30,11 +32,6 @@ X0 = snap(INSET + RING + RING_GAP + EXT_X)  # the first body's left edge
 Y0 = snap(INSET + RING + RING_GAP + EXT_Y)  # every body's bottom edge
 
 CUTS = ("psc", "via1")
-
-# Where a dummy's two heads go. VSS, the ring, is the default: the dummy's poly then sits
-# at the substrate's potential and loads neither A nor B. ends joins them to the end of the
-# resistor beside it (A or B), so that no field stands between a dummy and its neighbour.
-TIES = ("VSS", "ends")
 
 
 def _check(name, w, l, segments, dummies, tie):
@@ -58,19 +55,12 @@ def _check(name, w, l, segments, dummies, tie):
         fail(f"tie must be one of {', '.join(TIES)}, got {tie!r}")
 
 
-def nodes(segments: int) -> list[str]:
-    """The series chain's nets, A to B."""
-    return ["A"] + [f"N{k}" for k in range(1, segments)] + ["B"]
-
-
 def build(name: str, w: float, l: float, segments: int, dummies: int = 1,
           tie: str = "VSS") -> Cell:
     """A resistor of `segments` rppd bodies, w x l um each, in series from A to B, with
     `dummies` bodies of the same size at each end tied as `tie` says."""
     _check(name, w, l, segments, dummies, tie)
-    chain = nodes(segments)
-    roles = [None] * dummies + list(range(segments)) + [None] * dummies
-    count = len(roles)
+    count = segments + 2 * dummies
     width = snap(2 * X0 + count * w + (count - 1) * GAP)
     height = snap(2 * Y0 + l)
     xs = [snap(X0 + i * (w + GAP)) for i in range(count)]
@@ -94,16 +84,10 @@ def build(name: str, w: float, l: float, segments: int, dummies: int = 1,
         a, b = pad(first + k, k % 2 == 0), pad(first + k + 1, k % 2 == 0)
         rects.append(Rect("metal1", a.x0, a.y0, b.x1, a.y1))
 
-    # Schematic lines, and the dummies' ties
+    # Dummies' ties
     b_on_top = segments % 2 == 1
-    lines = []
-    for i, role in enumerate(roles):
-        if role is not None:
-            lines.append((f"XR{i}", chain[role], chain[role + 1]))
-            continue
+    for i in [*range(first), *range(first + segments, count)]:
         left = i < first
-        net = "VSS" if tie == "VSS" else ("A" if left else "B")
-        lines.append((f"XR{i}", net, net))
         lo, hi = pad(i, False), pad(i, True)
         if tie == "VSS":
             rects += [Rect("metal1", lo.x0, box[1], lo.x1, lo.y1),
@@ -130,7 +114,8 @@ def build(name: str, w: float, l: float, segments: int, dummies: int = 1,
                 guard=0)
         for i in range(count))
     tcl = "\n".join([devices, paint_all(rects), ports(pins, list(pins))])
-    return Cell(name, tcl, width, height, pins, _spice(name, w, l, segments, dummies, tie, lines))
+    return Cell(name, tcl, width, height, pins,
+                render.segmented(name, w, l, segments, dummies, tie))
 
 
 def _stub(p: Rect, up: bool, height: float) -> Rect:
@@ -139,11 +124,3 @@ def _stub(p: Rect, up: bool, height: float) -> Rect:
     if up:
         return Rect("metal2", x0, snap(p.cy - VIA_END), x1, height)
     return Rect("metal2", x0, 0.0, x1, snap(p.cy + VIA_END))
-
-
-def _spice(name, w, l, segments, dummies, tie, lines) -> str:
-    ends = "VSS" if tie == "VSS" else "A and B"
-    head = (f"* rppd {name}: {segments} bodies of {w:g} x {l:g} um in series; dummies "
-            + (f"{dummies} a side on {ends}" if dummies else "none"))
-    body = [f"{inst} {n1} {n2} VSS rppd w={w:g}u l={l:g}u m=1 b=0" for inst, n1, n2 in lines]
-    return "\n".join([head, f".subckt {name} A B VSS"] + body + [f".ends {name}"]) + "\n"

@@ -172,4 +172,4 @@ lp_gain's ±0.5 dB; the own row ota_ratio_mc judges the extracted cell in every 
   the plan's 7,000 (its section 6); with the plan's other parts (cap array 15,500, R1 and R2
   1,000, routing and rings 4,000) that is 31,200 um^2, over the 30,000 um^2 of the stretch row
   `area`. The tail mirror in one row (61 um wide in ota2, wider than its pairs) and the band
-  gaps are where to fold it; the biquad layout issue decides.
+  gaps are where to fold it. The study "The biquad's layout" decides which.
