@@ -12,7 +12,7 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv netlists layout top benches signoff klvs rules check-rings test
+.PHONY: venv netlists layout top benches signoff bias-gain check-starts klvs rules check-rings test
 
 venv: .venv/.done
 
@@ -31,8 +31,11 @@ layout: venv
 top: venv
 	$(PY) -m taflay.layout.build biquad
 
+# The biquad's decks start from its extraction, the netlist that signoff runs them on; the
+# GDS is not rebuilt
 benches: venv
-	$(PY) -m taflay.benches
+	signoff extract signoff/biquad.toml biquad --out build/extract --to build/extracted
+	$(PY) -m taflay.benches build/extracted/biquad.spice
 
 # Both runs always go; the target fails when either fails. The last line of each is its verdict.
 signoff: netlists layout benches
@@ -40,6 +43,15 @@ signoff: netlists layout benches
 	for cfg in signoff/primitives.toml signoff/biquad.toml; do \
 	  signoff run $$cfg || rc=1; \
 	done; exit $$rc
+
+# The bias inputs' gains at the five corners: no row judges them, so signoff run leaves the
+# bench out
+bias-gain: benches
+	signoff sim signoff/biquad.toml bias_gain --out build/signoff/bias_gain
+
+# No bench run of signoff run or bias-gain started from a node that its netlist lacks
+check-starts: venv
+	$(PY) -m taflay.checks.starts build/signoff/biquad build/signoff/bias_gain
 
 # The kit's KLayout LVS deck on every drawn cell, one run folder each under build/klvs
 klvs: netlists layout

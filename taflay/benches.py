@@ -5,6 +5,7 @@
 models, temperature, seeds and cells."""
 from __future__ import annotations
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -22,11 +23,14 @@ VCAS      = 2.6    # V, collector cascode gate; the VDTA's replica feeds it in t
 # ------------------------------------------------------------------------------------------
 # The biquad's benches
 # ------------------------------------------------------------------------------------------
-POINTS  = 20        # a decade, crossings interpolated between them
-LP_AT   = "10k"     # Hz, the LP passband point
-RIPPLE  = 0.01      # V on VDD
-NORTON  = "1meg"    # ohm, the previous stage on the driven input
-OPEN    = "1e12"    # ohm, an input left open
+POINTS       = 20       # a decade, crossings interpolated between them
+LP_AT        = "10k"    # Hz, the LP passband point
+HP_AT        = "20meg"  # Hz, the HP passband point
+NOTCH_POINTS = 200      # a decade, from f0/2 to 2 f0 of eq. (8)
+AP_POINTS    = 50       # a decade, 10 kHz to 10 MHz
+RIPPLE       = 0.01     # V on VDD
+NORTON       = "1meg"   # ohm, the previous stage on the driven input
+OPEN         = "1e12"   # ohm, an input left open
 # IB1 = IB2 = k x nominal: 11 points log-spaced from 0.40 to 2.50, k = 1 among them
 TUNING  = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(11))
 
@@ -35,7 +39,7 @@ TUNING  = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(
 # the nodeset holds them at zero rise, and a cascode whose gate VCAS starts under its
 # collector leaves that collector floating. The start holds the bias diodes, the filter
 # nodes, the HBT terminals, their thermal nodes and VCAS near their levels, with a leak of
-# 1 Tohm from every node.
+# 1 Tohm from every node. It names only nodes of the netlist that it is made from.
 RSHUNT  = "1e12"
 VBE     = 0.68     # V, an npn13G2 at 1.6 uA, tt, 27 C
 VCE     = 0.5      # V, the collector over its emitter, as the VCAS replica sets it
@@ -45,6 +49,7 @@ NODESET = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
 SUPPLIES = ("0", "vdd", "vss", "vcm")
 THERMAL = "t"      # the kit's npn13G2 subcircuit names its thermal node t
 VCAS_NET = re.compile(r"(^|.*[._])vcas$")
+TERM     = re.compile(r"v\(([^()\s]+)\)=[-+0-9.eE]+")
 
 
 def hbt_start(hbts) -> str:
@@ -60,27 +65,55 @@ def hbt_start(hbts) -> str:
                     if node.lower() not in ports)
 
 
-def start(text: str, top: str = "biquad") -> str:
+def start(text: str, top: str = "biquad", inner: bool = True) -> str:
     """The whole nodeset for a netlist of top, schematic or extracted, its inner nodes named
-    as ngspice names them under XDUT."""
+    as ngspice names them under XDUT. inner adds the thermal node inside each kit npn13G2."""
     cells = spice.parse(text)
     hbts = [h for h in spice.flatten(cells, top) if not h.dummy]
     if not hbts:
         raise spice.NetlistError(f"no npn13G2 below {top} to start")
-    thermal = [f"v({spice.TOP}.{h.name}.{THERMAL})=0" for h in hbts]
+    thermal = [f"v({node})=0" for node in thermal_nodes(hbts)] if inner else []
+    vcas = [f"v({n})={VCAS_AT:.2f}" for n in sorted(nets(cells, top)) if VCAS_NET.match(n)]
+    nodeset = " ".join([NODESET, hbt_start(hbts)] + thermal + vcas)
 
-    nets = set()
+    absent = missing(nodeset, text, top, inner)
+    if absent:
+        raise spice.NetlistError(f"the start names {len(absent)} node(s) that {top} lacks, "
+                                 f"first {absent[0]}")
+    return nodeset
+
+
+def thermal_nodes(hbts) -> list[str]:
+    return [f"{spice.TOP}.{h.name}.{THERMAL}" for h in hbts]
+
+
+def nets(cells, top: str) -> set[str]:
+    """Every net of a kit device or capacitor below top, as ngspice names it under XDUT; a
+    port of the top is the bench's net of the same name."""
+    found = set()
     for _, net, number, tokens in spice.walk(cells, top):
         if tokens[0][0].lower() == "x":
-            nets.update(net(n) for n in spice.instance(number, tokens)[0])
-    vcas = [f"v({n})={VCAS_AT:.2f}" for n in sorted(nets) if VCAS_NET.match(n)]
-    return " ".join([NODESET, hbt_start(hbts)] + thermal + vcas)
+            nodes = spice.instance(number, tokens)[0]
+        else:
+            nodes = [n.lower() for n in tokens[1:3]]
+        found.update(net(n) for n in nodes)
+    return found
 
 
-def biquad_start() -> str:
-    """The start of the biquad's schematic."""
-    from taflay.netlist import render
-    return start(render.render_biquad(), render.TOP)
+def missing(nodeset: str, text: str, top: str = "biquad", inner: bool = True) -> list[str]:
+    """The nodes that a nodeset names and the netlist of top lacks, in the nodeset's order.
+    Without inner, a kit device's own nodes count as lacking."""
+    cells = spice.parse(text)
+    known = nets(cells, top) | {port for port in cells[top.lower()].ports}
+    if inner:
+        known |= set(thermal_nodes(spice.flatten(cells, top)))
+    named = []
+    for term in nodeset.split():
+        match = TERM.fullmatch(term)
+        if not match:
+            raise spice.NetlistError(f"nodeset term {term!r} is not v(node)=level")
+        named.append(match.group(1).lower())
+    return [node for node in named if node not in known]
 
 
 def ib_per_kelvin(section: str) -> float:
@@ -88,10 +121,11 @@ def ib_per_kelvin(section: str) -> float:
     return design.bias(section, 0.0) / (design.T0)
 
 
-def decks(nodeset: str | None = None) -> dict[str, dict]:
-    """Each deck's values; the biquad's decks start from `nodeset`, by default the start of
-    its schematic."""
-    biquad = dict(vcm=VCM, rshunt=RSHUNT, nodeset=nodeset or biquad_start(), points=POINTS)
+def decks(nodeset: str) -> dict[str, dict]:
+    """Each deck's values; the biquad's decks start from `nodeset`."""
+    if not nodeset or not nodeset.strip():
+        raise ValueError("the biquad's decks need a start")
+    biquad = dict(vcm=VCM, rshunt=RSHUNT, nodeset=nodeset, points=POINTS)
     return {
         "ota": dict(cell="ota", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm1")),
         "ota2": dict(cell="ota2", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm3")),
@@ -104,6 +138,11 @@ def decks(nodeset: str | None = None) -> dict[str, dict]:
         "bp": biquad,
         "tune": biquad | dict(tuning=TUNING),
         "psrr": biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN),
+        "hp": biquad | dict(hp_at=HP_AT),
+        "bs": biquad | dict(notch_points=NOTCH_POINTS, notch_from=f"{design.f0() / 2:.6g}",
+                            notch_to=f"{design.f0() * 2:.6g}"),
+        "ap": biquad | dict(ap_points=AP_POINTS),
+        "bias_gain": biquad,
     }
 
 
@@ -113,7 +152,7 @@ def render(template: str, values: dict) -> str:
     return env.get_template(f"{template}.sp.j2").render(**values)
 
 
-def write_all(out: Path, nodeset: str | None = None) -> list[Path]:
+def write_all(out: Path, nodeset: str) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name, values in decks(nodeset).items():
@@ -123,7 +162,24 @@ def write_all(out: Path, nodeset: str | None = None) -> list[Path]:
     return written
 
 
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(description="Write the bench decks into build/benches.")
+    parser.add_argument("netlist", type=Path,
+                        help="the biquad netlist that signoff runs the decks on")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "benches")
+    args = parser.parse_args(argv)
+    try:
+        text = args.netlist.read_text()
+        # signoff renames every dotted node below XDUT to the extraction's flat form, a
+        # node inside a kit device too, so the start names nets of the netlist only
+        nodeset = start(text, inner=False)
+    except (OSError, spice.NetlistError) as error:
+        print(f"benches: {args.netlist}: {error}", file=sys.stderr)
+        return 1
+    for path in write_all(args.out, nodeset):
+        print(f"wrote {path}")
+    return 0
+
+
 if __name__ == "__main__":
-    for p in write_all(ROOT / "build" / "benches"):
-        print(f"wrote {p.relative_to(ROOT)}")
-    sys.exit(0)
+    sys.exit(main(sys.argv[1:]))

@@ -16,7 +16,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 def run_bench(tmp_path, name, cell_text):
     """Render the bench, feed it 3.3 V as signoff would, add the cell, run ngspice."""
-    benches.write_all(tmp_path)
+    benches.write_all(tmp_path, benches.NODESET)
     text = (tmp_path / f"{name}.sp").read_text().replace("{vdd}", "3.3")
     (tmp_path / "cell.sp").write_text(cell_text)
     text = text.replace(".control", ".include cell.sp\n.control", 1)

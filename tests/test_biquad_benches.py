@@ -50,10 +50,27 @@ def cell(scale_c=1.0, scale_gm4=1.0, kout=1.0, extra="") -> str:
     return text.replace(".ends biquad", extra + "\n.ends biquad") if extra else text
 
 
+def start_of(cell_text: str) -> str:
+    """The start made from the cell the bench runs on: the bias inputs and filter nodes alone
+    for a cell without npn13G2, which names nothing else."""
+    try:
+        nodeset = benches.start(cell_text)
+    except spice.NetlistError as error:
+        if "no npn13G2" not in str(error):
+            raise
+        nodeset = benches.NODESET
+    assert not benches.missing(nodeset, cell_text)
+    return nodeset
+
+
 def output(tmp_path: Path, bench: str, cell_text: str) -> str:
-    """Render the bench, fill {vdd} and $ROOT as signoff would, add the kit's tt models and
-    the cell, run ngspice."""
-    benches.write_all(tmp_path)
+    """Render the bench with the cell's own start, fill {vdd} and $ROOT as signoff would, add
+    the kit's tt models and the cell, run ngspice."""
+    try:
+        nodeset = start_of(cell_text)
+    except spice.NetlistError:
+        nodeset = benches.NODESET
+    benches.write_all(tmp_path, nodeset)
     deck = (tmp_path / f"{bench}.sp").read_text()
     deck = deck.replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
     (tmp_path / "cell.sp").write_text(cell_text)
@@ -316,7 +333,8 @@ BROKEN = {
 }
 
 
-@pytest.mark.parametrize("bench", ["op", "lp", "bp", "tune", "psrr"])
+@pytest.mark.parametrize("bench", ["op", "lp", "bp", "tune", "psrr", "hp", "bs", "ap",
+                                   "bias_gain"])
 @pytest.mark.parametrize("kind", sorted(BROKEN))
 def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
     with pytest.raises(AssertionError):
@@ -353,14 +371,70 @@ def test_supply_of_the_schematic_is_the_hand_sum(tmp_path):
     assert all(abs(f[f"in{n}_mv"]) < 10 for n in (1, 2, 3))
 
 
-def test_start_names_every_emitter_of_the_schematic(tmp_path):
+def test_start_names_every_emitter_of_the_schematic():
     from taflay.netlist import render
-    deck = [p for p in benches.write_all(tmp_path) if p.stem == "bp"][0].read_text()
-    start = re.search(r"^\.nodeset (.*)$", deck, re.MULTILINE).group(1).split()
+    start = benches.start(render.render_biquad()).split()
     hbts = spice.flatten(spice.parse(render.render_biquad()), render.TOP)
     emitters = {h.emitter for h in hbts}
     assert len(emitters) == 7  # five sections' tails, ota2's second, two replicas
     assert {f"v({e})={benches.VCM - benches.VBE:.2f}" for e in emitters} <= set(start)
+
+
+# ------------------------------------------------------------------------------------------
+# The decks' start names only nodes of the netlist it is made from
+# ------------------------------------------------------------------------------------------
+FLAT = (CASES / "start_flat.spice").read_text()
+
+
+def deck_start(folder: Path, bench: str = "bp") -> str:
+    deck = (folder / f"{bench}.sp").read_text()
+    return re.search(r"^\.nodeset (.*)$", deck, re.MULTILINE).group(1)
+
+
+def test_decks_start_from_the_netlist_given(tmp_path):
+    case = tmp_path / "flat.spice"
+    case.write_text(FLAT)
+    assert benches.main([str(case), "--out", str(tmp_path / "decks")]) == 0
+    for bench in ("op", "lp", "bp", "tune", "psrr", "hp", "bs", "ap", "bias_gain"):
+        start = deck_start(tmp_path / "decks", bench)
+        assert benches.missing(start, FLAT, inner=False) == [], bench
+    # the flat extraction's nets, and no node inside a kit device
+    assert "v(xdut.x1_c1)=1.47" in start.split()
+    assert "xdut.x0.t" not in start
+
+
+def test_a_start_naming_a_node_the_netlist_lacks_is_found():
+    from taflay.netlist import render
+    schematic = benches.start(render.render_biquad())
+    absent = benches.missing(schematic, FLAT, inner=False)
+    assert "xdut.x1.x1.c1" in absent and "xdut.x1.x1.xq1a.t" in absent
+    assert benches.missing(benches.NODESET + " v(xdut.x1_c2)=1.0", FLAT) == ["xdut.x1_c2"]
+
+
+def test_thermal_nodes_exist_only_inside_the_kit_device():
+    with_inner = benches.start(FLAT)
+    assert "v(xdut.x0.t)=0" in with_inner.split()
+    assert benches.missing(with_inner, FLAT) == []
+    assert benches.missing(with_inner, FLAT, inner=False) == ["xdut.x0.t"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "No such file"),
+    ("* garbled\n.subckt biquad IN1\nR1 IN1\n.ends biquad\n", "not understood"),
+    (".subckt biquad A B\nR1 A B 1k\n.ends biquad\n", "no npn13G2"),
+])
+def test_a_missing_or_garbled_netlist_writes_no_deck(tmp_path, capsys, text, says):
+    case = tmp_path / "netlist.spice"
+    if text is not None:
+        case.write_text(text)
+    assert benches.main([str(case), "--out", str(tmp_path / "decks")]) == 1
+    assert says in capsys.readouterr().err
+    assert not (tmp_path / "decks").exists()
+
+
+def test_a_nodeset_term_not_understood_fails():
+    with pytest.raises(spice.NetlistError, match="not v\\(node\\)=level"):
+        benches.missing("v(ib1)=0.8 ib2=0.8", FLAT)
 
 
 def test_start_levels_of_each_terminal():

@@ -14,8 +14,10 @@ Python library of layout primitives it is built from.
 `make signoff` renders the schematics (taflay/netlist), draws the layouts with batch Magic
 (taflay/layout), renders the bench decks (benches/templates) and then runs
 `signoff run signoff/primitives.toml` and `signoff run signoff/biquad.toml`. The biquad's
-rows are judged on its extracted layout. `make top` redraws the biquad cell alone, with every
-cell below it, as a fault's copy does.
+rows are judged on its extracted layout, and `make benches` extracts the drawn biquad with
+`signoff extract` first, so that the decks' operating-point start names only nets of that
+netlist. `make top` redraws the biquad cell alone, with every cell below it, as a fault's
+copy does.
 
 ## What it needs
 
@@ -34,9 +36,15 @@ cell below it, as a fault's copy does.
   contacted p-tap ring outside NWell, that ring inside a contacted n-tap ring in NWell, and
   every MIM in a p-tap ring. Rings inside kit cells do not count. It prints a line a device
   kind with the count checked, a line for each device not enclosed, and a verdict line.
+- `make bias-gain`, the bench bias_gain at the five corners by `signoff sim`: the peak gain
+  from each bias input to IOUT. No row judges it, so `signoff run` leaves the bench out.
+- `make check-starts`, taflay's check that no bench run of the last `signoff run` or
+  `make bias-gain` started from a node that its netlist lacks: ngspice only warns of such a
+  node and goes on.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
 - Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
-  pytest from requirements.txt into .venv, and klayout for the checks on GDS).
+  pytest from requirements.txt into .venv, klayout for the checks on GDS and matplotlib for
+  the studies' plots).
 
 ## Where things are
 
@@ -53,13 +61,15 @@ cell below it, as a fault's copy does.
 | taflay/checks/coupling.py | wiring capacitance of chosen nets of an extracted netlist, to VDD and in total |
 | taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA and biquad layout studies |
 | taflay/margins.py | each row's room at its worst place, from signoff's spec/values.csv |
-| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr); the biquad's bias currents IB1 to IB4 |
-| taflay/benches.py | renders the decks: the tuning list, the PSRR set-up and the operating-point start of any netlist of the biquad |
+| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr, hp, bs, ap, bias_gain); the biquad's bias currents IB1 to IB4 |
+| taflay/benches.py | renders the decks from a netlist of the biquad: the tuning list, the PSRR set-up and the operating-point start made of that netlist's nodes |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled, mirror_output_open, zplus_short, metal_spacing_cut, guard_ring_deleted |
 | taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
 | taflay/checks/rules.py | `make rules`: LU.b and the wide-metal space rules measured on every drawn cell |
 | taflay/checks/guard_rings.py | `make check-rings`: every npn13G2 and MIM of the biquad inside its tap rings |
-| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, and their scripts), ci-budget.md |
+| taflay/checks/starts.py | `make check-starts`: no bench run's start names a node that its netlist lacks |
+| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, its five responses and bias gains, and their scripts), ci-budget.md |
 
-CI runs `.ci/run`: `make test`, then `make signoff`, `make klvs`, `make rules` and
-`make check-rings`, with each stage's time, the pending list and the verdict lines.
+CI runs `.ci/run`: `make test`, then `make signoff`, `make bias-gain`, `make check-starts`,
+`make klvs`, `make rules` and `make check-rings`, with each stage's time, the pending list
+and the verdict lines.
