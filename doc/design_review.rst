@@ -11,7 +11,9 @@ Design review cases
 The plan of the biquad ("taflay, architecture of the current-mode TISO VDTA biquad on
 SG13G2") had three reviews. The first, by reading before any code, found DR-1 to DR-17. The
 second read the plan against the first transistor-level sections and found one case, SR-1.
-The third read the layout and extraction step and found DR-18 to DR-22.
+The third read the layout and extraction step and found DR-18 to DR-22. The fourth read the
+plan for the responses, the stretch benches, mismatch at every corner and release 2 against
+the extracted biquad, and found DR-23 to DR-30.
 Each case below keeps its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Where the cover is not built yet, the last column names the
 build step that will add it. tests/test_design_review.py reads this table and fails when a
@@ -24,9 +26,10 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B12 by "CI
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B13 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
-vdta2" and L1 to L7 by "The biquad's layout". The table follows.
+vdta2", L1 to L7 by "The biquad's layout" and R1 by "The biquad's five responses and its
+bias gains". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +229,61 @@ vdta2" and L1 to L7 by "The biquad's layout". The table follows.
        ::test_inputs_alone_need_gmin_stepping_on_the_schematic; the VDTA study, runs V3 and
        V4. ::test_start_converges_directly_on_the_extracted_standin is a listed miss. On the
        extracted biquad every run of run L5 converged, directly at the cold corners only.
+   * - DR-23. A stretch row measured and missed is printed by signoff but stood in the
+       pending list only as a comment, so CI's printed list did not name it.
+     - medium
+     - A measured and missed stretch row is a taflay:stretch:ROW row of signoff/pending with
+       its best figure, worst corner and run.
+     - signoff/pending holds area and cap_array_area from run L7 and ap_flatness from run R1
+       as rows, which every CI run prints; the lock check of signoff run passes in run B13.
+   * - DR-24. The noise bench measures the bench's own bias resistor, and its second
+       computation cannot hold against the block's total.
+     - medium
+     - The bench feeds IB3 and IB4 through a noiseless low-pass; the hand sum is held to the
+       HBT and resistor entries on the transistor filter and to the total on the ideal
+       biquad.
+     - Build step 6a, second half: the noise bench's out_na and its test against the hand
+       sum.
+   * - DR-25. The bias inputs reach IOUT with gain, so a bias source's ripple spends the
+       PSRR budget.
+     - medium
+     - Bench bias_gain prints the peak of each input's gain; release 2 holds each IB's ripple
+       to its share.
+     - Run R1: 1.059, 2.033, 4.121 and 1.127 at tt, IB3 at 1.585 MHz, and the four at every
+       corner; ``make bias-gain`` in every CI run (run B13);
+       tests/test_response_benches.py::test_bias_gain_reads_each_input.
+   * - DR-26. Corners and mismatch each met alone leave nothing between them: at slow_hot Q
+       reached 0.7774 and one sample's f0 at fast_cold lay over its limit.
+     - high
+     - make mc at every corner; every binding row but f0 holds mean ± 3σ at every corner.
+     - Build step 6b: the corners and mismatch study.
+   * - DR-27. The start names nodes that the extraction renames: ngspice ignored 36 of its
+       terms, every HBT's thermal node, on the extracted biquad.
+     - medium
+     - ``make benches`` builds the start from the extracted netlist that signoff runs the
+       decks on, without nodes inside kit devices, which signoff renames (tool row
+       taflay:tool:device_nodes); ``make check-starts`` fails on any run whose log warns of
+       an absent node.
+     - tests/test_biquad_benches.py::test_decks_start_from_the_netlist_given and
+       ::test_a_start_naming_a_node_the_netlist_lacks_is_found; tests/test_starts.py; run R1:
+       36 absent terms from the schematic's start and none from the extraction's, the same
+       iterations at every corner. The fit's part is Build step 6b.
+   * - DR-28. No row can fail on a bias reference that never starts.
+     - low
+     - A start-up row on the current injected with the core held at zero, at every corner,
+       and the fault startup_removed.
+     - Build step 8: release 2's reference and its fault.
+   * - DR-29. A trim search for each sample breaks the CI budget.
+     - low
+     - The code from one measurement and one run to verify it; CI takes 30 samples at tt and
+       make mc 60 at each corner.
+     - Build step 8: CI's time on two cores at release 2.
+   * - DR-30. signoff run, make mc and make datasheet share one output folder that every call
+       empties.
+     - medium
+     - One --out folder a call; CI writes the datasheet's signoff tables again from its own
+       run and fails on a figure that differs.
+     - Build step 6b (make mc's folders) and Build step 7 (the datasheet step in CI).
 
 3. Left to the designers
 ------------------------

@@ -167,12 +167,14 @@ def main(argv: list[str]) -> int:
     parser.add_argument("netlist", type=Path,
                         help="the biquad netlist that signoff runs the decks on")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "benches")
+    parser.add_argument("--schematic", action="store_true",
+                        help="decks for signoff sim --schematic, on a schematic netlist")
     args = parser.parse_args(argv)
     try:
         text = args.netlist.read_text()
-        # signoff renames every dotted node below XDUT to the extraction's flat form, a
-        # node inside a kit device too, so the start names nets of the netlist only
-        nodeset = start(text, inner=False)
+        # On an extracted netlist signoff renames every dotted node below XDUT to the flat
+        # form, a node inside a kit device too, so that start names nets alone.
+        nodeset = start(text, inner=args.schematic)
     except (OSError, spice.NetlistError) as error:
         print(f"benches: {args.netlist}: {error}", file=sys.stderr)
         return 1

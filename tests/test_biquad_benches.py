@@ -403,6 +403,17 @@ def test_decks_start_from_the_netlist_given(tmp_path):
     assert "xdut.x0.t" not in start
 
 
+def test_schematic_decks_keep_the_thermal_nodes(tmp_path):
+    from taflay.netlist import render
+    case = tmp_path / "biquad.spice"
+    case.write_text(render.render_biquad())
+    assert benches.main([str(case), "--schematic", "--out", str(tmp_path / "decks")]) == 0
+    start = deck_start(tmp_path / "decks", "op")
+    assert start == benches.start(render.render_biquad())
+    assert "v(xdut.x1.x1.xq1a.t)=0" in start.split()
+    assert benches.missing(start, render.render_biquad()) == []
+
+
 def test_a_start_naming_a_node_the_netlist_lacks_is_found():
     from taflay.netlist import render
     schematic = benches.start(render.render_biquad())

@@ -147,6 +147,17 @@ def test_hp_just_past_its_row(tmp_path, gain_db):
     assert not inside("hp_gain", f["gain_db"])
 
 
+@pytest.mark.parametrize("ratio", [0.8900, 1.1230])
+def test_hp_ratio_just_past_its_row(tmp_path, ratio):
+    # at 0.8900 the gain, -0.96 dB, still passes hp_gain: the ratio alone fails
+    hand = topology.highpass(2j * math.pi * HP_AT, topology.DESIGN)
+    kout = ratio / hand.real
+    f = run(tmp_path, "hp", cell(kout=kout))
+    assert f["ratio"] == pytest.approx(ratio, abs=0.001)
+    assert not inside("hp_gain_ratio", f["ratio"])
+    assert inside("hp_gain", f["gain_db"]) == (ratio < 1)
+
+
 # ------------------------------------------------------------------------------------------
 # bs: a notch under -40 dB at f0, and the deeper of two dips
 # ------------------------------------------------------------------------------------------

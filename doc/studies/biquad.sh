@@ -7,7 +7,7 @@
 # attempts of the LP spread (section 5); without it the design's own value holds.
 set -euo pipefail
 export PDK=ihp-sg13g2
-make --no-print-directory netlists benches >/dev/null
+make --no-print-directory netlists >/dev/null
 
 # ota2 at another count, both views' schematics only
 if [ $# -eq 1 ]; then
@@ -19,6 +19,7 @@ render.PER_SIDE['ota2'] = int(sys.argv[1])
 render.write_all(Path('build/netlist'))" "$1"
   echo "ota2 at $1 devices a side"
 fi
+.venv/bin/python -m taflay.benches build/netlist/biquad.spice --schematic >/dev/null
 
 # each bench at the five corners, and the mismatch rows' 30 samples at tt; signoff sim
 # exits 1 on a missed row, which an attempt may show

@@ -41,6 +41,11 @@ converge() {
 # schematic and extracted; signoff sim exits 1 on a missed row, which a study may show
 for netlist in schematic extracted; do
   flag=$([ $netlist = schematic ] && echo --schematic || true)
+  if [ $netlist = schematic ]; then
+    .venv/bin/python -m taflay.benches build/netlist/biquad.spice --schematic >/dev/null
+  else
+    make --no-print-directory benches >/dev/null
+  fi
   for bench in op lp bp tune psrr vce; do
     { signoff sim signoff/biquad.toml "$bench" $flag || true; } \
       | grep "^$bench \|^row " | sed "s/^/$netlist /"

@@ -7,7 +7,8 @@
 # Usage: doc/studies/ota.sh > build/studies/ota.txt   (from the project's root, after make venv)
 set -euo pipefail
 export PDK=ihp-sg13g2
-.venv/bin/python -m taflay.benches >/dev/null
+.venv/bin/python -m taflay.netlist.render >/dev/null
+.venv/bin/python -m taflay.benches build/netlist/biquad.spice --schematic >/dev/null
 for size in small large; do
   .venv/bin/python -m taflay.netlist.render --sizing "$size" >/dev/null
   for bench in ota ota2; do

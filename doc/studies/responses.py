@@ -1,9 +1,7 @@
 # ==========================================================================================
 # doc/studies/responses.py: Bode plots of the extracted biquad at tt
 # ==========================================================================================
-"""Run from the project's root after `make benches`: writes the deck and a study
-configuration under build/studies/responses, runs it with signoff sim at tt and draws
-doc/studies/responses.png and doc/studies/bias_gain.png."""
+"""Run from the project's root after `make benches`."""
 from __future__ import annotations
 
 import subprocess
@@ -15,9 +13,9 @@ import matplotlib
 import numpy as np
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.pyplot as plt
 
-from taflay import benches  # noqa: E402
+from taflay import benches
 
 ROOT      = Path(__file__).resolve().parents[2]
 OUT       = ROOT / "build" / "studies" / "responses"

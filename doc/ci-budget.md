@@ -168,6 +168,33 @@ follow.
 
 The four layout faults added 33 s. Each rebuilds the biquad with Magic and runs one check.
 
+Run B13 is the whole of `.ci/run` on a clean clone of commit f56e905 under `taskset -c 0,1`,
+set up as B12: exit 0 in 771 s. That commit adds the benches hp, bs and ap to the biquad's
+sign-off run, the stages bias_gain and starts, and the extraction that `make benches` now
+makes. Its stage times, and the checks of the biquad's sign-off run, follow.
+
+| stage of .ci/run | B13, 2 cores |
+|---|---|
+| venv (matplotlib added) | 24 s |
+| test (739 tests and 2 listed misses, one process) | 101 s |
+| signoff (both runs) | 517 s |
+| bias_gain (`signoff sim`, five corners) | 24 s |
+| starts (180 runs' logs) | under 1 s |
+| klvs (25 cells) | 65 s |
+| rules (25 cells) | 39 s |
+| rings (the biquad) | 1 s |
+
+| check in signoff/biquad.toml | B13, 2 cores |
+|---|---|
+| drc (ota, ota2, biquad) | 14 s |
+| lvs | 3 s |
+| pex | 3 s |
+| spec (B12's benches with hp, bs and ap at five corners) | 389 s |
+| faults (the six; the two schematic faults now extract their copy for the decks' start) | 83 s |
+
+hp, bs and ap added 92 s to the spec stage: 15 runs, ap's with two AC analyses each, and
+every op at 27 C and over still steps gmin. The two schematic faults' extraction added 29 s.
+
 ## 4. Projection against the drawn biquad
 
 The projection that this note made before the biquad was drawn follows, with run B11 beside
@@ -186,11 +213,14 @@ In run B11 the biquad's spec stage, with op, lp, bp, tune, psrr and vce but none
 ap, noise, fit or thd, took 297 s on two cores, and its two faults 21 s. The DRC of the
 three cells took 16 s. The whole of `.ci/run` took 517 s, within the 50-minute budget. In
 run B12 the six faults took 54 s against the projection's 240 core-s, and the whole run 570
-s. The benches still to come (hp, bs, ap, noise, fit, thd) remain to be measured.
+s. In run B13 hp, bs and ap took 92 s of spec time on two cores against the projection's
+60 core-s for their 15 runs, and the whole run 771 s. The benches still to come (noise, fit,
+thd) remain to be measured.
 
 ## 5. Open
 
 - A start that converges directly on the extracted biquad would take most of the spec
   stage's growth back; the layout's shorted npn13G2 dummies keep ngspice stepping gmin
   (listed miss taflay:miss:start_extracted).
-- The stretch benches and the eq. (8) fit are not built, so their cost is the projection's.
+- The noise and thd benches and the eq. (8) fit are not built, so their cost is the
+  projection's.

@@ -235,9 +235,11 @@ the copy's extraction was of the unpatched layout.
 
 ## 12. Operating point
 
-The benches' start is the schematic's: signoff renames its nets for the extracted netlist,
-while the HBTs' thermal nodes, which the extraction renumbers, are left unset with a
-warning. Every run of run L5 converged. The cold corners converged directly, fast_hot by
+In these runs the benches' start was the schematic's: signoff renamed its nets for the
+extracted netlist, while the HBTs' thermal nodes, which the extraction renumbers, were left
+unset with a warning. The start is now made from the extracted netlist itself, with the same
+iterations at every corner ("The biquad's five responses and its bias gains", section 7).
+Every run of run L5 converged. The cold corners converged directly, fast_hot by
 dynamic gmin stepping, and tt, slow_hot and every sample by true gmin stepping. The op
 bench's runs follow.
 
