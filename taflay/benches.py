@@ -32,7 +32,7 @@ RIPPLE       = 0.01     # V on VDD
 NORTON       = "1meg"   # ohm, the previous stage on the driven input
 OPEN         = "1e12"   # ohm, an input left open
 # IB1 = IB2 = k x nominal: 11 points log-spaced from 0.40 to 2.50, k = 1 among them
-TUNING  = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(11))
+TUNING       = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(11))
 
 # Operating-point start. ngspice's first Newton step puts every npn13G2 junction at its
 # critical voltage, about 18 mA a device, whose heat sends the thermal nodes to NaN unless
@@ -40,14 +40,14 @@ TUNING  = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(
 # collector leaves that collector floating. The start holds the bias diodes, the filter
 # nodes, the HBT terminals, their thermal nodes and VCAS near their levels, with a leak of
 # 1 Tohm from every node. It names only nodes of the netlist that it is made from.
-RSHUNT  = "1e12"
-VBE     = 0.68     # V, an npn13G2 at 1.6 uA, tt, 27 C
-VCE     = 0.5      # V, the collector over its emitter, as the VCAS replica sets it
-VCAS_AT = 2.45     # V, the replica's VCAS at tt
-NODESET = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
-                   [f"v(in{n})={VCM}" for n in range(1, 4)])
+RSHUNT   = "1e12"
+VBE      = 0.68    # V, an npn13G2 at 1.6 uA, tt, 27 C
+VCE      = 0.5     # V, the collector over its emitter, as the VCAS replica sets it
+VCAS_AT  = 2.45    # V, the replica's VCAS at tt
+NODESET  = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
+                    [f"v(in{n})={VCM}" for n in range(1, 4)])
 SUPPLIES = ("0", "vdd", "vss", "vcm")
-THERMAL = "t"      # the kit's npn13G2 subcircuit names its thermal node t
+THERMAL  = "t"     # the kit's npn13G2 subcircuit names its thermal node t
 VCAS_NET = re.compile(r"(^|.*[._])vcas$")
 TERM     = re.compile(r"v\(([^()\s]+)\)=[-+0-9.eE]+")
 
