@@ -76,7 +76,7 @@ def start(text: str, top: str = "biquad", inner: bool = True) -> str:
     vcas = [f"v({n})={VCAS_AT:.2f}" for n in sorted(nets(cells, top)) if VCAS_NET.match(n)]
     nodeset = " ".join([NODESET, hbt_start(hbts)] + thermal + vcas)
 
-    absent = missing(nodeset, text, top, inner)
+    absent = absent_from(nodeset, known(cells, top, inner))
     if absent:
         raise spice.NetlistError(f"the start names {len(absent)} node(s) that {top} lacks, "
                                  f"first {absent[0]}")
@@ -100,20 +100,30 @@ def nets(cells, top: str) -> set[str]:
     return found
 
 
-def missing(nodeset: str, text: str, top: str = "biquad", inner: bool = True) -> list[str]:
-    """The nodes that a nodeset names and the netlist of top lacks, in the nodeset's order.
-    Without inner, a kit device's own nodes count as lacking."""
-    cells = spice.parse(text)
-    known = nets(cells, top) | {port for port in cells[top.lower()].ports}
+def known(cells, top: str, inner: bool) -> set[str]:
+    """Every node that a start may name for the netlist of top; without inner, no node
+    inside a kit device."""
+    found = nets(cells, top) | set(cells[top.lower()].ports)
     if inner:
-        known |= set(thermal_nodes(spice.flatten(cells, top)))
+        found |= set(thermal_nodes(spice.flatten(cells, top)))
+    return found
+
+
+def absent_from(nodeset: str, nodes: set[str]) -> list[str]:
+    """The nodes that a nodeset names and `nodes` lacks, in the nodeset's order."""
     named = []
     for term in nodeset.split():
         match = TERM.fullmatch(term)
         if not match:
             raise spice.NetlistError(f"nodeset term {term!r} is not v(node)=level")
         named.append(match.group(1).lower())
-    return [node for node in named if node not in known]
+    return [node for node in named if node not in nodes]
+
+
+def missing(nodeset: str, text: str, top: str = "biquad", inner: bool = True) -> list[str]:
+    """The nodes that a nodeset names and the netlist of top lacks, in the nodeset's order.
+    Without inner, a kit device's own nodes count as lacking."""
+    return absent_from(nodeset, known(spice.parse(text), top, inner))
 
 
 def ib_per_kelvin(section: str) -> float:

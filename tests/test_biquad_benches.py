@@ -63,14 +63,10 @@ def start_of(cell_text: str) -> str:
     return nodeset
 
 
-def output(tmp_path: Path, bench: str, cell_text: str) -> str:
-    """Render the bench with the cell's own start, fill {vdd} and $ROOT as signoff would, add
-    the kit's tt models and the cell, run ngspice."""
-    try:
-        nodeset = start_of(cell_text)
-    except spice.NetlistError:
-        nodeset = benches.NODESET
-    benches.write_all(tmp_path, nodeset)
+def output(tmp_path: Path, bench: str, cell_text: str, nodeset: str | None = None) -> str:
+    """Render the bench with `nodeset`, by default the cell's own start, fill {vdd} and $ROOT
+    as signoff would, add the kit's tt models and the cell, run ngspice."""
+    benches.write_all(tmp_path, nodeset or start_of(cell_text))
     deck = (tmp_path / f"{bench}.sp").read_text()
     deck = deck.replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
     (tmp_path / "cell.sp").write_text(cell_text)
@@ -78,8 +74,9 @@ def output(tmp_path: Path, bench: str, cell_text: str) -> str:
     return ngspice.output(tmp_path, deck)
 
 
-def run(tmp_path: Path, bench: str, cell_text: str) -> dict[str, float]:
-    return ngspice.figures(output(tmp_path, bench, cell_text))
+def run(tmp_path: Path, bench: str, cell_text: str,
+        nodeset: str | None = None) -> dict[str, float]:
+    return ngspice.figures(output(tmp_path, bench, cell_text, nodeset))
 
 
 def eq8(scale_c=1.0, scale_gm4=1.0, k=1.0) -> tuple[float, float]:
@@ -337,8 +334,9 @@ BROKEN = {
                                    "bias_gain"])
 @pytest.mark.parametrize("kind", sorted(BROKEN))
 def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
+    # no start can be made from these, so the bench gets the bias inputs and filter nodes
     with pytest.raises(AssertionError):
-        run(tmp_path, bench, BROKEN[kind])
+        run(tmp_path, bench, BROKEN[kind], benches.NODESET)
 
 
 @pytest.mark.parametrize("bench", ["bp", "tune"])

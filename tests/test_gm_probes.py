@@ -13,7 +13,8 @@ PROBES = ["xq1a", "xq1b", "xq2a", "xq2b"]
 
 
 def test_four_probes_give_the_bench_gm(tmp_path):
-    deck = [p for p in benches.write_all(tmp_path, benches.NODESET) if p.stem == "ota"][0].read_text()
+    decks = benches.write_all(tmp_path, benches.NODESET)
+    deck = [p for p in decks if p.stem == "ota"][0].read_text()
     probes = "\n".join(f"let g_{p} = @q.xdut.{p}.qnpn13g2[gm]\nprint g_{p}" for p in PROBES)
     deck = deck.replace("{vdd}", "3.3").replace(
         ".control", ngspice.header() + "\n.include ota.spice\n.control", 1)
