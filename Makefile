@@ -12,7 +12,7 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv netlists layout top benches signoff bias-gain check-starts klvs rules check-rings test
+.PHONY: venv netlists layout top benches signoff bias-gain check-starts check-noise klvs rules check-rings test
 
 venv: .venv/.done
 
@@ -52,6 +52,10 @@ bias-gain: benches
 # No bench run of signoff run or bias-gain started from a node that its netlist lacks
 check-starts: venv
 	$(PY) -m taflay.checks.starts build/signoff/biquad build/signoff/bias_gain
+
+# The noise bench's HBT and resistor sources at tt against the hand sum
+check-noise: venv
+	$(PY) -m taflay.checks.noise_sum build/signoff/biquad/spec/noise/tt
 
 # The kit's KLayout LVS deck on every drawn cell, one run folder each under build/klvs
 klvs: netlists layout

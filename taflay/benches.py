@@ -28,6 +28,14 @@ LP_AT        = "10k"    # Hz, the LP passband point
 HP_AT        = "20meg"  # Hz, the HP passband point
 NOTCH_POINTS = 200      # a decade, from f0/2 to 2 f0 of eq. (8)
 AP_POINTS    = 50       # a decade, 10 kHz to 10 MHz
+NOISE_FROM   = "10k"    # Hz, the noise band
+NOISE_TO     = "10meg"  # Hz
+THD_PEAK     = "2u"     # A, the sine into IN2
+THD_AT       = 100e3    # Hz, its frequency
+THD_PERIODS  = 10       # the last one is analysed
+THD_STEPS    = 400      # a period at most, so 25 ns
+HARMONICS    = 9        # the fundamental and eight more
+K_LOW        = 0.40     # the tuning list's lowest k, where the input range is least
 RIPPLE       = 0.01     # V on VDD
 NORTON       = "1meg"   # ohm, the previous stage on the driven input
 OPEN         = "1e12"   # ohm, an input left open
@@ -153,6 +161,10 @@ def decks(nodeset: str) -> dict[str, dict]:
                             notch_to=f"{design.f0() * 2:.6g}"),
         "ap": biquad | dict(ap_points=AP_POINTS),
         "bias_gain": biquad,
+        "noise": biquad | dict(noise_from=NOISE_FROM, noise_to=NOISE_TO),
+        "thd": biquad | dict(thd_peak=THD_PEAK, thd_at=f"{THD_AT:g}", periods=THD_PERIODS,
+                             period=f"{1 / THD_AT:g}", step=f"{1 / THD_AT / THD_STEPS:g}",
+                             harmonics=HARMONICS, k_low=K_LOW),
     }
 
 

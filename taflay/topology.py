@@ -213,6 +213,21 @@ def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABL
     """The complex I(IOUT) in A at frequency in Hz, counted as the pin's sense says. loads
     are conductances in S from a node to small-signal ground, such as a bench's source;
     strays are capacitors as check_strays() takes them."""
+    names = {entry.name: entry.node for entry in table.inputs}
+    for name in currents:
+        if name not in names:
+            raise TopologyError(f"unknown input {name!r}; inputs are {', '.join(names)}")
+    injected: dict[str, complex] = {}
+    for name, current in currents.items():
+        injected[names[name]] = injected.get(names[name], 0) + _finite(name, current)
+    return solve_nodes(frequency, injected, table, values, loads, strays)
+
+
+def solve_nodes(frequency: float, injected: Mapping[str, complex], table: Table = TABLE,
+                values: Mapping[str, float] = DESIGN,
+                loads: Mapping[str, float] | None = None,
+                strays: Mapping[tuple[str, str], float] | None = None) -> complex:
+    """solve() with the currents injected into nodes of the table by name."""
     frequency = _positive("frequency", frequency)
     values = check_values(values)
     check_table(table)
@@ -223,10 +238,10 @@ def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABL
             raise TopologyError(f"load on unknown node {node!r}; nodes are "
                                 f"{', '.join(table.nodes)}")
         _positive(f"load on {node}", conductance)
-    names = {entry.name: entry.node for entry in table.inputs}
-    for name in currents:
-        if name not in names:
-            raise TopologyError(f"unknown input {name!r}; inputs are {', '.join(names)}")
+    for node in injected:
+        if node not in table.nodes:
+            raise TopologyError(f"current into unknown node {node!r}; nodes are "
+                                f"{', '.join(table.nodes)}")
     s = 2j * math.pi * frequency
     index = {node: number for number, node in enumerate(table.nodes)}
 
@@ -255,8 +270,8 @@ def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABL
 
     # injected currents
     drive = np.zeros(len(index), dtype=complex)
-    for name, current in currents.items():
-        drive[index[names[name]]] += _finite(name, current)
+    for node, current in injected.items():
+        drive[index[node]] += _finite(node, current)
 
     # The design table stays below 1e7 from 1 mHz to 1 THz.
     if np.linalg.cond(matrix) > 1e12:
@@ -268,8 +283,8 @@ def solve(frequency: float, currents: Mapping[str, complex], table: Table = TABL
     source = table.pin.source
     level = {node: voltages[number] for node, number in index.items()}
     control = level.get(source.plus, 0) - level.get(source.minus, 0)
-    injected = source.sign * values[source.gm] * control
-    current = -injected if table.pin.sense == "into" else injected
+    sourced = source.sign * values[source.gm] * control
+    current = -sourced if table.pin.sense == "into" else sourced
     if not np.isfinite(current):
         raise TopologyError(f"{table.pin.name} is not finite at {frequency:g} Hz")
     return complex(current)

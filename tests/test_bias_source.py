@@ -85,3 +85,44 @@ def test_resistor_inputs_follow_the_sheet(tmp_path, corner):
     tt = currents(tmp_path, "tt", 27.0)
     assert f["ib3"] / tt["ib3"] == pytest.approx(tt["r"] / f["r"], rel=1e-4)
     assert f["ib1"] == pytest.approx(tt["ib1"], rel=1e-9)
+
+
+# ------------------------------------------------------------------------------------------
+# The noise bench's quiet source
+# ------------------------------------------------------------------------------------------
+def quiet(tmp_path, cell: str) -> dict[str, float]:
+    deck = f"""* {cell}: DC and noise of IB3
+{ngspice.header("tt", 27.0)}
+.include {SOURCE}
+VDD VDD 0 3.3 ac 1
+VSS VSS 0 0
+VM1 IB1 0 0
+VM2 IB2 0 0
+VM3 IB3 0 0
+VM4 IB4 0 0
+HS  S   0 VM3 1
+XB IB1 IB2 IB3 IB4 VDD VSS {cell}
+.control
+op
+let ib3 = i(vm3)
+let ib4 = i(vm4)
+print ib3 ib4
+noise v(s) vdd dec 20 10k 10meg
+let ib3_noise = onoise_total
+print ib3_noise
+.endc
+.end
+"""
+    return ngspice.run(tmp_path, deck)
+
+
+def test_quiet_source_keeps_the_dc_and_drops_the_rppd_noise(tmp_path):
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "quiet").mkdir()
+    plain = quiet(tmp_path / "plain", "bias_source")
+    calm = quiet(tmp_path / "quiet", "bias_source_quiet")
+    assert calm["ib3"] == pytest.approx(plain["ib3"], rel=1e-9)
+    assert calm["ib4"] == pytest.approx(plain["ib4"], rel=1e-9)
+    # 1 Hz against a band from 10 kHz: the rppd's noise falls by 1e4 at least
+    assert plain["ib3_noise"] > 0
+    assert calm["ib3_noise"] < 1e-4 * plain["ib3_noise"]

@@ -331,7 +331,7 @@ BROKEN = {
 
 
 @pytest.mark.parametrize("bench", ["op", "lp", "bp", "tune", "psrr", "hp", "bs", "ap",
-                                   "bias_gain"])
+                                   "bias_gain", "noise"])
 @pytest.mark.parametrize("kind", sorted(BROKEN))
 def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
     # no start can be made from these, so the bench gets the bias inputs and filter nodes
@@ -342,7 +342,9 @@ def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
 @pytest.mark.parametrize("bench", ["bp", "tune"])
 def test_a_response_without_crossings_fails(tmp_path, bench):
     # IOUT from the C2 node: from IN3 that is a low pass, whose peak is its first point
-    flat = cell().replace("GZ22 IOUT VCM  IN1 VCM", "GZ22 IOUT VCM  IN2 VCM")
+    flat = re.sub(r"^BZ22 .*$", lambda m: m.group(0).replace("v(IN1)", "v(IN2)"), cell(),
+                  flags=re.MULTILINE)
+    assert flat != cell()
     with pytest.raises(AssertionError):
         run(tmp_path, bench, flat)
 

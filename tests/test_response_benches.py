@@ -275,9 +275,9 @@ def test_bias_gain_of_an_input_that_reaches_nothing_fails(tmp_path):
         output(tmp_path, "bias_gain", tanks().replace("GI2  IOUT VCM  IB2  VSS  {gi}", ""))
 
 
-@pytest.mark.parametrize("bench", ["hp", "bs", "ap", "bias_gain"])
+@pytest.mark.parametrize("bench", ["hp", "bs", "ap", "bias_gain", "noise"])
 def test_an_output_that_carries_nothing_fails(tmp_path, bench):
-    silent = cell().replace("GZ22 IOUT VCM  IN1 VCM {kout * gm3}", "")
+    silent = re.sub(r"^BZ22 .*$", "", cell(), flags=re.MULTILINE)
     assert silent != cell()
     with pytest.raises(AssertionError):
         run(tmp_path, bench, silent)

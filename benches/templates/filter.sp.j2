@@ -1,13 +1,13 @@
 {#- ========================================================================================
     filter.sp.j2: the biquad's bench set-up and its BP measurement
     ======================================================================================== -#}
-{%- macro dut(ripple=none) %}
+{%- macro dut(ripple=none, bias="bias_source") %}
 VDD  VDD  0    dc {vdd}{% if ripple %} ac {{ ripple }}{% endif %}
 VSS  VSS  0    0
 VCM  VCM  0    {{ vcm }}
 * I(IOUT) counted into the pin: i(vout) flows from VCM into IOUT
 VOUT VCM  IOUT 0
-XB   IB1 IB2 IB3 IB4 VDD VSS bias_source
+XB   IB1 IB2 IB3 IB4 VDD VSS {{ bias }}
 XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad
 .include $ROOT/benches/bias_source.sp
 
