@@ -228,6 +228,25 @@ def solve_nodes(frequency: float, injected: Mapping[str, complex], table: Table 
                 loads: Mapping[str, float] | None = None,
                 strays: Mapping[tuple[str, str], float] | None = None) -> complex:
     """solve() with the currents injected into nodes of the table by name."""
+    level = levels(frequency, injected, table, values, loads, strays)
+    values = check_values(values)
+
+    # The source injects into the load net, which is current out of the pin.
+    source = table.pin.source
+    control = level.get(source.plus, 0) - level.get(source.minus, 0)
+    sourced = source.sign * values[source.gm] * control
+    current = -sourced if table.pin.sense == "into" else sourced
+    if not np.isfinite(current):
+        raise TopologyError(f"{table.pin.name} is not finite at {frequency:g} Hz")
+    return complex(current)
+
+
+def levels(frequency: float, injected: Mapping[str, complex], table: Table = TABLE,
+           values: Mapping[str, float] = DESIGN,
+           loads: Mapping[str, float] | None = None,
+           strays: Mapping[tuple[str, str], float] | None = None) -> dict[str, complex]:
+    """The complex voltage of every node of the table, in V over VCM, for currents injected
+    into nodes by name."""
     frequency = _positive("frequency", frequency)
     values = check_values(values)
     check_table(table)
@@ -278,16 +297,7 @@ def solve_nodes(frequency: float, injected: Mapping[str, complex], table: Table 
         raise TopologyError(f"the nodal matrix at {frequency:g} Hz is singular; a node of "
                             f"{', '.join(table.nodes)} has no defined voltage")
     voltages = np.linalg.solve(matrix, drive)
-
-    # The source injects into the load net, which is current out of the pin.
-    source = table.pin.source
-    level = {node: voltages[number] for node, number in index.items()}
-    control = level.get(source.plus, 0) - level.get(source.minus, 0)
-    sourced = source.sign * values[source.gm] * control
-    current = -sourced if table.pin.sense == "into" else sourced
-    if not np.isfinite(current):
-        raise TopologyError(f"{table.pin.name} is not finite at {frequency:g} Hz")
-    return complex(current)
+    return {node: complex(voltages[number]) for node, number in index.items()}
 
 
 # ------------------------------------------------------------------------------------------

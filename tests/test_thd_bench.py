@@ -124,6 +124,17 @@ def test_thd_agrees_with_ngspice_fourier_at_each_k(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------
+# N2's swing against the nodal solve
+# ------------------------------------------------------------------------------------------
+def test_n2_swing_reads_the_nodal_solve(tmp_path):
+    f = run(tmp_path, "thd", cell())
+    for name, k in zip(("in2_mv", "in2_k040_mv"), LEVELS):
+        values = topology.DESIGN | {"gm1": design.GM1 * k, "gm2": design.GM2 * k}
+        hand = abs(topology.levels(benches.THD_AT, {"N2": peak()}, values=values)["N2"])
+        assert f[name] == pytest.approx(hand * 1e3, rel=5e-3), name
+
+
+# ------------------------------------------------------------------------------------------
 # A dead output, a missing or a garbled cell
 # ------------------------------------------------------------------------------------------
 def test_an_output_that_carries_nothing_fails(tmp_path):

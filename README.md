@@ -41,6 +41,10 @@ copy does.
 - `make check-starts`, taflay's check that no bench run of the last `signoff run` or
   `make bias-gain` started from a node that its netlist lacks: ngspice only warns of such a
   node and goes on.
+- `make check-noise`, taflay's check of the noise bench's run at tt in the last
+  `signoff run`: it sums the run's per-source entries by kind of device and holds the HBTs'
+  with R1's and R2's to the hand sum of taflay/noise.py within 25 %. It prints a line a
+  kind with its share of the noise power, both sums and a verdict line.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
 - Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
   pytest from requirements.txt into .venv, klayout for the checks on GDS and matplotlib for
@@ -55,21 +59,23 @@ copy does.
 | signoff/pending | every item not built or not met yet |
 | taflay/design.py, sizing.py | hand analysis of the design point (eq. (8), tail currents); device sizes |
 | taflay/topology.py | the filter's node table solved against eqs. (2) to (7), with stray capacitors, and the table a schematic wires |
+| taflay/noise.py | the output noise summed by hand from the node table: each pair's collector shot noise and the thermal noise of R1 and R2 |
 | taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad; spice.py, the one SPICE netlist reader |
 | taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2), biquad (the filter: both VDTAs, C1 and C2 in a substrate ring, R1 and R2) |
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
 | taflay/checks/coupling.py | wiring capacitance of chosen nets of an extracted netlist, to VDD and in total |
 | taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA and biquad layout studies |
 | taflay/margins.py | each row's room at its worst place, from signoff's spec/values.csv |
-| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr, hp, bs, ap, bias_gain); the biquad's bias currents IB1 to IB4 |
+| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr, hp, bs, ap, bias_gain, noise, thd); the biquad's bias currents IB1 to IB4, and the same with a noiseless low-pass on IB3 and IB4 for the noise bench |
 | taflay/benches.py | renders the decks from a netlist of the biquad: the tuning list, the PSRR set-up and the operating-point start made of that netlist's nodes |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled, mirror_output_open, zplus_short, metal_spacing_cut, guard_ring_deleted |
 | taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
 | taflay/checks/rules.py | `make rules`: LU.b and the wide-metal space rules measured on every drawn cell |
 | taflay/checks/guard_rings.py | `make check-rings`: every npn13G2 and MIM of the biquad inside its tap rings |
 | taflay/checks/starts.py | `make check-starts`: no bench run's start names a node that its netlist lacks |
-| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, its five responses and bias gains, and their scripts), ci-budget.md |
+| taflay/checks/noise_sum.py | `make check-noise`: the noise bench's sources by kind against the hand sum |
+| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, its five responses and bias gains, its noise and THD, and their scripts), ci-budget.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, `make bias-gain`, `make check-starts`,
-`make klvs`, `make rules` and `make check-rings`, with each stage's time, the pending list
+`make check-noise`, `make klvs`, `make rules` and `make check-rings`, with each stage's time, the pending list
 and the verdict lines.
