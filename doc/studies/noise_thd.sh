@@ -21,6 +21,9 @@ for corner in tt slow_hot slow_cold fast_cold fast_hot; do
   .venv/bin/python -m taflay.checks.noise_sum $OUT/benches/spec/noise/$corner || true
 done
 
-# the noise shares and the THD range, run N2
+# the noise shares
 PYTHONPATH=. .venv/bin/python doc/studies/noise_shares.py
+
+# run N2: the THD range on the extracted biquad and the tanh estimate, and the remedies
 PYTHONPATH=. .venv/bin/python doc/studies/thd_range.py
+PYTHONPATH=. .venv/bin/python doc/studies/thd_remedies.py

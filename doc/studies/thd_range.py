@@ -32,7 +32,9 @@ LIMITS    = ROOT / "signoff" / "biquad.limits.toml"
 TANH      = Path(__file__).with_name("tanh_biquad.sp")
 KIT       = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 PORTS     = "IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS"
-PEAKS     = tuple(float(f"{0.1e-6 * 20 ** (i / 9):.3g}") for i in range(10))  # A, to 2 uA
+# A, 0.1 to 2 uA log-spaced, with more points where k = 0.40 and k = 1 reach the limit
+PEAKS     = tuple(sorted({float(f"{0.1e-6 * 20 ** (i / 9):.3g}") for i in range(10)}
+                         | {0.23e-6, 0.32e-6, 1.2e-6, 1.6e-6, 1.8e-6}))
 LEVELS    = (1.0, benches.K_LOW)
 FIGURES   = {1.0: "thd_pct", benches.K_LOW: "thd_k040_pct"}
 TANH_AT   = (27, 0)    # C
