@@ -28,8 +28,9 @@ concerns a later release.
 
 Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B13 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
-vdta2", L1 to L7 by "The biquad's layout" and R1 by "The biquad's five responses and its
-bias gains". The table follows.
+vdta2", L1 to L7 by "The biquad's layout", R1 by "The biquad's five responses and its
+bias gains" and N1 and N2 by "The biquad's noise, distortion and input range". The table
+follows.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +97,9 @@ bias gains". The table follows.
    * - DR-7. ``noise i(vs)`` stops ngspice 45 with "bad syntax", so the noise bench cannot run.
      - medium
      - .noise on the voltage of a 1 V/A CCVS that senses I(IOUT).
-     - Build step 6: the noise bench on the ideal biquad prints noise.out_na.
+     - tests/test_noise.py::test_hand_sum_holds_the_ideal_biquads_total, where the bench
+       prints out_na on the ideal biquad; run N1 of "The biquad's noise, distortion and
+       input range" reads 7.274 to 9.072 nA on the extracted biquad at the five corners.
    * - DR-8. Six fault copies rebuilding the biquad take an estimated 70 to 100 minutes on two
        cores, over the 60-minute CI budget.
      - medium
@@ -129,7 +132,10 @@ bias gains". The table follows.
      - medium
      - A swing budget on N2, the input range stated in proportion to k, THD also at
        k = 0.40. Both stretch rows are expected to stay unmet.
-     - Build steps 6 and 7: the thd and noise benches and their study.
+     - Runs N1 and N2 of "The biquad's noise, distortion and input range": THD 1.456 to
+       6.565 % at 2 uA, 62.7 to 392 % at k = 0.40, N2 swinging 71 to 102 mV, the 1 % input
+       range 1.32 to 1.81 uA at k = 1, noise 7.27 to 9.07 nA; both rows stay stretch rows.
+       tests/test_thd_bench.py::test_n2_swing_reads_the_nodal_solve.
    * - DR-12. With ideal input sources the LP and BP PSRR set-ups are the same circuit.
      - high
      - The driven input has a Norton source of 1 Mohm to VCM.
@@ -234,16 +240,19 @@ bias gains". The table follows.
      - medium
      - A measured and missed stretch row is a taflay:stretch:ROW row of signoff/pending with
        its best figure, worst corner and run.
-     - signoff/pending holds area and cap_array_area from run L7 and ap_flatness from run R1
-       as rows, which every CI run prints; the lock check of signoff run passes in run B13.
+     - signoff/pending holds area and cap_array_area from run L7, ap_flatness from run R1
+       and noise and thd from run N1 as rows, which every CI run prints; the lock check of
+       signoff run passes in run B13.
    * - DR-24. The noise bench measures the bench's own bias resistor, and its second
        computation cannot hold against the block's total.
      - medium
      - The bench feeds IB3 and IB4 through a noiseless low-pass; the hand sum is held to the
        HBT and resistor entries on the transistor filter and to the total on the ideal
        biquad.
-     - Build step 6a, second half: the noise bench's out_na and its test against the hand
-       sum.
+     - tests/test_noise.py::test_hand_sum_holds_the_ideal_biquads_total (within 0.03 %);
+       tests/test_bias_source.py::test_quiet_source_keeps_the_dc_and_drops_the_rppd_noise;
+       ``make check-noise`` in every CI run; run N1: 7.973 nA at tt, the hand sum 0.937 of
+       the HBT and resistor entries, and 0.89 to 0.99 over the corners.
    * - DR-25. The bias inputs reach IOUT with gain, so a bias source's ripple spends the
        PSRR budget.
      - medium

@@ -12,7 +12,7 @@ TABLE = ROOT / "doc" / "design_review.rst"
 HEADER = ["Case", "Severity", "Fix, or why none", "Covered by"]
 CASES = [f"DR-{n}" for n in range(1, 18)] + ["SR-1"] + [f"DR-{n}" for n in range(18, 31)]
 SEVERITIES = {"high", "medium", "low"}
-COVER = re.compile(r"tests/test_\w+\.py|::\w+|\bruns? [SBVQLR]\d|Build steps? \d|own rows? |"
+COVER = re.compile(r"tests/test_\w+\.py|::\w+|\bruns? [SBVQLRN]\d|Build steps? \d|own rows? |"
                    r"every (CI|sign-off) run")
 
 
