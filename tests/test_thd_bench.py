@@ -134,6 +134,16 @@ def test_n2_swing_reads_the_nodal_solve(tmp_path):
         assert f[name] == pytest.approx(hand * 1e3, rel=5e-3), name
 
 
+@pytest.mark.parametrize("offset", [1e-6, -1e-6])
+def test_n2_swing_takes_the_greater_side_in_both_orders(tmp_path, offset):
+    # a DC current into N2 moves the sine off VCM, up or down
+    f = run(tmp_path, "thd", cell(extra=f"IOFFSET VCM IN2 dc {offset:g}"))
+    shift = topology.levels(1e-3, {"N2": offset})["N2"].real
+    swing = abs(topology.levels(benches.THD_AT, {"N2": peak()})["N2"])
+    assert abs(shift) > 0.2 * swing
+    assert f["in2_mv"] == pytest.approx((abs(shift) + swing) * 1e3, rel=5e-3)
+
+
 # ------------------------------------------------------------------------------------------
 # A dead output, a missing or a garbled cell
 # ------------------------------------------------------------------------------------------

@@ -130,6 +130,11 @@ from run N2, k = 1 solid and k = 0.40 dashed, the tanh estimate in grey.
 
 ![THD against input peak](thd_range.png)
 
+At 0.1 uA and k = 1 the extracted biquad reads about 0.01 % at four corners and 0.005 % at
+fast_cold, against 0.003 % for the tanh model, and its THD rises more slowly with the input
+than the model's. Some second mechanism, weaker than the pairs' compression, sets this floor.
+This study has not traced it.
+
 The table gives the input peak at which THD reaches 1 %, interpolated log against log between
 grid points, and the dynamic range that it leaves over in_na at k = 1, from runs N1 and N2.
 
@@ -204,7 +209,7 @@ sense.
 | noise out_na | the hand sum on tests/cases/ideal_biquad.sp with each pair's shot noise as resistors of 2 VT / IC: 5.2331 nA read against 5.2349, and 3.5272 against 3.5286 for R1 and R2 alone | tests/test_noise.py, with 4.95 and 5.05 nA just past the row and in_na over the LP gain |
 | noise by kind | a small run folder with each kind and wrong device totals | tests/test_noise_sum.py, with the tolerance just past at 0.74, 0.76, 1.24 and 1.26 |
 | thd_pct, thd_k040_pct | a cubic term in the ideal biquad's output copy, HD3 in closed form: within 0.08 %; ngspice's fourier within 1 %; a pure sine under 0.0015 % | tests/test_thd_bench.py, with 0.99 and 1.01 % just past the row and a window off whole periods reading over 0.01 % |
-| in2_mv | the node table's N2 level at 100 kHz, at both k | tests/test_thd_bench.py::test_n2_swing_reads_the_nodal_solve |
+| in2_mv | the node table's N2 level at 100 kHz, at both k, and with a DC offset up and down | tests/test_thd_bench.py::test_n2_swing_reads_the_nodal_solve and ::test_n2_swing_takes_the_greater_side_in_both_orders |
 | the quiet source | the plain source: the same DC within 1e-9, and under 1e-4 of its IB3 noise | tests/test_bias_source.py |
 
 ## 9. Open
@@ -215,3 +220,4 @@ sense.
   taflay:stretch:thd.
 - The fast corners' hand sum departs up to 11 % from the bench, since it keeps the design's
   R1 and R2.
+- The extracted biquad's distortion floor at small inputs (section 6) is not traced.
