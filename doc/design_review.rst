@@ -26,7 +26,7 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B13 by "CI
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B14 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
 vdta2", L1 to L7 by "The biquad's layout", R1 by "The biquad's five responses and its
 bias gains" and N1 and N2 by "The biquad's noise, distortion and input range". The table
@@ -107,8 +107,8 @@ follows.
        the patched cell and the top; the tuning bench is one deck a corner.
      - The CI budget, runs B1 and B2 (every stage on 8 and on 2 cores), B4 and B5 (with
        the VDTAs and cascode_removed), B11 (the extracted biquad and both faults on 2
-       cores, 517 s in all) and B12 (all six faults on 2 cores, 54 s of them, 570 s in
-       all).
+       cores, 517 s in all), B12 (all six faults on 2 cores, 54 s of them, 570 s in
+       all) and B14 (with the noise and thd benches, 1,096 s in all).
    * - DR-9. Three outputs a section and a copy of IB for cascode bias draw 73 to 82 uA at
        fast_hot against the 80 uA row.
      - high

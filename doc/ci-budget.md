@@ -195,6 +195,34 @@ makes. Its stage times, and the checks of the biquad's sign-off run, follow.
 hp, bs and ap added 92 s to the spec stage: 15 runs, ap's with two AC analyses each, and
 every op at 27 C and over still steps gmin. The two schematic faults' extraction added 29 s.
 
+Run B14 is the whole of `.ci/run` on a clean clone of commit 625f738 under `taskset -c 0,1`,
+set up as B13: exit 0 in 1,096 s. That commit adds the benches noise and thd to the biquad's
+sign-off run and the stage noise_sum. Its stage times, and the checks of the biquad's sign-off
+run, follow.
+
+| stage of .ci/run | B14, 2 cores |
+|---|---|
+| venv | 29 s |
+| test (803 tests and 2 listed misses, one process) | 122 s |
+| signoff (both runs) | 793 s |
+| bias_gain (`signoff sim`, five corners) | 36 s |
+| starts (190 runs' logs) | 1 s |
+| noise_sum (the noise run at tt) | under 1 s |
+| klvs (25 cells) | 70 s |
+| rules (25 cells) | 44 s |
+| rings (the biquad) | 1 s |
+
+| check in signoff/biquad.toml | B14, 2 cores |
+|---|---|
+| drc (ota, ota2, biquad) | 16 s |
+| lvs | 9 s |
+| pex | 9 s |
+| spec (B13's benches with noise and thd at five corners) | 644 s |
+| faults (the six) | 97 s |
+
+noise and thd added 255 s to the spec stage: 10 runs, thd's with two transients of ten
+periods each at k = 1 and k = 0.40.
+
 ## 4. Projection against the drawn biquad
 
 The projection that this note made before the biquad was drawn follows, with run B11 beside
@@ -214,13 +242,13 @@ ap, noise, fit or thd, took 297 s on two cores, and its two faults 21 s. The DRC
 three cells took 16 s. The whole of `.ci/run` took 517 s, within the 50-minute budget. In
 run B12 the six faults took 54 s against the projection's 240 core-s, and the whole run 570
 s. In run B13 hp, bs and ap took 92 s of spec time on two cores against the projection's
-60 core-s for their 15 runs, and the whole run 771 s. The benches still to come (noise, fit,
-thd) remain to be measured.
+60 core-s for their 15 runs, and the whole run 771 s. In run B14 noise and thd took 255 s
+against the projection's 420 core-s for their 10 runs, and the whole run 1,096 s. The fit
+bench remains to be measured.
 
 ## 5. Open
 
 - A start that converges directly on the extracted biquad would take most of the spec
   stage's growth back; the layout's shorted npn13G2 dummies keep ngspice stepping gmin
   (listed miss taflay:miss:start_extracted).
-- The noise and thd benches and the eq. (8) fit are not built, so their cost is the
-  projection's.
+- The eq. (8) fit is not built, so its cost is the projection's.
