@@ -1,5 +1,5 @@
 # ==========================================================================================
-# taflay/noise.py: the biquad's output noise summed by hand
+# taflay/noise.py: the biquad's output noise as a closed sum
 # ==========================================================================================
 """Each source's spectral density times its transfer to I(IOUT) from the node table of
 taflay/topology.py, integrated over the noise band. The sources are the collector shot

@@ -122,3 +122,28 @@ def test_pair_balance_both_orders(tmp_path, k1, k2):
 def test_a_missing_or_garbled_cell_fails(tmp_path, bench, cell, text):
     with pytest.raises(AssertionError):
         run_bench(tmp_path, bench, text.format(cell=cell))
+
+
+# ------------------------------------------------------------------------------------------
+# A study's configuration
+# ------------------------------------------------------------------------------------------
+def test_study_config_runs_each_deck_on_the_signed_off_biquad(tmp_path):
+    import tomllib
+
+    decks = {"one": benches.ROOT / "build" / "x" / "one.sp", "two": Path("build/x/two.sp")}
+    table = tomllib.loads(benches.study_config("probe", decks, "tests/test_benches.py"))
+    signed = next(c for c in tomllib.loads(benches.CONFIG.read_text())["cell"]
+                  if c["name"] == "biquad")
+    assert table["cell"] == [signed]
+    assert [(b["name"], b["deck"], b["cell"]) for b in table["bench"]] == [
+        ("one", "build/x/one.sp", "biquad"), ("two", "build/x/two.sp", "biquad")]
+    path = tmp_path / "probe.toml"
+    path.write_text(benches.study_config("probe", decks, "tests/test_benches.py"))
+    out = subprocess.run(["signoff", "validate", str(path)], cwd=benches.ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert out.returncode == 0, out.stdout + out.stderr
+
+
+def test_study_config_without_decks_fails():
+    with pytest.raises(ValueError, match="no deck"):
+        benches.study_config("probe", {}, "tests/test_benches.py")

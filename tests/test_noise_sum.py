@@ -146,3 +146,9 @@ def test_a_garbled_file_fails(tmp_path, capsys, name, edit, message):
     assert noise_sum.main([str(folder(tmp_path, edit, name))]) == 1
     out = capsys.readouterr().out
     assert message in out and "no verdict" in out
+
+
+def test_a_mos_short_of_terminals_fails(tmp_path, capsys):
+    edit = lambda t: t.replace("X4 x1_x1_e1 IB1 VSS VSS sg13_hv_nmos", "X4 x1_x1_e1 sg13_hv_nmos")
+    assert noise_sum.main([str(folder(tmp_path, edit, "cells.spice"))]) == 1
+    assert "terminals" in capsys.readouterr().out

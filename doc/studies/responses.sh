@@ -31,14 +31,9 @@ starts = {"op_before": benches.start(render.render_biquad()),
           "op_thermal": benches.start(extracted)}
 for name, nodeset in starts.items():
     (out / f"{name}.sp").write_text(benches.render("op", benches.decks(nodeset)["op"]))
-lines = ['include = "signoff/biquad.limits.toml"', 'name = "start"', "", "[[cell]]",
-         'name = "biquad"', 'layout = "build/gds/biquad.gds"',
-         'schematic = "build/netlist/biquad.spice"',
-         'ports = "IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS"', 'parasitics = "c"']
-for name in ("op_before", "op_after"):
-    lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{out / name}.sp"',
-              'cell = "biquad"']
-(out / "start.toml").write_text("\n".join(lines) + "\n")
+(out / "start.toml").write_text(benches.study_config(
+    "start", {name: out / f"{name}.sp" for name in ("op_before", "op_after")},
+    "doc/studies/responses.sh"))
 EOF
 signoff sim $OUT/start/start.toml op_before op_after --samples 0 --out $OUT/start/sim >/dev/null
 

@@ -72,6 +72,8 @@ def entries(text: str) -> tuple[float, dict[str, list[float]]]:
 def mos_role(model: str, nodes: list[str]) -> str:
     if model.startswith("sg13_hv_pmos"):
         return "PMOS loads and references"
+    if len(nodes) < 3:
+        raise NoiseSumError(f"a {model} with {len(nodes)} terminals")
     drain, gate, source = (n.lower() for n in nodes[:3])
     ends = (drain, source)
     if VCAS.search(gate):

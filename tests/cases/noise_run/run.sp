@@ -1,4 +1,6 @@
-* noise run: the deck's header as signoff writes it, for the noise sum check
+* ==========================================================================================
+* run.sp: a noise run's deck header, for the noise sum check
+* ==========================================================================================
 .temp 27
 .include cells.spice
 .end

@@ -59,7 +59,7 @@ copy does.
 | signoff/pending | every item not built or not met yet |
 | taflay/design.py, sizing.py | hand analysis of the design point (eq. (8), tail currents); device sizes |
 | taflay/topology.py | the filter's node table solved against eqs. (2) to (7), with stray capacitors, and the table a schematic wires |
-| taflay/noise.py | the output noise summed by hand from the node table: each pair's collector shot noise and the thermal noise of R1 and R2 |
+| taflay/noise.py | the output noise as a closed sum over the node table: each pair's collector shot noise and the thermal noise of R1 and R2 |
 | taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad; spice.py, the one SPICE netlist reader |
 | taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2), biquad (the filter: both VDTAs, C1 and C2 in a substrate ring, R1 and R2) |
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
