@@ -12,7 +12,8 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv netlists layout top benches signoff bias-gain check-starts check-noise klvs rules check-rings test
+.PHONY: venv netlists layout top benches signoff bias-gain check-starts check-noise klvs rules check-rings \
+        mc test
 
 venv: .venv/.done
 
@@ -68,6 +69,29 @@ rules: layout
 # Every npn13G2 and MIM of the built biquad inside its tap rings; the GDS is not rebuilt
 check-rings: venv
 	$(PY) -m taflay.checks.guard_rings build/gds/biquad.gds
+
+# ------------------------------------------------------------------------------------------
+# Mismatch at every corner, outside CI
+# ------------------------------------------------------------------------------------------
+# MC_SAMPLES gives the samples at tt, then at each other corner. Every signoff sim call
+# empties its --out folder first, so each bench and corner has its own.
+MC_SAMPLES ?= 300 60
+MC_BENCHES := bp lp psrr op
+MC_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+
+# signoff sim exits 1 on a missed row, which taflay.mc counts; 2 is an error
+mc: benches
+	@mkdir -p build/mc; rc=0; \
+	for corner in $(MC_CORNERS); do \
+	  n=$(word 2,$(MC_SAMPLES)); [ $$corner = tt ] && n=$(word 1,$(MC_SAMPLES)); \
+	  for bench in $(MC_BENCHES); do \
+	    signoff sim signoff/biquad.toml $$bench --corner $$corner --samples $$n -j $(JOBS) \
+	      --out build/mc/$$bench-$$corner > build/mc/$$bench-$$corner.log 2>&1; \
+	    [ $$? -le 1 ] || rc=1; \
+	    tail -n 1 build/mc/$$bench-$$corner.log; \
+	  done; \
+	done; \
+	$(PY) -m taflay.mc build/mc || rc=1; exit $$rc
 
 test: venv
 	$(PY) -m pytest -q
