@@ -13,7 +13,7 @@ PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
 .PHONY: venv netlists layout top benches signoff bias-gain check-starts check-noise klvs rules check-rings \
-        mc test
+        mc crossings test
 
 venv: .venv/.done
 
@@ -92,6 +92,23 @@ mc: benches
 	  done; \
 	done; \
 	$(PY) -m taflay.mc build/mc || rc=1; exit $$rc
+
+# ------------------------------------------------------------------------------------------
+# Range crossings, outside CI
+# ------------------------------------------------------------------------------------------
+# The corners of signoff/crossings.toml alone, once each, with the shortest bench of each
+# block. A missed row is printed and does not fail the target.
+CROSSING_BENCHES := ota bp lp
+
+# signoff sim exits 1 on a missed row and on a run that gave no value, which the report
+# fails on; 2 is an error
+crossings: benches
+	@corners=$$($(PY) -m taflay.crossings corners signoff/crossings.toml) || exit 1; \
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corners --samples 0 \
+	  -j $(JOBS) --out build/crossings; \
+	[ $$? -le 1 ] || exit 1; \
+	$(PY) -m taflay.crossings report signoff/crossings.toml build/crossings/spec/values.csv \
+	  $(CROSSING_BENCHES)
 
 test: venv
 	$(PY) -m pytest -q
