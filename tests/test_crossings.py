@@ -27,6 +27,7 @@ TABLE = {
     "fs_bcs":        ("fs", "bcs", "typ", "typ", 3.3,  27),
     "slow_0c":       ("ss", "wcs", "typ", "typ", 3.3,  0),
     "slow_0c_2v97":  ("ss", "wcs", "wcs", "wcs", 2.97, 0),
+    "slow_85c_2v97": ("ss", "wcs", "wcs", "wcs", 2.97, 85),
     "fast_85c_2v97": ("ff", "bcs", "bcs", "bcs", 2.97, 85),
     "rwcs_fast_0c":  ("ff", "bcs", "wcs", "wcs", 3.3,  0),
     "rwcs_fast_85c": ("ff", "bcs", "wcs", "wcs", 3.3,  85),

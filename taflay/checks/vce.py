@@ -64,7 +64,7 @@ def deck(hbts: list[spice.Hbt], top: str, nets: list[str], header: Path, netlist
         "XB   IB1 IB2 IB3 IB4 VDD VSS bias_source",
         f"XDUT {' '.join(nets)} {top}",
         "",
-        "* from ngspice's own start the op needs gmin stepping; from this one Newton converges",
+        "* the benches' start; ngspice may still step gmin from it",
         f".options rshunt={benches.RSHUNT}",
         f".nodeset {nodeset}",
         "",
