@@ -1,9 +1,9 @@
 # ==========================================================================================
 # taflay/sizing.py: device sizes shared by the templates and the layout
 # ==========================================================================================
-"""Sizes in um. CHOSEN is the candidate of the OTA section study that the cells
-use. A bias mirror unit carries IB, so a tail of IB x ratio is ratio units, and a PMOS load
-of IT/2 is ratio/2 units of the reference branch of IB."""
+"""Sizes in um. CHOSEN is the candidate that the cells use. A bias mirror unit carries IB,
+so a tail of IB x ratio is ratio units, and a PMOS load of IT/2 is ratio/2 units of the
+reference branch of IB."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -28,8 +28,13 @@ CANDIDATES = {
                     shift_w=0.5, shift_l=8.0),
     "large": Sizing(n_w=8.0, n_l=8.0, p_w=4.0, p_l=8.0, pc_w=4.0, pc_l=2.0, cas_w=4.0, cas_l=0.5,
                     shift_w=0.5, shift_l=8.0),
+    "long_tails": Sizing(n_w=8.0, n_l=8.0, p_w=2.0, p_l=4.0, pc_w=2.0, pc_l=1.0, cas_w=2.0,
+                         cas_l=0.5, shift_w=0.5, shift_l=8.0),
 }
-CHOSEN = "small"
+
+# small with 8 x 8 um NMOS units: Q's sigma over mismatch falls by 40 % and the LP gain's by
+# half, where 8 x 4 um units leave both as they were (the corners and mismatch study, run M3)
+CHOSEN = "long_tails"
 
 
 def chosen() -> Sizing:
@@ -47,7 +52,7 @@ class Bypass:
 class Resistors:
     w: float        # rppd width, both resistors
     l1: float       # R1 = 1/G1, 13.00 kohm at tt
-    l2: float       # R2 = 1/G2, 25.58 kohm at tt
+    l2: float       # R2, 26.20 kohm at tt
 
 
 @dataclass(frozen=True)
@@ -72,18 +77,20 @@ class Capacitors:
 BYPASS = Bypass(w=10.0, l=6.0, units=3)
 
 # rppd at tt is 260 ohm/sq over w + 0.012 um plus 35 ohm um / w a head (the kit's model),
-# 256.9 ohm/sq and 35 ohm at w = 1 um, so these lengths give 13.001 and 25.580 kohm;
-# tests/test_passives.py simulates both.
-RESISTORS = Resistors(w=1.0, l1=50.33, l2=99.295)
+# 256.9 ohm/sq and 35 ohm at w = 1 um, so these lengths give 13.001 and 26.203 kohm;
+# tests/test_passives.py simulates both. R2 stands R2_OVER above 1/G2: the extracted
+# biquad's Q sits above eq. (8), and this centres its corners and mismatch in the Q band.
+R2_OVER   = 1.0244
+RESISTORS = Resistors(w=1.0, l1=50.33, l2=101.72)
 
-# R1 and R2 as drawn (taflay/layout/primitives/rppd.py): 13.003 and 25.579 kohm at tt, each
+# R1 and R2 as drawn (taflay/layout/primitives/rppd.py): 13.003 and 26.204 kohm at tt, each
 # within 0.05 % of its single body above; an odd count puts A and B on opposite sides.
 # Q follows RB / R2, where RB is the bias resistor's single 1 um body on the same sheet: at
 # its width R2 tracks it in sheet and width offset, and the kit's local mismatch (1.5 % um
 # over the root of the body's area, 0.01 um^1.5 of width) leaves sigma(RB / R2) near 0.3 %
 # against Q's 10 %. A 0.5 um R2 would take a quarter of the area but not track RB's width.
 SEGMENTED = {"R1": Segmented(w=1.0, l=9.85,  segments=5, dummies=1, tie="VSS"),
-             "R2": Segmented(w=1.0, l=10.79, segments=9, dummies=1, tie="VSS")}
+             "R2": Segmented(w=1.0, l=11.06, segments=9, dummies=1, tie="VSS")}
 
 # Where a dummy's two heads go. VSS is the substrate ring: the dummy's poly then sits at the
 # substrate's potential and loads neither A nor B. ends joins them to the end of the resistor

@@ -32,16 +32,16 @@ print r1 r2
 def test_r1_r2_at_tt_are_the_design_point(tmp_path):
     f = resistors(tmp_path)
     assert f["r1"] == pytest.approx(1 / design.G1, rel=0.01)
-    assert f["r2"] == pytest.approx(1 / design.G2, rel=0.01)
-    # closer still: 13.00 and 25.58 kohm to four digits
+    assert f["r2"] == pytest.approx(sizing.R2_OVER / design.G2, rel=0.01)
+    # closer still: 13.00 and 26.20 kohm to four digits
     assert round(f["r1"] / 1e3, 2) == 13.00
-    assert round(f["r2"] / 1e3, 2) == 25.58
+    assert round(f["r2"] / 1e3, 2) == 26.20
 
 
 def test_r1_and_r2_are_not_swapped(tmp_path):
     # R2 is about twice R1: a swapped or halved resistor misses 1 % by far
     f = resistors(tmp_path)
-    assert f["r2"] / f["r1"] == pytest.approx(design.G1 / design.G2, rel=0.01)
+    assert f["r2"] / f["r1"] == pytest.approx(sizing.R2_OVER * design.G1 / design.G2, rel=0.01)
 
 
 def test_resistor_corners_move_the_sheet(tmp_path):

@@ -186,8 +186,8 @@ def r1_r2(tmp_path_factory):
 
 def test_drawn_r1_r2_are_the_design_point(r1_r2):
     r1, r2 = r1_r2
-    assert on_target(r1, 1 / design.G1) and on_target(r2, 1 / design.G2)
-    assert (round(r1 / 1e3, 2), round(r2 / 1e3, 2)) == (13.00, 25.58)
+    assert on_target(r1, 1 / design.G1) and on_target(r2, sizing.R2_OVER / design.G2)
+    assert (round(r1 / 1e3, 2), round(r2 / 1e3, 2)) == (13.00, 26.20)
 
 
 def test_grid_cells_are_the_segmented_sizes():
