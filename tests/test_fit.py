@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import least_squares
 
 from taflay import design, sizing
 from taflay.checks import fit
@@ -92,27 +93,36 @@ def test_known(tmp_path, header):
         hand = 1 / (chain.segments * sizing.rppd_ohms(chain.w, chain.l))
         assert figures[name] * 1e-6 == pytest.approx(hand, rel=5e-3)
 
-    # C1 and C2: the units and the wiring
+    # C1 and C2: the units alone, the wiring apart
     unit = figures["unit_ff"] * 1e-15
     assert unit == pytest.approx(sizing.CAPACITORS.unit_ff * 1e-15, rel=2e-3)
     for name, count in (("C1", sizing.CAPACITORS.units1), ("C2", sizing.CAPACITORS.units2)):
-        assert figures[f"{name.lower()}_pf"] * 1e-12 == pytest.approx(
-            count * unit + WIRING[name], rel=1e-4)
+        assert figures[f"{name.lower()}_pf"] * 1e-12 == pytest.approx(count * unit, rel=1e-4)
         assert figures[f"{name.lower()}_wiring_ff"] * 1e-15 == pytest.approx(WIRING[name])
 
-    # eq. (7) from the printed values, and the fits beside it
-    f0, q = fit.eq7(*(figures[f"gm{n}_us"] * 1e-6 for n in range(1, 5)),
-                    figures["g1_us"] * 1e-6, figures["g2_us"] * 1e-6,
-                    figures["c1_pf"] * 1e-12, figures["c2_pf"] * 1e-12)
+    # eq. (7) from the printed values, with and without the wiring
+    measured = [figures[f"gm{n}_us"] * 1e-6 for n in range(1, 5)]
+    measured += [figures["g1_us"] * 1e-6, figures["g2_us"] * 1e-6]
+    c1, c2 = figures["c1_pf"] * 1e-12, figures["c2_pf"] * 1e-12
+    f0, q = fit.eq7(*measured, c1, c2)
     assert figures["eq7_f0_mhz"] == pytest.approx(f0 / 1e6, rel=1e-4)
     assert figures["eq7_q"] == pytest.approx(q, rel=1e-4)
-    assert figures["f0_err_pct"] < 1
+    f0, q = fit.eq7(*measured, c1 + WIRING["C1"], c2 + WIRING["C2"])
+    assert figures["eq7w_f0_mhz"] == pytest.approx(f0 / 1e6, rel=1e-4)
+    assert figures["eq7w_q"] == pytest.approx(q, rel=1e-4)
+
+    # the fits beside eq. (7): the case's wiring goes to VSS, so eq7w is the circuit's
+    for kind in fit.RESPONSES:
+        assert figures[f"{kind}_f0_mhz"] == pytest.approx(figures["eq7w_f0_mhz"], rel=2e-3)
+        assert figures[f"{kind}_q"] == pytest.approx(figures["eq7w_q"], rel=1e-2)
+    assert 0.5 < figures["f0_err_pct"] < 1.5
     assert figures["q_err_pct"] < 2
 
     assert "fit: pairs by emitter: gm1 xdut.e1 gm2 xdut.e2 gm3 xdut.e3a xdut.e3b gm4 xdut.e4" \
         in run.stdout
     assert "fit: 28 npn13G2 in pairs, skipped 1 replicas and 2 dummies" in run.stdout
     assert "fit: R1 5 and R2 9 resistors in series to VCM" in run.stdout
+    assert "fit: C1 86 and C2 45 units, the wiring only in eq7w" in run.stdout
 
 
 def test_fixture_op():
@@ -190,12 +200,14 @@ GM = {"gm1": [design.GM1], "gm2": [design.GM2], "gm3": [design.GM3] * 2, "gm4": 
 G  = {"G1": design.G1, "G2": design.G2}
 C  = {"C1": design.C1, "C2": design.C2}
 
+NO_WIRING = {"C1": 0.0, "C2": 0.0}
+
 
 def error_of(c: dict[str, float]) -> dict[str, float]:
     """f0_err_pct and q_err_pct for fits on the design point against eq. (7) with c."""
     f0, q = fit.eq7(design.GM1, design.GM2, design.GM3, design.GM4, design.G1, design.G2,
                     design.C1, design.C2)
-    lines = fit.report(GM, G, c, exact(f0, q))
+    lines = fit.report(GM, G, c, NO_WIRING, exact(f0, q))
     return {name: float(value) for name, value in FIGURE.findall("\n".join(lines))}
 
 
@@ -223,7 +235,7 @@ def test_hidden_c_fails_the_row(tmp_path, header):
     netlist = planted(tmp_path, "VHIDE n1 hide 0\nXHIDE hide VSS cap_cmim w=8.11u l=8.11u m=10")
     run, figures = run_check(tmp_path, header, netlist)
     assert run.returncode == 0, run.stderr
-    assert figures["c1_pf"] == pytest.approx(86 * figures["unit_ff"] / 1e3 + 0.06, rel=1e-4)
+    assert figures["c1_pf"] == pytest.approx(86 * figures["unit_ff"] / 1e3, rel=1e-4)
     assert figures["f0_err_pct"] > LIMITS["fit_f0_err"]
 
 
@@ -231,25 +243,67 @@ def test_hidden_c_fails_the_row(tmp_path, header):
 # The fit on closed forms
 # ------------------------------------------------------------------------------------------
 FREQ = np.logspace(4, 8, 201)
+W0   = 2 * math.pi * 1.6e6
 
 
-@pytest.mark.parametrize("kind, gain", [("lp", 1.0), ("bp", -1.0), ("hp", 1.0)])
+def real_gain_fit(kind: str, h: np.ndarray, at: float) -> tuple[float, float]:
+    """f0 and Q of a complex fit with a real K, which follows excess phase by moving w0."""
+    band = (FREQ >= at / fit.BAND) & (FREQ <= at * fit.BAND)
+    s, h = 2j * math.pi * FREQ[band], h[band]
+
+    def residuals(p):
+        r = (p[2] * fit.model(kind, s, math.exp(p[0]), math.exp(p[1])) - h) / np.abs(h)
+        return np.concatenate([r.real, r.imag])
+
+    result = least_squares(residuals, [math.log(2 * math.pi * at), math.log(0.7), 1.0],
+                           method="lm", xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    return math.exp(result.x[0]) / (2 * math.pi), math.exp(result.x[1])
+
+
+@pytest.mark.parametrize("kind, gain", [("lp", 2.0), ("bp", -1.0), ("hp", 0.5)])
 def test_fit_recovers_a_second_order(kind, gain):
-    w0, q = 2 * math.pi * 1.6e6, 0.73
-    h = gain * fit.model(kind, 2j * math.pi * FREQ, w0, q)
+    h = gain * fit.model(kind, 2j * math.pi * FREQ, W0, 0.73)
     result = fit.fit(kind, FREQ, h, 1.5e6)
     assert result.f0 == pytest.approx(1.6e6, rel=1e-7)
-    assert result.q == pytest.approx(q, rel=1e-7)
-    assert result.gain == pytest.approx(gain, rel=1e-7)
+    assert result.q == pytest.approx(0.73, rel=1e-7)
+    assert result.gain == pytest.approx(abs(gain), rel=1e-7)
+    assert result.residual < 1e-9
+
+
+@pytest.mark.parametrize("kind", fit.RESPONSES)
+def test_fit_past_a_constant_phase(kind):
+    # a constant 4 degree lag, near what the extracted biquad's parasitic poles leave at f0
+    h = fit.model(kind, 2j * math.pi * FREQ, W0, 0.73) * np.exp(-1j * math.radians(4))
+    result = fit.fit(kind, FREQ, h, 1.5e6)
+    assert result.f0 == pytest.approx(1.6e6, rel=5e-3)
+    assert result.q == pytest.approx(0.73, rel=5e-3)
+
+    # a real K follows the phase by moving w0 about 4 %
+    f0, q = real_gain_fit(kind, h, 1.5e6)
+    assert abs(f0 / 1.6e6 - 1) > 0.04
+    assert abs(f0 / 1.6e6 - 1) > 8 * abs(result.f0 / 1.6e6 - 1)
 
 
 def test_fit_fails_past_second_order():
     # a real pole at f0 is no second-order response
     s = 2j * math.pi * FREQ
-    w0 = 2 * math.pi * 1.6e6
-    h = fit.model("lp", s, w0, 0.73) / (1 + s / w0)
+    h = fit.model("lp", s, W0, 0.73) / (1 + s / W0)
     with pytest.raises(fit.FitError, match="no second-order response"):
         fit.fit("lp", FREQ, h, 1.6e6)
+
+
+@pytest.mark.parametrize("past, scale", [(False, 0.98), (True, 1.02)])
+def test_fit_just_past_its_residual(past, scale):
+    # ln |H| off by a step of alternating sign, which no second-order curve follows
+    ripple = fit.RESIDUAL * scale * (-1.0) ** np.arange(len(FREQ))
+    h = fit.model("bp", 2j * math.pi * FREQ, W0, 0.73) * np.exp(ripple)
+    if past:
+        with pytest.raises(fit.FitError, match="no second-order response"):
+            fit.fit("bp", FREQ, h, 1.6e6)
+    else:
+        result = fit.fit("bp", FREQ, h, 1.6e6)
+        assert result.residual == pytest.approx(fit.RESIDUAL * scale, rel=5e-3)
+        assert result.f0 == pytest.approx(1.6e6, rel=1e-3)
 
 
 def test_peak_at_the_sweep_end():

@@ -32,7 +32,7 @@ TO          = 100e6        # Hz
 BAND        = 2.0          # the fit's band, from f_peak / BAND to BAND f_peak
 LEAST       = 10           # points in the band
 EVALUATIONS = 400          # at most, a fit
-RESIDUAL    = 0.10         # rms, over which a response is no second-order one
+RESIDUAL    = 0.01         # rms of ln |H|, over which a response is no second-order one
 
 # Sections by the net of their signal base; the other base is VCM
 COMMON   = "vcm"
@@ -46,7 +46,9 @@ METERS = {"G1": ("in1", "vfit_g1", "fit_g1"),
           "G2": ("in3", "vfit_g2", "fit_g2")}
 RESISTORS = ("rppd", "rhigh", "rsil")
 
-# C1 and C2: the drawn units on their nets, from one unit simulated alone, and the wiring
+# C1 and C2: the drawn units on their nets at one unit simulated alone. The wiring enters
+# only eq7w, for information. Its totals count the N1 to IN2 coupling on both nets as if
+# it went to ground.
 CAPACITOR = "cap_cmim"
 UNITS     = {"C1": (f"{spice.TOP}.n1", sizing.CAPACITORS.units1),
              "C2": ("in2", sizing.CAPACITORS.units2)}
@@ -76,8 +78,8 @@ class Pair:
 class Fit:
     f0:       float   # Hz
     q:        float
-    gain:     float   # signed
-    residual: float   # rms of |model - measured| / |measured| over the band
+    gain:     float   # |K|
+    residual: float   # rms of ln |model| - ln |measured| over the band
 
 
 # ------------------------------------------------------------------------------------------
@@ -468,27 +470,26 @@ def model(kind: str, s: np.ndarray, w0: float, q: float) -> np.ndarray:
 
 
 def fit(kind: str, freq: np.ndarray, h: np.ndarray, at: float) -> Fit:
-    """K, w0 and Q of one response by least squares over the band about `at`, on the
-    complex residual relative to the measured value."""
+    """|K|, w0 and Q of one response by least squares on ln |H| over the band about `at`.
+
+    Only the magnitude is fitted. The extracted responses carry a few degrees of excess
+    phase from parasitic poles, which a complex fit with a real K follows by moving w0.
+    """
     band = (freq >= at / BAND) & (freq <= at * BAND)
     if band.sum() < LEAST:
         raise FitError(f"the {kind} band holds {band.sum()} points, the fit needs {LEAST}")
-    s, h = 2j * math.pi * freq[band], h[band]
-    scale = np.abs(h)
-    if np.any(scale == 0):
+    s, magnitude = 2j * math.pi * freq[band], np.abs(h[band])
+    if np.any(magnitude == 0):
         raise FitError(f"the {kind} response is zero in the band")
-
-    def gain(w0, q):
-        m = model(kind, s, w0, q) / scale
-        return float(np.real(np.vdot(m, h / scale)) / np.vdot(m, m).real)
+    measured = np.log(magnitude)
 
     def residuals(p):
-        w0, q, k = math.exp(p[0]), math.exp(p[1]), p[2]
-        r = (k * model(kind, s, w0, q) - h) / scale
-        return np.concatenate([r.real, r.imag])
+        w0, q = math.exp(p[0]), math.exp(p[1])
+        return p[2] + np.log(np.abs(model(kind, s, w0, q))) - measured
 
-    w0 = 2 * math.pi * at
-    start = [math.log(w0), math.log(1 / math.sqrt(2)), gain(w0, 1 / math.sqrt(2))]
+    w0, q = 2 * math.pi * at, 1 / math.sqrt(2)
+    gain = float(np.mean(measured - np.log(np.abs(model(kind, s, w0, q)))))
+    start = [math.log(w0), math.log(q), gain]
     try:
         result = least_squares(residuals, start, method="lm", max_nfev=EVALUATIONS,
                                xtol=1e-12, ftol=1e-12, gtol=1e-12)
@@ -497,14 +498,14 @@ def fit(kind: str, freq: np.ndarray, h: np.ndarray, at: float) -> Fit:
     if not result.success:
         raise FitError(f"the {kind} fit did not converge: {result.message}")
     f0, q = math.exp(result.x[0]) / (2 * math.pi), math.exp(result.x[1])
-    gain_ = float(result.x[2])
-    residual = float(np.sqrt(2 * np.mean(result.fun ** 2)))
-    if not all(map(math.isfinite, (f0, q, gain_, residual))):
+    gain = math.exp(result.x[2])
+    residual = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not all(map(math.isfinite, (f0, q, gain, residual))):
         raise FitError(f"the {kind} fit gives no finite f0, Q and K")
     if residual > RESIDUAL:
-        raise FitError(f"the {kind} fit leaves {residual * 100:.1f} % rms, over "
+        raise FitError(f"the {kind} fit leaves {residual * 100:.2f} % rms of ln |H|, over "
                        f"{RESIDUAL * 100:g} %: no second-order response")
-    return Fit(f0, q, gain_, residual)
+    return Fit(f0, q, gain, residual)
 
 
 def fits(sweeps: dict[str, dict[str, np.ndarray]]) -> tuple[dict[str, Fit], float]:
@@ -526,14 +527,17 @@ def errors(found: dict[str, Fit], f0: float, q: float) -> tuple[float, float]:
 # Main
 # ------------------------------------------------------------------------------------------
 def report(gm: dict[str, list[float]], g: dict[str, float], c: dict[str, float],
-           found: dict[str, Fit]) -> list[str]:
-    """The figure lines: fits, eq. (7) and eq. (8) from the measured values, the errors."""
+           extra: dict[str, float], found: dict[str, Fit]) -> list[str]:
+    """The figure lines: fits, eq. (7) on the units alone and with the wiring extra added,
+    eq. (8), the measured values and the errors against eq. (7) on the units."""
     gm1, gm2, gm4 = gm["gm1"][0], gm["gm2"][0], gm["gm4"][0]
 
     # One pair of gm3 feeds IN3 and the other IN2, so eq. (7) takes one in its s term and
     # the other in its constant. Their mean serves where both read alike, as at a corner.
     gm3 = sum(gm["gm3"]) / len(gm["gm3"])
     f0, q = eq7(gm1, gm2, gm3, gm4, g["G1"], g["G2"], c["C1"], c["C2"])
+    wired = eq7(gm1, gm2, gm3, gm4, g["G1"], g["G2"], c["C1"] + extra["C1"],
+                c["C2"] + extra["C2"])
     f0_err, q_err = errors(found, f0, q)
     lines = []
     for kind, result in found.items():
@@ -541,6 +545,8 @@ def report(gm: dict[str, list[float]], g: dict[str, float], c: dict[str, float],
     lines += [
         f"eq7_f0_mhz = {f0 / 1e6:.5f}",
         f"eq7_q = {q:.5f}",
+        f"eq7w_f0_mhz = {wired[0] / 1e6:.5f}",
+        f"eq7w_q = {wired[1]:.5f}",
         f"eq8_f0_mhz = {design.f0(gm1, gm2, c['C1'], c['C2']) / 1e6:.5f}",
         f"eq8_q = {design.q(gm1, gm2, gm4, g['G2'], c['C1'], c['C2']):.5f}",
         f"gm1_us = {gm1 * 1e6:.4f}",
@@ -555,6 +561,9 @@ def report(gm: dict[str, list[float]], g: dict[str, float], c: dict[str, float],
         f"g2_us = {g['G2'] * 1e6:.4f}",
         f"c1_pf = {c['C1'] * 1e12:.5f}",
         f"c2_pf = {c['C2'] * 1e12:.5f}",
+    ]
+    lines += [f"{name.lower()}_wiring_ff = {value * 1e15:.2f}" for name, value in extra.items()]
+    lines += [
         f"f0_err_pct = {f0_err:.4f}",
         f"q_err_pct = {q_err:.4f}",
     ]
@@ -579,7 +588,7 @@ def check(top: str) -> list[str]:
     found, replicas, dummies = pairs(spice.flatten(cells, top))
     counts = units(cells, top)
     extra = wiring(text, top)
-    wired = "wiring added" if extra else "no wiring in the netlist"
+    wired = "the wiring only in eq7w" if extra else "no wiring in the netlist"
     extra = extra or dict.fromkeys(UNITS, 0.0)
     devices = [h for group in found.values() for pair in group
                for h in pair.signal + pair.common]
@@ -590,11 +599,10 @@ def check(top: str) -> list[str]:
     g = conductances(sweeps)
     found_fits, at = fits(sweeps)
     one = unit(sweeps, at)
-    c = {name: counts[name] * one + extra[name] for name in UNITS}
+    c = {name: counts[name] * one for name in UNITS}
 
-    lines = report(gm, g, c, found_fits)
+    lines = report(gm, g, c, extra, found_fits)
     lines.append(f"unit_ff = {one * 1e15:.4f}")
-    lines += [f"{name.lower()}_wiring_ff = {value * 1e15:.2f}" for name, value in extra.items()]
     pairs_of = " ".join(f"{name} {' '.join(p.emitter for p in group)}"
                         for name, group in found.items())
     lines += [
@@ -605,7 +613,7 @@ def check(top: str) -> list[str]:
         f"fit: C1 {counts['C1']} and C2 {counts['C2']} units, {wired}",
         f"fit: band {at / BAND / 1e6:.4g} to {at * BAND / 1e6:.4g} MHz about the BP peak",
     ]
-    lines += [f"fit: {kind} K {r.gain:+.4f}, residual {r.residual * 100:.3f} % rms"
+    lines += [f"fit: {kind} |K| {r.gain:.4f}, residual {r.residual * 100:.3f} % rms of ln |H|"
               for kind, r in found_fits.items()]
     return lines
 
