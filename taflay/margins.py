@@ -39,10 +39,10 @@ class Margin:
 # Inputs
 # ------------------------------------------------------------------------------------------
 
-def limits(config: Path, root: Path = ROOT) -> dict[str, Limits]:
-    """Row -> its limits, from a configuration and the files it includes; stretch rows left
-    out."""
-    out: dict[str, Limits] = {}
+def tables(config: Path, key: str, root: Path = ROOT) -> list[tuple[Path, dict]]:
+    """Every [[key]] table of a configuration and the files it includes, with the file that
+    holds it; an include's tables before the including file's."""
+    out: list[tuple[Path, dict]] = []
 
     def read(path: Path):
         try:
@@ -53,15 +53,23 @@ def limits(config: Path, root: Path = ROOT) -> dict[str, Limits]:
             for name in ([data["include"]] if isinstance(data["include"], str)
                          else data["include"]):
                 read(root / name)
-        for spec in data.get("spec", []):
-            if spec.get("stretch"):
-                continue
-            low, high = spec.get("min"), spec.get("max")
-            if low is None and high is None:
-                raise MarginError(f"row {spec.get('name')} in {path} has no limit")
-            out[spec["name"]] = Limits(low, high)
+        out.extend((path, table) for table in data.get(key, []))
 
     read(Path(config))
+    return out
+
+
+def limits(config: Path, root: Path = ROOT) -> dict[str, Limits]:
+    """Row -> its limits, from a configuration and the files it includes; stretch rows left
+    out."""
+    out: dict[str, Limits] = {}
+    for path, spec in tables(config, "spec", root):
+        if spec.get("stretch"):
+            continue
+        low, high = spec.get("min"), spec.get("max")
+        if low is None and high is None:
+            raise MarginError(f"row {spec.get('name')} in {path} has no limit")
+        out[spec["name"]] = Limits(low, high)
     return out
 
 
@@ -98,19 +106,24 @@ def room(limit: Limits, value: float) -> float:
     return min(sides)
 
 
+def scale(row: str, limit: Limits) -> float:
+    """The band of a row with two limits, the size of the limit of a row with one."""
+    if limit.low is not None and limit.high is not None:
+        size = limit.high - limit.low
+    else:
+        size = abs(limit.low if limit.low is not None else limit.high)
+    if size == 0:
+        raise MarginError(f"row {row} has a band or limit of zero")
+    return size
+
+
 def worst(row: str, limit: Limits, places: list[tuple[str, float]]) -> Margin:
     """The place with the least room; the first of equals."""
     if not places:
         raise MarginError(f"row {row} has no value")
     where, value = min(places, key=lambda p: room(limit, p[1]))
-    if limit.low is not None and limit.high is not None:
-        scale = limit.high - limit.low
-    else:
-        scale = abs(limit.low if limit.low is not None else limit.high)
-    if scale == 0:
-        raise MarginError(f"row {row} has a band or limit of zero")
     r = room(limit, value)
-    return Margin(row, where, value, r, r / scale)
+    return Margin(row, where, value, r, r / scale(row, limit))
 
 
 def table(config: Path, csv_path: Path, root: Path = ROOT) -> list[Margin]:
