@@ -110,5 +110,29 @@ crossings: benches
 	$(PY) -m taflay.crossings report signoff/crossings.toml build/crossings/spec/values.csv \
 	  $(CROSSING_BENCHES)
 
+# ------------------------------------------------------------------------------------------
+# Process and mismatch together at tt, outside CI
+# ------------------------------------------------------------------------------------------
+# Own decks on the kit's _stat and _mismatch sections merged, which signoff sim can't select.
+# STAT_CORNERS names a signoff values.csv of the five corners. Without one, signoff sim
+# writes it under build/stat/corners. The table exits 1 on a failed run, not on a 3 sigma
+# crossing.
+STAT_SEEDS   ?= 1-100
+STAT_CORNERS ?=
+
+.PHONY: stat
+stat: benches
+	@rm -rf build/stat; mkdir -p build/stat; \
+	corners="$(STAT_CORNERS)"; \
+	if [ -z "$$corners" ]; then \
+	  corners=build/stat/corners/spec/values.csv; \
+	  signoff sim signoff/biquad.toml bp lp psrr op --samples 0 -j $(JOBS) \
+	    --out build/stat/corners > build/stat/corners.log 2>&1; \
+	  [ $$? -le 1 ] || { tail -n 5 build/stat/corners.log; exit 1; }; \
+	fi; \
+	$(PY) -m taflay.stat run build/stat --set typical -j $(JOBS) && \
+	$(PY) -m taflay.stat run build/stat --set both --seeds $(STAT_SEEDS) -j $(JOBS) && \
+	$(PY) -m taflay.stat table build/stat --set both --seeds $(STAT_SEEDS) --corners $$corners
+
 test: venv
 	$(PY) -m pytest -q
