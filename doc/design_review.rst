@@ -72,14 +72,18 @@ follows.
      - tests/test_netlist.py::test_ota_pair_is_four_named_hbts;
        tests/test_gm_probes.py::test_four_probes_give_the_bench_gm;
        tests/test_ota_layout.py::test_layout_holds_the_schematic_devices; LVS of ota and ota2
-       in every sign-off run.
+       in every sign-off run; tests/test_fit.py::test_sides_in_both_orders and
+       ::test_known (each section's gm from its sides within 0.96 to 0.99 of IT/4VT); run C2
+       of the corners and mismatch study, where the fit bench meets fit_f0_err and fit_q_err
+       at the five corners.
    * - DR-5. At slow_hot C is 10 % high, so a fit against eq. (8) with the design C reads
        f0 10 % low on a perfect circuit.
      - medium
-     - The fit takes G1 and G2 from the operating point and C1 and C2 at the corner, against
-       the general eq. (7).
-     - Build step 6: the fit bench at the five corners on the schematic, and a test with a
-       planted C error that must fail.
+     - The fit takes G1 and G2 at the corner and C1 and C2 from the drawn units at the
+       corner's unit capacitance, against the general eq. (7).
+     - tests/test_fit.py::test_hidden_c_fails_the_row (ten hidden units read f0_err 6.17 %)
+       and ::test_c1_just_past_f0_limit; run C2 of the corners and mismatch study: at most
+       1.91 % of f0 and 3.01 % of Q at the five corners on the extracted biquad.
    * - DR-6. A ring check that accepts either ring, or the kit cell's own ring, passes when an
        hbt_pair's n-well ring is deleted.
      - high
@@ -264,8 +268,10 @@ follows.
    * - DR-26. Corners and mismatch each met alone leave nothing between them: at slow_hot Q
        reached 0.7774 and one sample's f0 at fast_cold lay over its limit.
      - high
-     - make mc at every corner; every binding row but f0 holds mean ± 3σ at every corner.
-     - Build step 6b: the corners and mismatch study.
+     - make mc at every corner; every binding row but f0 holds mean ± 3σ at every corner
+       after Q and the LP gain were re-centred (NMOS bias units of 8 x 8 um, R2 2.44 % long).
+     - tests/test_mc.py; runs M0 and C1 of the corners and mismatch study (doc/studies,
+       corners_mc.md), sections 3 and 5.
    * - DR-27. The start names nodes that the extraction renames: ngspice ignored 36 of its
        terms, every HBT's thermal node, on the extracted biquad.
      - medium
@@ -276,7 +282,10 @@ follows.
      - tests/test_biquad_benches.py::test_decks_start_from_the_netlist_given and
        ::test_a_start_naming_a_node_the_netlist_lacks_is_found; tests/test_starts.py; run R1:
        36 absent terms from the schematic's start and none from the extraction's, the same
-       iterations at every corner. The fit's part is Build step 6b.
+       iterations at every corner. The fit finds each pair's devices by their emitter and
+       base nets: tests/test_fit.py::test_pairs_in_both_orders and
+       ::test_pairs_that_are_not_the_biquad; run C2, 28 npn13G2 in pairs with the replicas
+       and dummies left out.
    * - DR-28. No row can fail on a bias reference that never starts.
      - low
      - A start-up row on the current injected with the core held at zero, at every corner,
@@ -292,7 +301,8 @@ follows.
      - medium
      - One --out folder a call; CI writes the datasheet's signoff tables again from its own
        run and fails on a figure that differs.
-     - Build step 6b (make mc's folders) and Build step 7 (the datasheet step in CI).
+     - make mc: tests/test_mc.py::test_a_corner_read_twice_fails and run C1, one folder a
+       bench and corner under build/mc. The datasheet's step in CI is Build step 7.
 
 3. Left to the designers
 ------------------------

@@ -29,6 +29,9 @@ TAILS    = {"gm1": 6.6e-6, "gm2": 6.6e-6, "gm3": 8.2e-6, "gm4": 7.8e-6}
 SIDE     = {"gm1": 2, "gm2": 2, "gm3": 4, "gm4": 2}
 WIRING   = {"C1": 60e-15, "C2": 50e-15}
 
+# The case's R1 and R2: segments of 1 um rppd and their lengths in um
+CHAINS   = {"R1": (5, 9.85), "R2": (9, 10.79)}
+
 # Read gm over IC / VT: the kit's npn13G2 gives 0.978 of it, and the offset moves a side
 DEVICE   = (0.95, 1.0)
 SECTION  = (0.96, 0.99)
@@ -89,8 +92,8 @@ def test_known(tmp_path, header):
 
     # G1 and G2 against the rppd model's chains
     for name, key in (("g1_us", "R1"), ("g2_us", "R2")):
-        chain = sizing.SEGMENTED[key]
-        hand = 1 / (chain.segments * sizing.rppd_ohms(chain.w, chain.l))
+        segments, length = CHAINS[key]
+        hand = 1 / (segments * sizing.rppd_ohms(1.0, length))
         assert figures[name] * 1e-6 == pytest.approx(hand, rel=5e-3)
 
     # C1 and C2: the units alone, the wiring apart

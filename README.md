@@ -45,6 +45,17 @@ copy does.
   `signoff run`: it sums the run's per-source entries by kind of device and holds the HBTs'
   with R1's and R2's to the hand sum of taflay/noise.py within 25 %. It prints a line a
   kind with its share of the noise power, both sums and a verdict line.
+- `make mc`, outside CI: `signoff sim` of the benches bp, lp, psrr and op with mismatch
+  samples, 300 at tt and 60 at each other corner (`MC_SAMPLES="300 60"` sets both counts),
+  each bench and corner in its own folder build/mc/BENCH-CORNER. taflay/mc.py then reads
+  every sample's own log and prints, a sampled row and a corner a line, the mean, sigma, the
+  least and greatest sample, the count outside a limit, mean ± 3 sigma as a share of the band
+  and each failed sample by number.
+- `make crossings`, outside CI: the benches ota, bp and lp once at each corner of
+  signoff/crossings.toml, the process, supply and temperature crossings that the five
+  corners leave out, judged a row and a crossing by taflay/crossings.py.
+- `make stat`, outside CI: 100 seeds at tt with the kit's process and mismatch sections drawn
+  together, in taflay/stat.py's own decks, against the five corners' range.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
 - Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
   pytest from requirements.txt into .venv, klayout for the checks on GDS and matplotlib for
@@ -63,6 +74,9 @@ copy does.
 | taflay/netlist/ | Jinja2 schematics of the cells: ota, ota2, vdta1, vdta2, biquad; spice.py, the one SPICE netlist reader |
 | taflay/layout/ | tcl.py (Magic), gds.py (EXTBlock over rppd); primitives/ hbt_pair, mirror, guard_ring, cascode, rppd, cap_array, moscap; blocks/ ota (ota, ota2), vdta (vdta1, vdta2), biquad (the filter: both VDTAs, C1 and C2 in a substrate ring, R1 and R2) |
 | taflay/checks/vce.py | the command bench vce: greatest and least VCE of every npn13G2 |
+| taflay/checks/fit.py | the command bench fit: a second-order fit of the LP, BP and HP magnitudes against eq. (7) with each section's gm, G1, G2 and the C units read at the corner |
+| taflay/mc.py, crossings.py, stat.py | `make mc`, `make crossings` and `make stat`: the spread of each sampled row at every corner, the crossings' table, the kit's process and mismatch together |
+| signoff/crossings.toml | the crossings' corners, with biquad.toml included |
 | taflay/checks/coupling.py | wiring capacitance of chosen nets of an extracted netlist, to VDD and in total |
 | taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA and biquad layout studies |
 | taflay/margins.py | each row's room at its worst place, from signoff's spec/values.csv |
@@ -74,7 +88,7 @@ copy does.
 | taflay/checks/guard_rings.py | `make check-rings`: every npn13G2 and MIM of the biquad inside its tap rings |
 | taflay/checks/starts.py | `make check-starts`: no bench run's start names a node that its netlist lacks |
 | taflay/checks/noise_sum.py | `make check-noise`: the noise bench's sources by kind against the hand sum |
-| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, its five responses and bias gains, its noise and THD, and their scripts), ci-budget.md |
+| doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, its five responses and bias gains, its noise and THD, its corners and mismatch together, and their scripts), ci-budget.md |
 
 CI runs `.ci/run`: `make test`, then `make signoff`, `make bias-gain`, `make check-starts`,
 `make check-noise`, `make klvs`, `make rules` and `make check-rings`, with each stage's time, the pending list
