@@ -27,5 +27,5 @@ make --no-print-directory stat JOBS=$JOBS STAT_CORNERS=build/signoff/biquad/spec
   -o benches -o venv || true
 
 # runs M1 to M3 are make mc on slow_hot and fast_cold alone, with taflay/sizing.py changed
-# as section 4 gives
+# as section 5 gives
 #   make mc MC_BENCHES="bp lp" MC_CORNERS="slow_hot fast_cold" MC_SAMPLES="60 60"

@@ -1,9 +1,8 @@
 # ==========================================================================================
 # doc/studies/corners_mc_gm.py: each section's gm spread over mismatch samples
 # ==========================================================================================
-"""Runs the fit bench (taflay.checks.fit) on the extracted biquad with the kit's mismatch
-sections at tt, a seed a sample as signoff sim draws them, and prints each section's gm
-spread with the spreads that Q and the LP gain take from it."""
+"""The header repeats signoff sim's for sample N at tt, so seed N here draws the same
+mismatch as signoff's sample N."""
 from __future__ import annotations
 
 import argparse

@@ -223,6 +223,35 @@ run, follow.
 noise and thd added 255 s to the spec stage: 10 runs, thd's with two transients of ten
 periods each at k = 1 and k = 0.40.
 
+Run B15 is the whole of `.ci/run` on a clean clone of commit add1efe under `taskset -c 0,1`,
+set up as B13: exit 0 in 589 s. That commit adds the fit bench at the five corners and the own
+row supply_current_mc of 30 samples, and draws the NMOS bias units 8 x 8 um. Its stage times,
+and the checks of the biquad's sign-off run, follow.
+
+| stage of .ci/run | B15, 2 cores |
+|---|---|
+| venv | 20 s |
+| test (1,032 tests and 2 listed misses, one process) | 78 s |
+| signoff (both runs) | 408 s |
+| bias_gain (`signoff sim`, five corners) | 17 s |
+| starts (220 runs' logs) | 1 s |
+| noise_sum (the noise run at tt) | under 1 s |
+| klvs (25 cells) | 41 s |
+| rules (25 cells) | 24 s |
+| rings (the biquad) | under 1 s |
+
+| check in signoff/biquad.toml | B15, 2 cores |
+|---|---|
+| drc (ota, ota2, biquad) | 8 s |
+| lvs | 2 s |
+| pex | 2 s |
+| spec (B14's benches with fit at five corners and 30 samples of op) | 331 s |
+| faults (the six) | 46 s |
+
+The spec stage took 331 s against B14's 644 s, although it runs 35 more decks. Every op at
+27 C and over still steps gmin. The reason for the difference was not traced, and B14 and
+B15 were not run back to back on the same load.
+
 ## 4. Projection against the drawn biquad
 
 The projection that this note made before the biquad was drawn follows, with run B11 beside
@@ -243,12 +272,12 @@ three cells took 16 s. The whole of `.ci/run` took 517 s, within the 50-minute b
 run B12 the six faults took 54 s against the projection's 240 core-s, and the whole run 570
 s. In run B13 hp, bs and ap took 92 s of spec time on two cores against the projection's
 60 core-s for their 15 runs, and the whole run 771 s. In run B14 noise and thd took 255 s
-against the projection's 420 core-s for their 10 runs, and the whole run 1,096 s. The fit
-bench remains to be measured.
+against the projection's 420 core-s for their 10 runs, and the whole run 1,096 s. In run B15,
+with the fit bench and op's 30 samples added, the whole run took 589 s, within the 50-minute
+budget.
 
 ## 5. Open
 
 - A start that converges directly on the extracted biquad would take most of the spec
   stage's growth back; the layout's shorted npn13G2 dummies keep ngspice stepping gmin
   (listed miss taflay:miss:start_extracted).
-- The eq. (8) fit is not built, so its cost is the projection's.
