@@ -13,7 +13,7 @@ PY := .venv/bin/python
 JOBS ?= $(shell nproc)
 
 .PHONY: venv netlists layout top benches signoff bias-gain check-starts check-noise klvs rules check-rings \
-        mc crossings test
+        mc crossings stat test
 
 venv: .venv/.done
 
@@ -73,15 +73,16 @@ check-rings: venv
 # ------------------------------------------------------------------------------------------
 # Mismatch at every corner, outside CI
 # ------------------------------------------------------------------------------------------
-# MC_SAMPLES gives the samples at tt, then at each other corner. Every signoff sim call
-# empties its --out folder first, so each bench and corner has its own.
+# MC_SAMPLES gives the samples at tt, then at each other corner. Each bench and corner has
+# its own --out folder. taflay.mc reads every folder under build/mc, so the target empties it
+# first: a folder left from an earlier design would join the table.
 MC_SAMPLES ?= 300 60
 MC_BENCHES := bp lp psrr op
 MC_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
 
 # signoff sim exits 1 on a missed row, which taflay.mc counts; 2 is an error
 mc: benches
-	@mkdir -p build/mc; rc=0; \
+	@rm -rf build/mc; mkdir -p build/mc; rc=0; \
 	for corner in $(MC_CORNERS); do \
 	  n=$(word 2,$(MC_SAMPLES)); [ $$corner = tt ] && n=$(word 1,$(MC_SAMPLES)); \
 	  for bench in $(MC_BENCHES); do \
@@ -120,7 +121,6 @@ crossings: benches
 STAT_SEEDS   ?= 1-100
 STAT_CORNERS ?=
 
-.PHONY: stat
 stat: benches
 	@rm -rf build/stat; mkdir -p build/stat; \
 	corners="$(STAT_CORNERS)"; \

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from taflay.margins import Limits, MarginError, values, worst
+from taflay.margins import Limits, MarginError, tables, values, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -64,21 +64,12 @@ def crossings(config: Path) -> list[str]:
 def rows(config: Path, root: Path = ROOT) -> list[Row]:
     """Every row of the configuration and the files it includes, included rows first."""
     out: list[Row] = []
-
-    def read(path: Path):
-        data = load(path)
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(root / name)
-        for spec in data.get("spec", []):
-            low, high = spec.get("min"), spec.get("max")
-            if low is None and high is None:
-                raise MarginError(f"row {spec.get('name')} in {path} has no limit")
-            out.append(Row(spec["name"], spec["figure"], Limits(low, high),
-                           spec.get("unit", ""), bool(spec.get("stretch")),
-                           int(spec.get("samples", 0))))
-
-    read(Path(config))
+    for path, spec in tables(config, "spec", root):
+        low, high = spec.get("min"), spec.get("max")
+        if low is None and high is None:
+            raise MarginError(f"row {spec.get('name')} in {path} has no limit")
+        out.append(Row(spec["name"], spec["figure"], Limits(low, high), spec.get("unit", ""),
+                       bool(spec.get("stretch")), int(spec.get("samples", 0))))
     return out
 
 

@@ -32,8 +32,9 @@ CANDIDATES = {
                          cas_l=0.5, shift_w=0.5, shift_l=8.0),
 }
 
-# small with 8 x 8 um NMOS units: Q's sigma over mismatch falls by 40 % and the LP gain's by
-# half, where 8 x 4 um units leave both as they were (the corners and mismatch study, run M3)
+# small with 8 x 8 um NMOS units: Q's sigma over mismatch falls by 33 to 39 % and the LP
+# gain's by 40 to 44 %, where 8 x 4 um units leave both as they were (the corners and
+# mismatch study, runs M1 and M3)
 CHOSEN = "long_tails"
 
 

@@ -17,11 +17,10 @@ import shutil
 import statistics
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from taflay.margins import Limits, MarginError, values as signoff_values
+from taflay.margins import Limits, MarginError, tables as margins_tables, values as signoff_values
 
 ROOT      = Path(__file__).resolve().parents[1]
 CONFIG    = ROOT / "signoff" / "biquad.toml"
@@ -439,14 +438,9 @@ NOT_A_VALUE = ("mean", "sigma", "sigma/mean")
 def rows(config: Path, root: Path = ROOT) -> list[dict]:
     """Every [[spec]] of a configuration and the files it includes."""
     try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StatError(f"cannot read {config}: {error}") from None
-    out = []
-    include = data.get("include", [])
-    for name in [include] if isinstance(include, str) else include:
-        out += rows(root / name, root)
-    return out + data.get("spec", [])
+        return [spec for _, spec in margins_tables(config, "spec", root)]
+    except MarginError as error:
+        raise StatError(str(error)) from None
 
 
 def limits(path: Path = CONFIG, root: Path = ROOT) -> dict[str, Limits]:

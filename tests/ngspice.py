@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -59,3 +60,14 @@ def figures(text: str) -> dict[str, float]:
 def run(folder: Path, deck: str) -> dict[str, float]:
     """Run `deck` in `folder` and return every `name = number` it prints."""
     return figures(output(folder, deck))
+
+
+def command(module: str, folder: Path, header: Path, netlist: Path,
+            top: str = "biquad") -> subprocess.CompletedProcess:
+    """A command bench as signoff runs it: from the project's root, with its variables."""
+    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header),
+               SIGNOFF_DIR=str(folder / "run"), SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt",
+               SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_SEED="")
+    env.pop("SPICE_USERINIT_DIR", None)
+    return subprocess.run([sys.executable, "-m", module, top], cwd=Path(__file__).parents[1],
+                          env=env, capture_output=True, text=True)

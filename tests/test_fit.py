@@ -2,10 +2,7 @@
 # tests/test_fit.py: the eq. (8) fit against kit pairs with hand values
 # ==========================================================================================
 import math
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -54,13 +51,7 @@ def header(tmp_path):
 
 
 def run_check(tmp_path, header, netlist, top="biquad"):
-    """The check as signoff runs it: from the project's root, with its variables."""
-    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header),
-               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt",
-               SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_SEED="")
-    env.pop("SPICE_USERINIT_DIR", None)
-    run = subprocess.run([sys.executable, "-m", "taflay.checks.fit", top], cwd=ROOT, env=env,
-                         capture_output=True, text=True)
+    run = ngspice.command("taflay.checks.fit", tmp_path, header, netlist, top)
     return run, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
 
 

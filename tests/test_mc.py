@@ -413,7 +413,7 @@ def test_a_folder_of_signoff_sim_agrees_with_its_values_csv():
     assert (round(q.least[1], 5), round(q.greatest[1], 5)) == (0.73371, 0.75976)
 
 
-# figures read by hand from each log
+# each figure as its log prints it, copied into the case
 @pytest.mark.parametrize("log, name, value", [
     ("lp-tt/tt_sample_1", "gain_db", -1.001259e-01),
     ("lp-tt/tt_sample_1", "ratio", 9.884962e-01),

@@ -17,7 +17,7 @@ FIXTURES = Path(__file__).with_name("fixtures") / "stat"
 CASES    = Path(__file__).with_name("cases") / "stat"
 VALUES   = FIXTURES / "values.csv"
 
-# Three seeds a figure, by hand: mean, sigma (n - 1), least and greatest below
+# Three seeds a figure, whose mean, sigma (n - 1), least and greatest the tests give as literals
 HAND = {
     "bp.f0_mhz":   [1.5, 1.6, 1.7],
     "bp.q":        [0.70, 0.72, 0.71],

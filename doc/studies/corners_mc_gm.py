@@ -53,12 +53,26 @@ def sample(out: Path, netlist: Path, seed: int) -> tuple[int, dict[str, float] |
     (folder / "fit.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         return seed, (run.stderr.strip().splitlines() or ["no message"])[-1]
-    found = {name: float(value) for name, value in LINE.findall(run.stdout)
-             if name in FIGURES}
+    return seed, figures(run.stdout)
+
+
+def figures(output: str) -> dict[str, float] | str:
+    """The fit bench's gm and G figures, or why they can't be read."""
+    found: dict[str, float] = {}
+    for name, value in LINE.findall(output):
+        if name not in FIGURES:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            return f"{name} = {value!r} is not a number"
+        if not (math.isfinite(number) and number > 0):
+            return f"{name} = {value} is not a positive value"
+        found[name] = number
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        return seed, f"no {missing[0]} in the output"
-    return seed, found
+        return f"no {missing[0]} in the output"
+    return found
 
 
 # ------------------------------------------------------------------------------------------

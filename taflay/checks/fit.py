@@ -4,9 +4,7 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -340,18 +338,7 @@ def simulate(folder: Path, text: str) -> str:
     """Run the deck in folder and return what ngspice printed."""
     for kind in RESPONSES:
         (folder / f"fit_{kind}.dat").unlink(missing_ok=True)
-    (folder / DECK).write_text(text)
-    vce.spiceinit(folder)
-    try:
-        run = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except FileNotFoundError:
-        raise FitError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise FitError(f"ngspice ran past {TIMEOUT} s") from None
-    (folder / LOG).write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise FitError(f"ngspice exited with code {run.returncode}, see {folder / LOG}")
+    run = vce.ngspice(folder, text, DECK, LOG, TIMEOUT, FitError)
     error = ERROR.search(run.stdout + run.stderr)
     if error:
         line = (run.stdout + run.stderr)[:error.end()].splitlines()[-1].strip()
@@ -572,17 +559,7 @@ def report(gm: dict[str, list[float]], g: dict[str, float], c: dict[str, float],
 
 def check(top: str) -> list[str]:
     """The figure and summary lines for top, or a NetlistError."""
-    netlist = Path(vce.environment("SIGNOFF_NETLIST")).resolve()
-    header = Path(vce.environment("SIGNOFF_HEADER")).resolve()
-    folder = Path(vce.environment("SIGNOFF_DIR")).resolve()
-    try:
-        vdd = float(vce.environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise FitError("SIGNOFF_VDD is not a number") from None
-    try:
-        text = netlist.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FitError(f"cannot read the netlist {netlist}: {error.__class__.__name__}") from None
+    _, text, header, folder, vdd = vce.inputs(FitError)
 
     cells = spice.parse(text)
     found, replicas, dummies = pairs(spice.flatten(cells, top))

@@ -100,21 +100,28 @@ def spiceinit(folder: Path):
     shutil.copyfile(source, folder / ".spiceinit")
 
 
-def simulate(folder: Path, text: str) -> str:
-    """Run the deck in folder and return what ngspice printed."""
-    (folder / DECK).write_text(text)
+def ngspice(folder: Path, text: str, deck: str, log: str, timeout: float,
+            error: type[spice.NetlistError] = VceError) -> subprocess.CompletedProcess:
+    """Write the deck into folder, run it in batch and keep its log; a run that cannot start,
+    runs past the timeout or exits with an error raises `error`."""
+    (folder / deck).write_text(text)
     spiceinit(folder)
     try:
-        run = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                             text=True, timeout=timeout, env=dict(os.environ, PDK="ihp-sg13g2"))
     except FileNotFoundError:
-        raise VceError("ngspice not found") from None
+        raise error("ngspice not found") from None
     except subprocess.TimeoutExpired:
-        raise VceError(f"ngspice ran past {TIMEOUT} s") from None
-    (folder / LOG).write_text(run.stdout + run.stderr)
+        raise error(f"ngspice ran past {timeout} s") from None
+    (folder / log).write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise VceError(f"ngspice exited with code {run.returncode}, see {folder / LOG}")
-    return run.stdout
+        raise error(f"ngspice exited with code {run.returncode}, see {folder / log}")
+    return run
+
+
+def simulate(folder: Path, text: str) -> str:
+    """Run the deck in folder and return what ngspice printed."""
+    return ngspice(folder, text, DECK, LOG, TIMEOUT).stdout
 
 
 def values(output: str, hbts: list[spice.Hbt]) -> list[float]:
@@ -144,19 +151,26 @@ def environment(name: str) -> str:
     return value
 
 
-def check(top: str) -> list[str]:
-    """The figure and summary lines for top, or a NetlistError."""
+def inputs(error: type[spice.NetlistError] = VceError) -> tuple[Path, str, Path, Path, float]:
+    """What signoff gives a command bench: the netlist's path and text, the corner's header,
+    the run folder and the supply."""
     netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     try:
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
-        raise VceError("SIGNOFF_VDD is not a number") from None
+        raise error("SIGNOFF_VDD is not a number") from None
     try:
         text = netlist.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise VceError(f"cannot read the netlist {netlist}: {error.__class__.__name__}") from None
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"cannot read the netlist {netlist}: {reason.__class__.__name__}") from None
+    return netlist, text, header, folder, vdd
+
+
+def check(top: str) -> list[str]:
+    """The figure and summary lines for top, or a NetlistError."""
+    netlist, text, header, folder, vdd = inputs()
 
     cells = spice.parse(text)
     hbts = spice.flatten(cells, top)

@@ -47,8 +47,8 @@ copy does.
   kind with its share of the noise power, both sums and a verdict line.
 - `make mc`, outside CI: `signoff sim` of the benches bp, lp, psrr and op with mismatch
   samples, 300 at tt and 60 at each other corner (`MC_SAMPLES="300 60"` sets both counts),
-  each bench and corner in its own folder build/mc/BENCH-CORNER. taflay/mc.py then reads
-  every sample's own log and prints, a sampled row and a corner a line, the mean, sigma, the
+  each bench and corner in its own folder build/mc/BENCH-CORNER under an emptied build/mc.
+  taflay/mc.py then reads every sample's own log and prints, a sampled row and a corner a line, the mean, sigma, the
   least and greatest sample, the count outside a limit, mean ± 3 sigma as a share of the band
   and each failed sample by number.
 - `make crossings`, outside CI: the benches ota, bp and lp once at each corner of
