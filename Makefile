@@ -136,3 +136,14 @@ stat: benches
 
 test: venv
 	$(PY) -m pytest -q
+
+# ------------------------------------------------------------------------------------------
+# The biquad's LEF abstract
+# ------------------------------------------------------------------------------------------
+.PHONY: lef
+
+# Magic's lef write of the built biquad, read back and held to its schematic and GDS, and
+# its picture. views/ holds the committed copies.
+lef: layout
+	$(PY) -m taflay.views.lef write
+	$(PY) -m taflay.views.lef picture build/views/biquad.lef build/views/biquad_lef.png
