@@ -138,9 +138,14 @@ test: venv
 	$(PY) -m pytest -q
 
 # ------------------------------------------------------------------------------------------
-# The biquad's LEF abstract
+# Hand-over views
 # ------------------------------------------------------------------------------------------
-.PHONY: lef
+.PHONY: symbol lef
+
+# The xschem symbol and its picture, from the biquad's .subckt line
+symbol: netlists
+	$(PY) -m taflay.views.symbol build/views/biquad.sym --png build/views/biquad_symbol.png \
+	  --netlist build/netlist/biquad.spice
 
 # Magic's lef write of the built biquad, read back and held to its schematic and GDS, and
 # its picture. views/ holds the committed copies.
