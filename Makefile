@@ -39,7 +39,7 @@ benches: venv
 	$(PY) -m taflay.benches build/extracted/biquad.spice
 
 # Both runs always go; the target fails when either fails. The last line of each is its verdict.
-signoff: netlists layout benches
+signoff: netlists layout benches symbol lef
 	@rc=0; \
 	for cfg in signoff/primitives.toml signoff/biquad.toml; do \
 	  signoff run $$cfg || rc=1; \
