@@ -140,7 +140,7 @@ test: venv
 # ------------------------------------------------------------------------------------------
 # Hand-over views
 # ------------------------------------------------------------------------------------------
-.PHONY: symbol lef
+.PHONY: symbol lef datasheet check-datasheet
 
 # The xschem symbol and its picture, from the biquad's .subckt line
 symbol: netlists
@@ -152,3 +152,19 @@ symbol: netlists
 lef: layout
 	$(PY) -m taflay.views.lef write
 	$(PY) -m taflay.views.lef picture build/views/biquad.lef build/views/biquad_lef.png
+
+# views/datasheet.md and its plots from a named run of signoff run and of make bias-gain, the
+# studies' tables and the datasheet's own sweeps at tt in build/datasheet. The writer refuses
+# a tree whose design sources differ from the commit. CI runs the check alone.
+DATASHEET_RUN  ?= build/signoff/biquad
+DATASHEET_BIAS ?= build/signoff/bias_gain
+
+datasheet: benches
+	$(PY) -m taflay.views.datasheet write views/datasheet.md $(DATASHEET_RUN) $(DATASHEET_BIAS) \
+	  -j $(JOBS)
+
+# The tables of the last signoff run and make bias-gain, written again and held to the
+# committed datasheet
+check-datasheet: venv
+	$(PY) -m taflay.views.datasheet check views/datasheet.md build/signoff/biquad \
+	  build/signoff/bias_gain
