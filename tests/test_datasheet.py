@@ -336,6 +336,24 @@ def test_changed_design_sources_are_named_and_the_views_are_not(tmp_path):
     assert datasheet.changed_sources(tmp_path) == ["benches/", "taflay/design.py"]
 
 
+def test_a_view_names_the_commit_that_holds_it(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *arguments],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    view = tmp_path / "biquad.lef"
+    view.write_text("SIZE 1 BY 1 ;\n")
+    git("init", "-q")
+    assert datasheet.file_commit(view, tmp_path) == "not committed"
+    git("add", ".")
+    git("commit", "-q", "-m", "view")
+    last = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=tmp_path, text=True,
+                          capture_output=True).stdout.strip()
+    assert datasheet.file_commit(view, tmp_path) == f"commit {last}"
+    view.write_text("SIZE 2 BY 1 ;\n")
+    assert datasheet.file_commit(view, tmp_path) == "not committed"
+
+
 def sweep_tables(folder: Path, psrr_na: float) -> Path:
     """Tables of sweep D that give run S's and run B's figures at tt."""
     frequency = np.array([1e4, 1e6, 1e7, 1e8])

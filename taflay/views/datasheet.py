@@ -688,6 +688,14 @@ def changed_sources(root: Path = ROOT) -> list[str]:
     return sorted(line[3:] for line in listing.splitlines() if line.strip())
 
 
+def file_commit(path: Path, root: Path = ROOT) -> str:
+    """The commit that last changed a file, or a note that the tree's copy is not committed."""
+    if git("status", "--porcelain", "--", str(path), root=root).strip():
+        return "not committed"
+    last = git("log", "-1", "--format=%h", "--", str(path), root=root).strip()
+    return f"commit {last}" if last else "not committed"
+
+
 def stale_inputs(run: Path, root: Path = ROOT) -> list[str]:
     """The files of the tree that run S read with other contents. GDS files are left out,
     since each GDS carries the time it was written."""
@@ -1039,10 +1047,11 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "Signal currents enter IN1 to IN3 at VCM and their filtered sum leaves through IOUT. "
         "IN2 alone gives the low-pass, IN3 alone the inverted band-pass and IN1 alone the "
         "high-pass. IN1 and IN2 driven together give the band-stop, all three the all-pass. "
-        f"Figure 1.1 shows the xschem symbol {found[SYMBOL].name}.",
+        f"Figure 1.1 shows the xschem symbol {found[SYMBOL].name}, "
+        f"{file_commit(found[SYMBOL])}.",
         "",
         *picture("1.1", SYMBOL_PICTURE, f"The symbol, drawn from {found[SYMBOL].name} by "
-                 f"taflay/views/symbol.py at commit {runs['S'].commit}."),
+                 f"taflay/views/symbol.py, {file_commit(found[SYMBOL_PICTURE])}."),
         *render(pin_table(pins())),
         "## 2. Bias interface",
         "",
@@ -1150,14 +1159,14 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         text += ["signoff/biquad.toml holds no row of the va bench, so run S gives no "
                  "agreement of the Verilog-A model.", ""]
     text += [
-        f"The LEF abstract {found[LEF].name} holds the biquad as one block. Table 10.2 gives "
-        "its size and pins, and Figure 10.1 draws it.",
+        f"The LEF abstract {found[LEF].name}, {file_commit(found[LEF])}, holds the biquad as "
+        "one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.",
         "",
         *render(Table("10.2", "gives the abstract's MACRO biquad.",
                       ["Width (um)", "Height (um)", "Pins"],
                       [[number(width), number(height), str(pin_count)]])),
         *picture("10.1", LEF_PICTURE, f"The abstract, drawn from {found[LEF].name} by "
-                 f"taflay/views/lef.py at commit {runs['S'].commit}."),
+                 f"taflay/views/lef.py, {file_commit(found[LEF_PICTURE])}."),
         "## 11. Open items",
         "",
         *render(Table("11.1", f"lists the items of signoff/pending at commit "
@@ -1170,7 +1179,7 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "whose netlists and bench decks differ from the tree's. It also holds sweep D to runs "
         "S and B at tt. In CI, `make check-datasheet` writes the tables of runs S and B again "
         "from CI's own runs and fails on any figure that differs. The study runs are not made "
-        "again.",
+        "again. The views of sections 1 and 10 name the commit that last changed each.",
         "",
         *render(run_table(list(runs.values()))),
     ]
