@@ -256,6 +256,7 @@ def test_the_studies_give_their_runs_and_tables():
     assert runs["N1"].commit == "4a1de48"
     corners = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
     assert datasheet.thd_peaks(corners)["tt"] == 1.518
+    assert datasheet.thd_then(corners)["fast_cold"] == 6.557
     header, rows = datasheet.mismatch()
     assert header[0] == "Row" and len(rows) == 30
 

@@ -386,6 +386,20 @@ def thd_peaks(corners: list[str], source: Path = NOISE_STUDY) -> dict[str, float
     return out
 
 
+def thd_then(corners: list[str], source: Path = NOISE_STUDY) -> dict[str, float]:
+    """THD in % at the thd bench's input, run N1, by corner."""
+    header, rows = study_table(source, 6, ["corner", "thd_pct"])
+    out = {}
+    for row in rows:
+        if row[0] in corners:
+            try:
+                out[row[0]] = float(row[header.index("thd_pct")])
+            except ValueError:
+                raise DatasheetError(f"{source}, section 6: thd_pct {row[1]!r} at {row[0]} is "
+                                     f"not a number") from None
+    return out
+
+
 def render(table: Table) -> list[str]:
     """The table with its introducing sentence, columns padded to one width."""
     grid = [table.header] + table.rows
@@ -515,7 +529,7 @@ def tuning_table(inputs: Inputs, tune: dict[str, list[tuple[float, float, float]
     rows = []
     for corner in corner_names(inputs):
         exponent, departure = slope(tune[corner])
-        rows.append([corner, number(exponent, 4), percent(departure)])
+        rows.append([corner, f"{exponent:.3f}", percent(departure)])
     return Table("4.1", "gives, at each corner of run S, the slope of log f0 against log k "
                  "over the tuning list and the greatest departure of f0 from k times its "
                  "value at k = 1.",
@@ -556,12 +570,12 @@ def ripple_table(inputs: Inputs, gains: dict[str, dict[str, float]]) -> Table:
         current = ripple(limit, gain)
         dc = design.bias(section_name, 27.0)
         rows.append([f"IB{n}", number(gain), corner, number(current, 3),
-                     number(current * 1e-9 / dc * 1e6, 3)])
+                     number(current * 1e-9 / dc * 100, 3)])
     return Table("8.2", f"gives each bias input's greatest gain over the corners of run B and "
                  "the ripple current on that input whose output takes "
                  f"{100 * RIPPLE_SHARE:g} % of the psrr rows' {number(limit)} nA.",
                  ["Input", "Greatest gain", "Corner", "Ripple (nA)",
-                  "Ripple (ppm of IB at 27 °C)"], rows)
+                  "Ripple (% of IB at 27 °C)"], rows)
 
 
 def merit_table(inputs: Inputs, noise: dict[str, float], peaks: dict[str, float]) -> Table:
@@ -824,9 +838,9 @@ def sweep(jobs: int) -> Path:
                            "--corner", TYPICAL, "--samples", "0", "-j", str(jobs),
                            "--out", str(out.relative_to(ROOT))],
                           cwd=ROOT, capture_output=True, text=True)
-    for name, table_ in (("bode", "ap.txt"), ("supply", "supply_bp.txt")):
-        if not (out / "spec" / name / TYPICAL / table_).is_file():
-            raise DatasheetError(f"the {name} sweep wrote no {table_}\n{done.stdout[-2000:]}"
+    for name, written in (("bode", "ap.txt"), ("supply", "supply_bp.txt")):
+        if not (out / "spec" / name / TYPICAL / written).is_file():
+            raise DatasheetError(f"the {name} sweep wrote no {written}\n{done.stdout[-2000:]}"
                                  f"{done.stderr[-2000:]}")
     return out / "spec"
 
@@ -1030,6 +1044,16 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
     if not histograms:
         raise DatasheetError(f"no histogram {STUDIES}/corners_mc_*.png")
     together = 4 * RIPPLE_SHARE * limit + worst_own
+
+    # the thd row then and now
+    thd = at_corners(inputs, [spec for spec in inputs.specs if spec["figure"] == "thd.thd_pct"
+                              and not spec.get("samples")][0])
+    then = thd_then(corner_names(inputs))
+    shifts = [thd[corner] / then[corner] - 1 for corner in then]
+    if not shifts:
+        raise DatasheetError(f"{NOISE_STUDY}, section 6: no thd_pct at any corner")
+    moved = (f"At the thd bench's input, the THD of run S lies {percent(min(shifts))} to "
+             f"{percent(max(shifts))} from run N1's at the same corners.")
     room = "stays under" if together < limit else "does not stay under"
 
     text = [
@@ -1145,8 +1169,8 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "",
         *render(tables["9.1"]),
         "The 1 % peaks are read from section 6 of doc/studies/noise_thd.md, runs N1 and N2, "
-        "at the commit of section 12, and are not measured again here."
-        + (f" The study gives no peak at {', '.join(lacking)}." if lacking else ""),
+        "at the commit of section 12, and are not measured again here. "
+        + moved + (f" The study gives no peak at {', '.join(lacking)}." if lacking else ""),
         "",
         *render(tables["9.2"]),
         "## 10. Model and abstract",
@@ -1207,7 +1231,7 @@ def write(out: Path, run: Path, bias: Path, jobs: int) -> list[Path]:
     runs = {
         "S": Run("S", head, "`signoff run signoff/biquad.toml`", shown(run)),
         "B": Run("B", head, "`make bias-gain`", shown(bias)),
-        "D": Run("D", head, "`make datasheet`, its sweeps at tt", shown(SWEEPS / "sim")),
+        "D": Run("D", head, "`make datasheet`", shown(SWEEPS / "sim")),
     }
     studies = study_runs(MC_STUDY) | study_runs(NOISE_STUDY)
     for name in ("C1", "N1", "N2"):
