@@ -1,8 +1,6 @@
 # ==========================================================================================
 # taflay/views/datasheet.py: the biquad's datasheet from named runs
 # ==========================================================================================
-"""`write` needs a clean tree, the view files of the other hand-over views and a run of each
-command. `check` needs only the runs and the studies, as CI has them."""
 from __future__ import annotations
 
 import argparse
@@ -52,12 +50,12 @@ COLOURS      = 256      # of a PNG's palette
 K_TICKS      = (0.4, 0.6, 1.0, 1.5, 2.5)
 F0_TICKS     = (0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0)   # MHz
 
-# The datasheet's sweeps at tt against runs S and B. The grids differ, so a peak may move a
-# little between them; a larger gap is another design.
+# The datasheet's sweeps at tt against runs S and B. The grids differ, so a peak moves a
+# little between them. A larger gap is another design.
 AGREE_DB    = 0.05      # LP gain at 10 kHz
 AGREE_SHARE = 0.02      # PSRR and bias-gain peaks
 
-# A change under these paths changes the figures; taflay/views writes the datasheet alone.
+# A change under these paths changes the figures, and taflay/views only writes them down.
 SOURCES = ("taflay", "benches", "signoff", "Makefile")
 OWN     = "taflay/views"
 
@@ -1220,8 +1218,8 @@ def write(out: Path, run: Path, bias: Path, jobs: int) -> list[Path]:
     """The datasheet and its plots; refuses a changed tree or runs of another design."""
     changed = changed_sources()
     if changed:
-        raise DatasheetError(f"the design sources differ from commit {commit()}: "
-                             f"{', '.join(changed)}; commit them first")
+        raise DatasheetError(f"the design sources {', '.join(changed)} differ from commit "
+                             f"{commit()}. Commit them first.")
     stale = stale_inputs(run)
     if stale:
         raise DatasheetError(f"{run} was run on other {', '.join(stale)} than the tree's")
