@@ -341,6 +341,14 @@ def study_table(source: Path, number: int,
                          f"{', '.join(columns)}")
 
 
+def study_title(source: Path) -> str:
+    """A study's title, its first line's heading."""
+    first = source.read_text().splitlines()[:1]
+    if not first or not first[0].startswith("# "):
+        raise DatasheetError(f"{source}: the first line is no '# ' title")
+    return f'"{first[0][2:].strip()}"'
+
+
 def study_runs(source: Path) -> dict[str, Run]:
     """The runs of a study's section 2, each with its commit and command."""
     header, rows = study_table(source, 2, ["run", "command"])
@@ -351,7 +359,7 @@ def study_runs(source: Path) -> dict[str, Run]:
         commit = re.search(r"commit ([0-9a-f]{7,40})", " ".join(row))
         if commit:
             command = row[header.index("command")]
-            out[row[0]] = Run(row[0], commit.group(1), command, str(source.relative_to(ROOT)))
+            out[row[0]] = Run(row[0], commit.group(1), command, study_title(source))
     return out
 
 
@@ -1016,7 +1024,7 @@ def corner_table(inputs: Inputs) -> Table:
 
 def run_table(runs: list[Run]) -> Table:
     return Table("12.1", "names every run that a figure or table of this datasheet comes from.",
-                 ["Run", "Commit", "Command", "Output"],
+                 ["Run", "Commit", "Command", "Output or document"],
                  [[run.name, run.commit, run.command, run.where] for run in runs])
 
 
@@ -1121,7 +1129,8 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
                  f"{ours('D')}."),
         "## 6. Mismatch",
         "",
-        "Run C1 of doc/studies/corners_mc.md drew mismatch samples at every corner. Table 6.1 "
+        f"Run C1 of the study {study_title(MC_STUDY)} drew mismatch samples at every corner. "
+        "Table 6.1 "
         "gives each sampled row's mean, σ and mean ± 3σ with the room to each limit, read "
         "from the study's section 6. Figures 6.1 to "
         f"6.{len(histograms)} are the study's histograms of run C1, with the limits in red.",
@@ -1166,7 +1175,8 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "and f0 from Table 3.2.",
         "",
         *render(tables["9.1"]),
-        "The 1 % peaks are read from section 6 of doc/studies/noise_thd.md, runs N1 and N2, "
+        f"The 1 % peaks are read from section 6 of the study {study_title(NOISE_STUDY)}, runs N1 "
+        "and N2, "
         "at the commit of section 12, and are not measured again here. "
         + moved + (f" The study gives no peak at {', '.join(lacking)}." if lacking else ""),
         "",
