@@ -302,7 +302,11 @@ follows.
      - One --out folder a call; CI writes the datasheet's signoff tables again from its own
        run and fails on a figure that differs.
      - make mc: tests/test_mc.py::test_a_corner_read_twice_fails and run C1, one folder a
-       bench and corner under build/mc. The datasheet's step in CI is Build step 7.
+       bench and corner under build/mc. The datasheet: .ci/run's stage datasheet (make
+       check-datasheet) after its own signoff run and make bias-gain;
+       tests/test_datasheet.py::test_a_copy_under_another_run_name_passes,
+       ::test_f0_moved_just_past_its_printed_digits_fails_both_ways and
+       ::test_a_table_missing_from_either_side_fails.
 
 3. Left to the designers
 ------------------------

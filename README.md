@@ -12,7 +12,8 @@ Python library of layout primitives it is built from.
     make test       # the project's own tests
 
 `make signoff` renders the schematics (taflay/netlist), draws the layouts with batch Magic
-(taflay/layout), renders the bench decks (benches/templates) and then runs
+(taflay/layout), renders the bench decks (benches/templates), writes the symbol and the
+LEF abstract into build/views and then runs
 `signoff run signoff/primitives.toml` and `signoff run signoff/biquad.toml`. The biquad's
 rows are judged on its extracted layout, and `make benches` extracts the drawn biquad with
 `signoff extract` first, so that the decks' operating-point start names only nets of that
@@ -56,8 +57,21 @@ copy does.
   corners leave out, judged a row and a crossing by taflay/crossings.py.
 - `make stat`, outside CI: 100 seeds at tt with the kit's process and mismatch sections drawn
   together, in taflay/stat.py's own decks, against the five corners' range.
+- `make symbol`, the biquad's xschem symbol, written from the .subckt line of
+  build/netlist/biquad.spice into build/views with its picture. signoff's rebuilt check
+  compares it with views/biquad.sym. Its tests netlist it with xschem in batch.
+- `make lef`, the biquad's LEF abstract, written by batch Magic from the built layout at the
+  GDS's size with each pin's class and use, and its picture. signoff's lef check judges the
+  committed views/biquad.lef, and its rebuilt check compares that copy with the one just
+  written, so a stale abstract fails.
+- `make datasheet`, outside CI: views/datasheet.md and its plots from build/signoff/biquad
+  and build/signoff/bias_gain (DATASHEET_RUN and DATASHEET_BIAS name other runs), the
+  studies' tables and its own sweeps at tt in build/datasheet. It refuses a tree whose design
+  sources differ from the commit, and a run whose netlists and decks differ from the tree's.
+  `make check-datasheet`, in CI, writes the tables of both runs again and fails on any
+  figure that differs from the committed datasheet.
 - The process kit ihp-sg13g2 under `$PDK_ROOT`; the Makefile exports `PDK=ihp-sg13g2`.
-- Magic 8.3, ngspice 45, KLayout, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
+- Magic 8.3, ngspice 45, KLayout, xschem, OpenVAF, Python 3.11 (`make venv` installs jinja2, numpy, scipy and
   pytest from requirements.txt into .venv, klayout for the checks on GDS and matplotlib for
   the studies' plots).
 
@@ -88,8 +102,11 @@ copy does.
 | taflay/checks/guard_rings.py | `make check-rings`: every npn13G2 and MIM of the biquad inside its tap rings |
 | taflay/checks/starts.py | `make check-starts`: no bench run's start names a node that its netlist lacks |
 | taflay/checks/noise_sum.py | `make check-noise`: the noise bench's sources by kind against the hand sum |
+| taflay/views/symbol.py, views/biquad.sym | `make symbol`: the biquad's xschem symbol from its .subckt line, with its picture views/biquad_symbol.png |
+| taflay/views/lef.py, views/biquad.lef | `make lef`: Magic's LEF abstract of the built biquad, read back and held to the .subckt line and the GDS, with its picture views/biquad_lef.png |
+| taflay/views/datasheet.py, views/datasheet.md | the datasheet from a named run of signoff run and make bias-gain, the studies' tables and its own sweeps at tt, and the check of its run tables |
 | doc/ | design_review.rst (every review case and its cover), studies/ (the OTA section, the VDTAs and their extraction, the biquad on its schematic, the biquad's layout, its five responses and bias gains, its noise and THD, its corners and mismatch together, and their scripts), ci-budget.md |
 
-CI runs `.ci/run`: `make test`, then `make signoff`, `make bias-gain`, `make check-starts`,
+CI runs `.ci/run`: `make test`, then `make signoff`, `make bias-gain`, `make check-datasheet`, `make check-starts`,
 `make check-noise`, `make klvs`, `make rules` and `make check-rings`, with each stage's time, the pending list
 and the verdict lines.
