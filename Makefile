@@ -33,8 +33,9 @@ top: venv
 	$(PY) -m taflay.layout.build biquad
 
 # The biquad's decks start from its extraction, the netlist that signoff runs them on; the
-# GDS is not rebuilt
-benches: venv
+# GDS is not rebuilt. Every ngspice run of biquad.toml loads the compiled model, so it comes
+# first.
+benches: venv model
 	signoff extract signoff/biquad.toml biquad --out build/extract --to build/extracted
 	$(PY) -m taflay.benches build/extracted/biquad.spice
 
@@ -140,7 +141,7 @@ test: venv
 # ------------------------------------------------------------------------------------------
 # Hand-over views
 # ------------------------------------------------------------------------------------------
-.PHONY: symbol lef datasheet check-datasheet
+.PHONY: symbol lef model datasheet check-datasheet
 
 # The xschem symbol and its picture, from the biquad's .subckt line
 symbol: netlists
@@ -152,6 +153,14 @@ symbol: netlists
 lef: layout
 	$(PY) -m taflay.views.lef write
 	$(PY) -m taflay.views.lef picture build/views/biquad.lef build/views/biquad_lef.png
+
+# The committed model, which make netlists writes again into build/models. A generic CPU
+# target lets the .osdi load on any x86-64 machine, not only on the one that built it.
+model: build/models/biquad.osdi
+
+build/models/biquad.osdi: models/biquad.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
 
 # views/datasheet.md and its plots from a named run of signoff run and of make bias-gain, the
 # studies' tables and the datasheet's own sweeps at tt in build/datasheet. The writer refuses

@@ -62,12 +62,13 @@ def run(folder: Path, deck: str) -> dict[str, float]:
     return figures(output(folder, deck))
 
 
-def command(module: str, folder: Path, header: Path, netlist: Path,
-            top: str = "biquad") -> subprocess.CompletedProcess:
-    """A command bench as signoff runs it: from the project's root, with its variables."""
+def command(module: str, folder: Path, header: Path, netlist: Path, top: str = "biquad",
+            args: tuple[str, ...] = ()) -> subprocess.CompletedProcess:
+    """A command bench as signoff runs it: from the project's root, with its variables. args
+    follow the top."""
     env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header),
                SIGNOFF_DIR=str(folder / "run"), SIGNOFF_VDD="3.3", SIGNOFF_CORNER="tt",
                SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_SEED="")
     env.pop("SPICE_USERINIT_DIR", None)
-    return subprocess.run([sys.executable, "-m", module, top], cwd=Path(__file__).parents[1],
-                          env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", module, top, *args],
+                          cwd=Path(__file__).parents[1], env=env, capture_output=True, text=True)

@@ -363,8 +363,8 @@ def values(output: str, devices: list[spice.Hbt]) -> dict[str, float]:
     return result
 
 
-def sweep(path: Path) -> dict[str, np.ndarray]:
-    """The frequency and each complex vector of a wrdata file."""
+def sweep(path: Path, vectors: tuple[str, ...] = VECTORS) -> dict[str, np.ndarray]:
+    """The frequency and each complex vector of a wrdata file, which must hold `vectors`."""
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError):
@@ -391,7 +391,7 @@ def sweep(path: Path) -> dict[str, np.ndarray]:
     result = {"frequency": data[:, 0]}
     for index, name in enumerate(names):
         result[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
-    missing = [name for name in VECTORS if name not in result]
+    missing = [name for name in vectors if name not in result]
     if missing:
         raise FitError(f"{path.name}: no vector {missing[0]}")
     return result

@@ -1,9 +1,10 @@
 # ==========================================================================================
 # taflay/netlist/render.py: the cells' schematics, from the templates and the sizing
 # ==========================================================================================
-"""Render the cells' schematics into build/netlist. A VDTA's or the biquad's file holds every
-subcircuit below it. R1 and R2 are written here without a template, and the layout's rppd
-primitive takes its schematic from here too."""
+"""Render the cells' schematics into build/netlist and the biquad's Verilog-A model into
+build/models. A VDTA's or the biquad's file holds every subcircuit below it. R1 and R2 are
+written here without a template, and the layout's rppd primitive takes its schematic from
+here too."""
 from __future__ import annotations
 
 import argparse
@@ -36,6 +37,9 @@ VDTAS = {"vdta1": ("gm1", "gm2"), "vdta2": ("gm3", "gm4")}
 TOP = "biquad"
 # R1 and R2 -> the rppd cell of the primitives' grid that the biquad places
 RESISTOR_CELLS = {"R1": "rppd_r1", "R2": "rppd_r2"}
+MODEL = ROOT / "build" / "models" / f"{TOP}.va"
+# ohm, the model's load on each bias input
+RBIAS = 100e3
 
 
 # ------------------------------------------------------------------------------------------
@@ -134,10 +138,8 @@ def resistor(name: str) -> str:
 
 
 # ------------------------------------------------------------------------------------------
-# The biquad and the files
+# The biquad
 # ------------------------------------------------------------------------------------------
-
-
 def render_biquad(size: sizing.Sizing | None = None) -> str:
     kids = [_section(sec, size) for sec in SECTIONS]
     kids += [render_vdta(v, size, children=False) for v in VDTAS]
@@ -147,6 +149,48 @@ def render_biquad(size: sizing.Sizing | None = None) -> str:
         r1=RESISTOR_CELLS["R1"], r2=RESISTOR_CELLS["R2"], c=sizing.CAPACITORS)
 
 
+# ------------------------------------------------------------------------------------------
+# The Verilog-A model
+# ------------------------------------------------------------------------------------------
+def conductance(name: str) -> float:
+    """G1 or G2 in S: R1's or R2's segments in series at tt."""
+    if name not in RESISTOR_CELLS:
+        raise ValueError(f"unknown resistor {name!r}; resistors are {', '.join(RESISTOR_CELLS)}")
+    drawn = sizing.SEGMENTED[name]
+    return 1 / (drawn.segments * sizing.rppd_ohms(drawn.w, drawn.l))
+
+
+def supply_current(temp_c: float = 27.0) -> float:
+    """The biquad's own draw from VDD at nominal bias, in A: each section's tails and its PMOS
+    reference of IB, and each VDTA's replica of 1.5 IB of its first section. The bias inputs
+    are the bias source's."""
+    total = 0.0
+    for section, cell in SECTIONS.items():
+        ib = design.bias(section, temp_c)
+        total += len(CELLS[cell][2]) * design.ratio(section) * ib + ib
+    for first, _ in VDTAS.values():
+        total += 1.5 * design.bias(first, temp_c)
+    return total
+
+
+def render_model() -> str:
+    """The biquad's Verilog-A model with the design's gm law and the drawn R and C."""
+    c = sizing.CAPACITORS
+
+    def chain(name: str) -> str:
+        drawn = sizing.SEGMENTED[name]
+        return f"{drawn.segments} rppd segments of {drawn.w:g} x {drawn.l:g} um"
+
+    return _env().get_template(f"{TOP}.va.j2").render(
+        g1=conductance("R1"), g2=conductance("R2"), r1=chain("R1"), r2=chain("R2"),
+        c1=c.units1 * c.unit_ff * 1e-15, c2=c.units2 * c.unit_ff * 1e-15, c=c,
+        rbias=RBIAS, idd=supply_current(), k_over_q=design.K_OVER_Q,
+        ideality=design.IDEALITY, ratios={s: design.ratio(s) for s in SECTIONS})
+
+
+# ------------------------------------------------------------------------------------------
+# The files
+# ------------------------------------------------------------------------------------------
 def schematics(size: sizing.Sizing | None = None) -> dict[str, str]:
     """cell -> its schematic file's text, for every cell that the build draws."""
     out = {base: render(base, size=size) for base in CELLS}
@@ -174,6 +218,9 @@ def main(argv: list[str]) -> int:
     args = ap.parse_args(argv)
     for p in write_all(ROOT / "build" / "netlist", sizing.CANDIDATES[args.sizing]):
         print(f"wrote {p.relative_to(ROOT)} ({args.sizing})")
+    MODEL.parent.mkdir(parents=True, exist_ok=True)
+    MODEL.write_text(render_model())
+    print(f"wrote {MODEL.relative_to(ROOT)}")
     return 0
 
 
