@@ -31,6 +31,11 @@ SECTION_GM = {"gm1": GM1, "gm2": GM2, "gm3": GM3, "gm4": GM4}
 # the OTA section study (section 4). bias() raises every tail by 1/IDEALITY.
 IDEALITY = 0.97792
 
+# Excess delay of a section's output current: its phase lag at 4 MHz over 2 pi f. Simulated,
+# not hand: row ota_delay at tt on the extracted ota, 0.59817 ns, in the signoff run of
+# commit d7689a7. The Verilog-A model lags each section's input by it.
+EXCESS_DELAY = 0.598e-9   # s
+
 
 class DesignError(ValueError):
     """A design quantity that has no physical meaning (zero or negative gm, C or ratio)."""

@@ -25,9 +25,9 @@ LINE   = re.compile(r"^va: (\w+) (\w+): passband (\S+) dB, real part (\S+), f0 (
                     r"Q (\S+)$", re.MULTILINE)
 
 # The design's values on the model, in place of the drawn G and C
-DESIGN = {"g1": design.G1, "g2": design.G2, "c1": design.C1, "c2": design.C2}
+DESIGN = {"g1": design.G1, "g2": design.G2, "c1": design.C1, "c2": design.C2, "tau": 0.0}
 
-# Eq. (8) by hand on the model's defaults: gm1 = gm2 = 62.1 uS and gm4 = 73.2 uS from the
+# Eq. (8) by hand on the model's defaults with no lag: gm1 = gm2 = 62.1 uS and gm4 = 73.2 uS from the
 # bias source, C1 = 86 x 100 fF, C2 = 45 x 100 fF, G2 = 1 / (9 x 2911.50 ohm) = 38.163 uS.
 # f0 = 62.1 uS / (2 pi sqrt(8.6 pF x 4.5 pF)) = 1.5888 MHz and
 # Q = (38.163 / 73.2) sqrt(8.6 / 4.5) = 0.52135 x 1.38243 = 0.72073.
@@ -65,8 +65,8 @@ def inverted(text: str) -> str:
     filter node that IN1 was."""
     # OpenVAF collapses a branch of V <+ 0, so a 0 V sense would leave IN1 open.
     head, body = text.split("analog begin", 1)
-    assert "electrical N1;" in head and "    end\nendmodule" in body, "biquad.va changed shape"
-    head = head.replace("electrical N1;", "electrical N1, N3;")
+    assert "electrical N1," in head and "    end\nendmodule" in body, "biquad.va changed shape"
+    head = head.replace("electrical N1,", "electrical N1, N3,")
     body = body.replace("IN1", "N3").replace(
         "    end\nendmodule",
         "        I(IN1, VCM) <+ V(IN1, VCM);\n        I(VCM, N3)  <+ -V(IN1, VCM);\n"
@@ -77,6 +77,17 @@ def inverted(text: str) -> str:
 @pytest.fixture(scope="session")
 def osdi(tmp_path_factory) -> Path:
     return compile_model(MODEL.read_text(), tmp_path_factory.mktemp("model"))
+
+
+@pytest.fixture(scope="session")
+def osdi_plain(tmp_path_factory) -> Path:
+    """The model with no lag by default, eqs. (2) to (7) alone."""
+    text = MODEL.read_text()
+    line = re.search(r"parameter real tau\s*= (\S+)", text)
+    assert line, "biquad.va changed shape"
+    return compile_model(text.replace(line.group(0), line.group(0).replace(line.group(1),
+                                                                           "0.0")),
+                         tmp_path_factory.mktemp("plain"))
 
 
 @pytest.fixture(scope="session")
@@ -128,9 +139,17 @@ def test_bp_on_the_defaults_reads_the_hand_values(tmp_path, osdi):
     q = g2 / design.GM4 * math.sqrt(c1 / c2)
     assert (f0, q) == (pytest.approx(HAND_F0_MHZ, abs=1e-4), pytest.approx(HAND_Q, abs=1e-5))
 
-    f = bench(tmp_path, "bp", osdi)
+    f = bench(tmp_path, "bp", osdi, {"tau": 0.0})
     assert f["f0_mhz"] == pytest.approx(HAND_F0_MHZ, rel=0.01)
     assert f["q"] == pytest.approx(HAND_Q, rel=0.01)
+
+
+def test_the_lag_raises_the_hp_passband(tmp_path, osdi):
+    # eqs. (2) to (7) give 1 at 20 MHz; the sections' lag lifts it as the extracted biquad's
+    plain = bench(tmp_path / "plain", "hp", osdi, {"tau": 0.0})
+    lagged = bench(tmp_path / "lagged", "hp", osdi)
+    assert plain["gain_db"] == pytest.approx(0.0, abs=0.02)
+    assert 0.1 < lagged["gain_db"] < 0.5
 
 
 def test_supply_is_the_schematic_budget_less_the_bias(tmp_path, osdi):
@@ -166,8 +185,8 @@ def va(tmp_path, header, osdi, netlist=CASE):
     return run, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
 
 
-def test_va_on_the_case(tmp_path, header, osdi):
-    run, f = va(tmp_path, header, osdi)
+def test_va_on_the_case(tmp_path, header, osdi_plain):
+    run, f = va(tmp_path, header, osdi_plain)
     assert run.returncode == 0, run.stderr
     lines = {(kind, name): [float(v) for v in rest] for kind, name, *rest in
              LINE.findall(run.stdout)}
@@ -347,6 +366,7 @@ def test_the_model_holds_the_drawn_values():
              "idd": (hand_supply() - bias_sum()) * 1e-6}
     for name, value in drawn.items():
         assert parameter(text, name) == pytest.approx(value, rel=1e-6, abs=0), name
+    assert parameter(text, "tau") == design.EXCESS_DELAY
     assert parameter(text, "ideality") == design.IDEALITY
     assert parameter(text, "k_over_q") == design.K_OVER_Q
     assert [parameter(text, f"ratio{n}") for n in range(1, 5)] == [4, 4, 4, 4]

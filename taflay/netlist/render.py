@@ -184,7 +184,7 @@ def render_model() -> str:
     return _env().get_template(f"{TOP}.va.j2").render(
         g1=conductance("R1"), g2=conductance("R2"), r1=chain("R1"), r2=chain("R2"),
         c1=c.units1 * c.unit_ff * 1e-15, c2=c.units2 * c.unit_ff * 1e-15, c=c,
-        rbias=RBIAS, idd=supply_current(), k_over_q=design.K_OVER_Q,
+        rbias=RBIAS, idd=supply_current(), tau=design.EXCESS_DELAY, k_over_q=design.K_OVER_Q,
         ideality=design.IDEALITY, ratios={s: design.ratio(s) for s in SECTIONS})
 
 
