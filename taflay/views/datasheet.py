@@ -1233,7 +1233,7 @@ def write(out: Path, run: Path, bias: Path, jobs: int) -> list[Path]:
     stale = stale_inputs(run)
     if stale:
         raise DatasheetError(f"{run} was run on other {', '.join(stale)} than the tree's")
-    inputs = load(run, bias)
+    inputs = load(run, bias, CONFIG)
     found = views(out)
     head = commit()
     runs = {
@@ -1266,7 +1266,7 @@ def write(out: Path, run: Path, bias: Path, jobs: int) -> list[Path]:
 
     # the text, held to the runs as CI holds it
     out.write_text(document(inputs, runs, out, found, pictures))
-    problems, _ = check(out, run, bias)
+    problems, _ = check(out, run, bias, CONFIG)
     if problems:
         raise DatasheetError(f"the written tables differ from the runs: {problems[0]}")
     return [out] + [out.parent / name for name in pictures.values()]
@@ -1299,7 +1299,7 @@ def main(argv: list[str]) -> int:
         return 0
 
     try:
-        problems, figures = check(args.datasheet, args.run, args.bias)
+        problems, figures = check(args.datasheet, args.run, args.bias, CONFIG)
     except (DatasheetError, margins.MarginError, OSError) as error:
         print(f"  {error}")
         print("datasheet: FAIL, no verdict")
