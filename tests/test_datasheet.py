@@ -379,3 +379,14 @@ def test_the_sweeps_are_held_to_the_runs_at_tt(tmp_path, psrr_na, agrees):
     else:
         with pytest.raises(datasheet.DatasheetError, match="PSRR peak"):
             datasheet.agreement(inputs, folder)
+
+
+def test_the_va_times_are_read_and_a_missing_one_fails(tmp_path):
+    log = tmp_path / "spec" / "va" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("passband_db = 0.3615\nmodel_s = 0.171\nextracted_s = 4.523\n")
+    assert datasheet.va_times(tmp_path) == (0.171, 4.523)
+
+    log.write_text("passband_db = 0.3615\nmodel_s = 0.171\n")
+    with pytest.raises(datasheet.DatasheetError, match="extracted_s"):
+        datasheet.va_times(tmp_path)

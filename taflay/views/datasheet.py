@@ -248,6 +248,12 @@ def log_figure(log: Path, name: str) -> float:
     return value
 
 
+def va_times(run: Path) -> tuple[float, float]:
+    """The CPU seconds of the va bench's model run and extracted run at tt."""
+    log = run / "spec" / "va" / "tt" / "command.log"
+    return log_figure(log, "model_s"), log_figure(log, "extracted_s")
+
+
 def tune_lines(log: Path) -> list[tuple[float, float, float]]:
     """k, f0 in MHz and Q of each `tune:` line, in the tuning list's order."""
     try:
@@ -1185,8 +1191,12 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "",
     ]
     if va:
+        model_s, extracted_s = va_times(inputs.run)
         text += ["The va bench runs the LP, BP and HP sweeps on the Verilog-A model "
-                 "models/biquad.va and on the extracted biquad.", "", *render(va)]
+                 "models/biquad.va and on the extracted biquad.", "", *render(va),
+                 f"In run S the model's three sweeps took {model_s:.3g} s of CPU time and the "
+                 f"extracted biquad's {extracted_s:.3g} s, {extracted_s / model_s:.0f} times "
+                 "as long. The times vary from run to run and are not compared in CI.", ""]
     else:
         text += ["signoff/biquad.toml holds no row of the va bench, so run S gives no "
                  "agreement of the Verilog-A model.", ""]
