@@ -29,8 +29,8 @@ concerns a later release.
 Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B14 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
 vdta2", L1 to L7 by "The biquad's layout", R1 by "The biquad's five responses and its
-bias gains" and N1 and N2 by "The biquad's noise, distortion and input range". The table
-follows.
+bias gains", N1 and N2 by "The biquad's noise, distortion and input range" and A0 and A1
+by "The Verilog-A model and its agreement". The table follows.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,10 @@ follows.
      - I(IOUT) is counted positive into the pin in every bench and model.
      - tests/test_topology.py::test_table_passes, ::test_sense_out_of_pin_fails,
        ::test_single_flip_fails and ::test_magnitude_check_misses_flip;
-       tests/test_biquad_wiring.py::test_schematic_table_is_the_proven_table.
+       tests/test_biquad_wiring.py::test_schematic_table_is_the_proven_table. The Verilog-A
+       model counts I(IOUT) into the pin too: tests/test_va.py::test_inverted_in1_fails_the_hp_ratio
+       and ::test_va_with_in1_inverted_loses_the_hp_sense; the va bench's sense row, 3 of 3
+       at tt in run A1 of "The Verilog-A model and its agreement".
    * - DR-4. One schematic device a side against two drawn gives an LVS size error, and two
        a side make a fit read half the section gm.
      - high
