@@ -6,11 +6,11 @@ The biquad is a current-mode filter of two VDTAs on SG13G2 with three inputs and
 
 ## 1. Function and pins
 
-Signal currents enter IN1 to IN3 at VCM and their filtered sum leaves through IOUT. IN2 alone gives the low-pass, IN3 alone the inverted band-pass and IN1 alone the high-pass. IN1 and IN2 driven together give the band-stop, all three the all-pass. Figure 1.1 shows the xschem symbol biquad.sym, not committed.
+Signal currents enter IN1 to IN3 at VCM and their filtered sum leaves through IOUT. IN2 alone gives the low-pass, IN3 alone the inverted band-pass and IN1 alone the high-pass. IN1 and IN2 driven together give the band-stop, all three the all-pass. Figure 1.1 shows the xschem symbol biquad.sym, commit 39ace71.
 
 ![Figure 1.1](biquad_symbol.png)
 
-Figure 1.1. The symbol, drawn from biquad.sym by taflay/views/symbol.py, not committed.
+Figure 1.1. The symbol, drawn from biquad.sym by taflay/views/symbol.py, commit 39ace71.
 
 Table 1.1 gives the pins in the order of the biquad's .subckt line.
 
@@ -109,7 +109,7 @@ The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit f0c845e.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 8f82fc8.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
@@ -129,11 +129,11 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit f0c845e.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 8f82fc8.
 
 ## 6. Mismatch
 
-Run C1 of doc/studies/corners_mc.md drew mismatch samples at every corner. Table 6.1 gives each sampled row's mean, σ and mean ± 3σ with the room to each limit, read from the study's section 6. Figures 6.1 to 6.6 are the study's histograms of run C1, with the limits in red.
+Run C1 of the study "Corners and mismatch together" drew mismatch samples at every corner. Table 6.1 gives each sampled row's mean, σ and mean ± 3σ with the room to each limit, read from the study's section 6. Figures 6.1 to 6.6 are the study's histograms of run C1, with the limits in red.
 
 Table 6.1 gives the sampled rows of run C1.
 
@@ -200,7 +200,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit f0c845e.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 8f82fc8.
 
 ## 8. Bias inputs
 
@@ -218,7 +218,7 @@ Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit f0c845e.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 8f82fc8.
 
 A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest of Table 3.2 the output stays under the limit.
 
@@ -245,7 +245,7 @@ Table 9.1 gives the power, the input-referred noise of run S, the 1 % THD input 
 | fast_cold | 183.9  | 7.079      | 1.319             | 42.4    | 396                |
 | fast_hot  | 238.9  | 8.067      | 1.741             | 43.7    | 456                |
 
-The 1 % peaks are read from section 6 of doc/studies/noise_thd.md, runs N1 and N2, at the commit of section 12, and are not measured again here. At the thd bench's input, the THD of run S lies +0.9 % to +16.3 % from run N1's at the same corners.
+The 1 % peaks are read from section 6 of the study "The biquad's noise, distortion and input range", runs N1 and N2, at the commit of section 12, and are not measured again here. At the thd bench's input, the THD of run S lies +0.9 % to +16.3 % from run N1's at the same corners.
 
 Table 9.2 gives the layout's stretch rows from run S.
 
@@ -255,9 +255,20 @@ Table 9.2 gives the layout's stretch rows from run S.
 
 ## 10. Model and abstract
 
-signoff/biquad.toml holds no row of the va bench, so run S gives no agreement of the Verilog-A model.
+The va bench runs the LP, BP and HP sweeps on the Verilog-A model models/biquad.va and on the extracted biquad.
 
-The LEF abstract biquad.lef, not committed, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
+Table 10.1 gives the va bench's rows from run S, the model against the extracted biquad.
+
+| Row         | Unit | Limits      | Corners | Value  | Room    |
+|-------------|------|-------------|---------|--------|---------|
+| va_passband | dB   | at most 0.5 | tt      | 0.3615 | +27.7 % |
+| va_f0_err   | %    | at most 5   | tt      | 2.282  | +54.4 % |
+| va_q_err    | %    | at most 10  | tt      | 2.7654 | +72.3 % |
+| va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
+
+In run S the model's three sweeps took 0.157 s of CPU time and the extracted biquad's 4.52 s, 29 times as long. The times vary from run to run and are not compared in CI.
+
+The LEF abstract biquad.lef, commit ad06b52, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
 Table 10.2 gives the abstract's MACRO biquad.
 
@@ -267,11 +278,11 @@ Table 10.2 gives the abstract's MACRO biquad.
 
 ![Figure 10.1](biquad_lef.png)
 
-Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, not committed.
+Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit ad06b52.
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit f0c845e.
+Table 11.1 lists the items of signoff/pending at commit 8f82fc8.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -280,12 +291,7 @@ Table 11.1 lists the items of signoff/pending at commit f0c845e.
 | taflay:stretch:ap_flatness     | 1.017 dB at best (slow_hot) against at most 1.0, worst 1.188 dB at fast_cold, missed at all five corners (run C2 of the study of corners and mismatch together, section 11). Run R1 of the study of the biquad's responses (section 5) found the poles 4.6 to 6.4 % above the notch, and an ideal all-pass so made reaches 1.0 dB at 4.9 %                                                                                                                                                                                                                                                        |
 | taflay:stretch:noise           | 6.507 nA at best (slow_cold) against at most 5.0, worst 8.051 nA at fast_hot, missed at all five corners (run C2 of the study of corners and mismatch together, section 11). Run N1 of the study of the biquad's noise, distortion and input range (section 4) found 5.59 nA from the HBTs with R1 and R2 alone at tt, and 51 % of the power from the MOS devices                                                                                                                                                                                                                                 |
 | taflay:stretch:thd             | 1.469 % at best (slow_hot) against at most 1.0, worst 7.627 % at fast_cold, missed at all five corners (run C2 of the study of corners and mismatch together, section 11). Run N1 of the study of the biquad's noise, distortion and input range (section 6) found the gm1 and gm4 sections carrying 1.87 times the input, against plain pairs' range of half their tail                                                                                                                                                                                                                          |
-| taflay:proof:va_agreement      | no Verilog-A model to compare with the transistor filter yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 | taflay:tool:kit_lvs            | tool: signoff's LVS is Magic's extraction with netgen, not the kit's KLayout LVS deck. Run as given on ota, the deck kept an empty schematic (it reads devices from M, Q, R and C lines only, and purges the X lines' empty subcircuits), named each net after every label below the top (D\|G\|S\|VSS), so OP and ON paired at random and its port check failed, and purged shorted dummies on the layout side only. make klvs gives it a CDL copy of each schematic without shorted dummies and a GDS copy with labels in the top cell only. Cells that mismatch through the deck's fault: none |
-| taflay:view:symbol             | no xschem symbol of the biquad yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
-| taflay:view:lef                | no LEF abstract of the biquad yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                 |
-| taflay:view:verilog_a          | no Verilog-A model of eqs. (2) to (7) yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                         |
-| taflay:view:datasheet          | no datasheet yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                  |
 | taflay:cell:ptat_reference     | the PTAT current reference is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                       |
 | taflay:cell:bias_dac           | the four binary-weighted sg13_hv mirror DACs are not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
 | taflay:cell:tile               | the biquad with its bias neighbour is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
@@ -302,11 +308,11 @@ Runs S, B and D are of the commit named. `make datasheet` refuses a tree whose d
 
 Table 12.1 names every run that a figure or table of this datasheet comes from.
 
-| Run | Commit  | Command                                                                                                     | Output                    |
-|-----|---------|-------------------------------------------------------------------------------------------------------------|---------------------------|
-| S   | f0c845e | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad      |
-| B   | f0c845e | `make bias-gain`                                                                                            | build/signoff/bias_gain   |
-| D   | f0c845e | `make datasheet`                                                                                            | build/datasheet/sim       |
-| C1  | dcc9891 | `make mc`                                                                                                   | doc/studies/corners_mc.md |
-| N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | doc/studies/noise_thd.md  |
-| N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | doc/studies/noise_thd.md  |
+| Run | Commit  | Command                                                                                                     | Output or document                               |
+|-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
+| S   | 8f82fc8 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | 8f82fc8 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | 8f82fc8 | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
+| N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
+| N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
