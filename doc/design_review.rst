@@ -26,7 +26,7 @@ concerns a later release.
 2. Cases
 --------
 
-Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B14 by "CI
+Runs are named by their document: S1 to S6 by "The OTA section study", B1 to B16 by "CI
 budget", Q0 to Q4 by "The biquad on its schematic", V1 to V4 by "The VDTAs vdta1 and
 vdta2", L1 to L7 by "The biquad's layout", R1 by "The biquad's five responses and its
 bias gains", N1 and N2 by "The biquad's noise, distortion and input range" and A0 and A1

@@ -252,6 +252,35 @@ The spec stage took 331 s against B14's 644 s, although it runs 35 more decks. E
 27 C and over still steps gmin. The reason for the difference was not traced, and B14 and
 B15 were not run back to back on the same load.
 
+Run B16 is the whole of `.ci/run` on a clean clone of commit 42c7644 under `taskset -c 0,1`,
+set up as B13: exit 0 in 585 s. That commit adds the hand-over views: the symbol and the LEF
+written before the runs, the lef and rebuilt checks, the model compiled by OpenVAF, the va
+bench at tt and the datasheet's check. Its stage times, and the checks of the biquad's
+sign-off run, follow.
+
+| stage of .ci/run | B16, 2 cores |
+|---|---|
+| venv | 16 s |
+| test (1,198 tests and 2 listed misses, one process) | 92 s |
+| signoff (the views, the model and both runs) | 393 s |
+| bias_gain (`signoff sim`, five corners) | 15 s |
+| datasheet (371 figures) | under 1 s |
+| starts | under 1 s |
+| noise_sum (the noise run at tt) | 1 s |
+| klvs (25 cells) | 41 s |
+| rules (25 cells) | 27 s |
+| rings (the biquad) | under 1 s |
+
+| check in signoff/biquad.toml | B16, 2 cores |
+|---|---|
+| rebuilt (symbol, LEF, model) | under 1 s |
+| lef | under 1 s |
+| drc (ota, ota2, biquad) | 12 s |
+| lvs | 2 s |
+| pex | 2 s |
+| spec (B15's benches with va at tt) | 319 s |
+| faults (the six) | 42 s |
+
 ## 4. Projection against the drawn biquad
 
 The projection that this note made before the biquad was drawn follows, with run B11 beside
@@ -274,7 +303,7 @@ s. In run B13 hp, bs and ap took 92 s of spec time on two cores against the proj
 60 core-s for their 15 runs, and the whole run 771 s. In run B14 noise and thd took 255 s
 against the projection's 420 core-s for their 10 runs, and the whole run 1,096 s. In run B15,
 with the fit bench and op's 30 samples added, the whole run took 589 s, within the 50-minute
-budget.
+budget. In run B16, with the views and the va bench added, it took 585 s.
 
 ## 5. Open
 
