@@ -187,6 +187,24 @@ def write_all(out: Path, nodeset: str) -> list[Path]:
     return written
 
 
+# ------------------------------------------------------------------------------------------
+# The five responses and four bias gains as tables, for the studies and the datasheet
+# ------------------------------------------------------------------------------------------
+# sweep -> the sources driven with 1 A
+BODE_RESPONSES = {"lp": ("iin2",), "bp": ("iin3",), "hp": ("iin1",), "bs": ("iin1", "iin2"),
+                  "ap": ("iin1", "iin2", "iin3")}
+BODE_BIAS      = {f"ib{n}": (f"iacb{n}",) for n in range(1, 5)}
+
+
+def bode(nodeset: str, points: int, generator: str) -> str:
+    """The deck bode.sp.j2: each sweep of BODE_RESPONSES and BODE_BIAS into its own table."""
+    sweeps = list(BODE_RESPONSES.items()) + list(BODE_BIAS.items())
+    sources = list(dict.fromkeys(source for _, names in sweeps for source in names))
+    values = decks(nodeset)["bp"] | dict(sweeps=sweeps, bode_points=points,
+                                         all_sources=sources, generator=generator)
+    return render("bode", values)
+
+
 def study_config(name: str, decks: Mapping[str, Path], generator: str) -> str:
     """A signoff configuration that runs a study's decks on the biquad of
     signoff/biquad.toml, a bench each by name."""

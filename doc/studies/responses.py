@@ -8,7 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
 import matplotlib
 import numpy as np
 
@@ -23,15 +22,6 @@ EXTRACTED = ROOT / "build" / "extracted" / "biquad.spice"
 POINTS    = 50
 DPI       = 100
 
-# sweep -> the sources driven with 1 A
-RESPONSES = {
-    "lp": ("iin2",),
-    "bp": ("iin3",),
-    "hp": ("iin1",),
-    "bs": ("iin1", "iin2"),
-    "ap": ("iin1", "iin2", "iin3"),
-}
-BIAS = {f"ib{n}": (f"iacb{n}",) for n in range(1, 5)}
 LABELS = {"lp": "LP (IN2)", "bp": "iBP (IN3)", "hp": "HP (IN1)", "bs": "BS (IN1 + IN2)",
           "ap": "AP (IN1 + IN2 + IN3)"}
 
@@ -40,14 +30,7 @@ LABELS = {"lp": "LP (IN2)", "bp": "iBP (IN3)", "hp": "HP (IN1)", "bs": "BS (IN1 
 # Deck and configuration
 # ------------------------------------------------------------------------------------------
 def deck(nodeset: str) -> str:
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader([benches.TEMPLATES,
-                                                             Path(__file__).parent]),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    sweeps = list(RESPONSES.items()) + list(BIAS.items())
-    sources = [s for _, names in sweeps for s in names]
-    values = benches.decks(nodeset)["bp"] | dict(sweeps=sweeps, bode_points=POINTS,
-                                                  all_sources=list(dict.fromkeys(sources)))
-    return env.get_template("responses_bode.sp.j2").render(**values)
+    return benches.bode(nodeset, POINTS, "doc/studies/responses.py")
 
 
 def config(path: Path) -> str:
@@ -84,7 +67,7 @@ def table(folder: Path, name: str) -> tuple[np.ndarray, np.ndarray]:
 # ------------------------------------------------------------------------------------------
 def plot_responses(folder: Path) -> None:
     fig, (mag, phase) = plt.subplots(2, 1, figsize=(7, 6.4), sharex=True)
-    for name in RESPONSES:
+    for name in benches.BODE_RESPONSES:
         f, h = table(folder, name)
         mag.semilogx(f, 20 * np.log10(np.abs(h)), label=LABELS[name])
         phase.semilogx(f, np.degrees(np.unwrap(np.angle(h))), label=LABELS[name])
@@ -102,7 +85,7 @@ def plot_responses(folder: Path) -> None:
 
 def plot_bias(folder: Path) -> None:
     fig, axis = plt.subplots(figsize=(7, 3.6))
-    for name in BIAS:
+    for name in benches.BODE_BIAS:
         f, h = table(folder, name)
         axis.loglog(f, np.abs(h), label=name.upper())
     axis.set_xlim(1e4, 1e7)
@@ -117,7 +100,7 @@ def plot_bias(folder: Path) -> None:
 
 def summary(folder: Path) -> None:
     """Each sweep's figures at the points the benches read."""
-    for name in list(RESPONSES) + list(BIAS):
+    for name in list(benches.BODE_RESPONSES) + list(benches.BODE_BIAS):
         f, h = table(folder, name)
         m = np.abs(h)
         top = int(np.argmax(m))

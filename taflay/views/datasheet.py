@@ -76,12 +76,8 @@ PIN_ROLES = {
     "vss":  ("inout", "ground"),
 }
 
-# sweep -> the sources driven with 1 A, as doc/studies/responses.py has them
-RESPONSES = {"lp": ("iin2",), "bp": ("iin3",), "hp": ("iin1",), "bs": ("iin1", "iin2"),
-             "ap": ("iin1", "iin2", "iin3")}
-BIAS      = {f"ib{n}": (f"iacb{n}",) for n in range(1, 5)}
-LABELS    = {"lp": "LP (IN2)", "bp": "inverted BP (IN3)", "hp": "HP (IN1)",
-             "bs": "BS (IN1 + IN2)", "ap": "AP (IN1 + IN2 + IN3)"}
+LABELS = {"lp": "LP (IN2)", "bp": "inverted BP (IN3)", "hp": "HP (IN1)",
+          "bs": "BS (IN1 + IN2)", "ap": "AP (IN1 + IN2 + IN3)"}
 
 # 10 mV on VDD with the psrr bench's set-ups, each as a table of I(IOUT)
 SUPPLY_DECK = """{%- import "filter.sp.j2" as f with context -%}
@@ -825,14 +821,11 @@ def bias_laws() -> dict[str, float]:
 # ------------------------------------------------------------------------------------------
 
 def decks(nodeset: str) -> dict[str, str]:
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader([benches.TEMPLATES, STUDIES]),
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(benches.TEMPLATES),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    sweeps = list(RESPONSES.items()) + list(BIAS.items())
-    sources = list(dict.fromkeys(source for _, names in sweeps for source in names))
-    base = benches.decks(nodeset)
-    bode = env.get_template("responses_bode.sp.j2").render(
-        **base["bp"], sweeps=sweeps, bode_points=POINTS, all_sources=sources)
-    supply = env.from_string(SUPPLY_DECK).render(**base["psrr"] | {"points": POINTS})
+    bode = benches.bode(nodeset, POINTS, "taflay/views/datasheet.py")
+    supply = env.from_string(SUPPLY_DECK).render(**benches.decks(nodeset)["psrr"]
+                                                 | {"points": POINTS})
     return {"bode": bode, "supply": supply}
 
 
@@ -951,7 +944,7 @@ def draw_tuning(tune: dict[str, list[tuple[float, float, float]]], title: str,
 def draw_responses(folder: Path, title: str, path: Path) -> None:
     plt = pyplot()
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
-    for name in RESPONSES:
+    for name in benches.BODE_RESPONSES:
         frequency, values = response(folder, name)
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(values)), label=LABELS[name])
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(values))), label=LABELS[name])
@@ -986,7 +979,7 @@ def draw_supply(folder: Path, limit: float, title: str, path: Path) -> None:
 def draw_bias(folder: Path, title: str, path: Path) -> None:
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(7, 3.8))
-    for name in BIAS:
+    for name in benches.BODE_BIAS:
         frequency, values = response(folder, name)
         axis.loglog(frequency, np.abs(values), label=name.upper())
     axis.axvspan(10e6, 100e6, color="grey", alpha=0.15, linewidth=0)
