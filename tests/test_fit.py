@@ -42,14 +42,6 @@ def rows() -> dict[str, dict]:
 LIMITS = {name: rows()[name]["max"] for name in ("fit_f0_err", "fit_q_err")}
 
 
-@pytest.fixture
-def header(tmp_path):
-    """The typical corner's models, as signoff's header gives them."""
-    path = tmp_path / "header.spice"
-    path.write_text(ngspice.header() + "\n")
-    return path
-
-
 def run_check(tmp_path, header, netlist, top="biquad"):
     run = ngspice.command("taflay.checks.fit", tmp_path, header, netlist, top)
     return run, {name: float(value) for name, value in FIGURE.findall(run.stdout)}

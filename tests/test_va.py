@@ -27,8 +27,9 @@ LINE   = re.compile(r"^va: (\w+) (\w+): passband (\S+) dB, real part (\S+), f0 (
 # The design's values on the model, in place of the drawn G and C
 DESIGN = {"g1": design.G1, "g2": design.G2, "c1": design.C1, "c2": design.C2, "tau": 0.0}
 
-# Eq. (8) by hand on the model's defaults with no lag: gm1 = gm2 = 62.1 uS and gm4 = 73.2 uS from the
-# bias source, C1 = 86 x 100 fF, C2 = 45 x 100 fF, G2 = 1 / (9 x 2911.50 ohm) = 38.163 uS.
+# Eq. (8) written out on the model's defaults with no lag: gm1 = gm2 = 62.1 uS and
+# gm4 = 73.2 uS from the bias source, C1 = 86 x 100 fF, C2 = 45 x 100 fF,
+# G2 = 1 / (9 x 2911.50 ohm) = 38.163 uS.
 # f0 = 62.1 uS / (2 pi sqrt(8.6 pF x 4.5 pF)) = 1.5888 MHz and
 # Q = (38.163 / 73.2) sqrt(8.6 / 4.5) = 0.52135 x 1.38243 = 0.72073.
 HAND_F0_MHZ = 1.5888
@@ -172,13 +173,6 @@ def test_inverted_in1_fails_the_hp_ratio(tmp_path, osdi_inverted):
 # The va bench on a stand-in for the extracted biquad
 # ------------------------------------------------------------------------------------------
 # tests/cases/fit/biquad.spice: kit pairs on ideal tails, the drawn R chains and C units
-@pytest.fixture
-def header(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text(ngspice.header() + "\n")
-    return path
-
-
 def va(tmp_path, header, osdi, netlist=CASE):
     run = ngspice.command("taflay.checks.va_compare", tmp_path, header, netlist,
                           args=("--osdi", str(osdi)))

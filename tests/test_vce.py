@@ -22,14 +22,6 @@ COUNT     = re.compile(r"^vce: checked (\d+) npn13G2, skipped (\d+) dummies$", r
 TOLERANCE = 1e-3   # V
 
 
-@pytest.fixture
-def header(tmp_path):
-    """The typical corner's models, as signoff's header gives them."""
-    path = tmp_path / "header.spice"
-    path.write_text(ngspice.header() + "\n")
-    return path
-
-
 def run_check(tmp_path, header, netlist, top="biquad"):
     run = ngspice.command("taflay.checks.vce", tmp_path, header, netlist, top)
     return run, dict(FIGURE.findall(run.stdout))

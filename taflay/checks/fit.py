@@ -286,11 +286,9 @@ def probe(hbt: spice.Hbt) -> str:
     return f"@q.{spice.TOP}.{hbt.name}.qnpn13g2[gm]"
 
 
-def deck(top: str, nets: list[str], header: Path, netlist: Path, vdd: float, nodeset: str,
-         devices: list[spice.Hbt]) -> str:
-    """The op with each device's gm, then the LP, BP and HP sweeps, each input alone."""
-    lines = [
-        f"* fit: gm, G1, G2, a C unit and the three responses of {top}",
+def circuit(top: str, nets: list[str], header: Path, netlist: Path, vdd: float) -> list[str]:
+    """The deck lines of top on the benches' supplies, bias source, meter and idle inputs."""
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {BIAS_SOURCE}",
@@ -306,6 +304,28 @@ def deck(top: str, nets: list[str], header: Path, netlist: Path, vdd: float, nod
         "IIN2 VCM  IN2  dc 0 ac 0",
         "IIN3 VCM  IN3  dc 0 ac 0",
         "",
+    ]
+
+
+def sweep_lines(prefix: str, vectors: tuple[str, ...]) -> list[str]:
+    """The control lines of the LP, BP and HP sweeps, each input alone, into PREFIX_KIND.dat."""
+    lines = []
+    for kind, source in RESPONSES.items():
+        lines += [
+            f"alter {source} acmag=1",
+            f"ac dec {POINTS} {FROM:g} {TO:g}",
+            f"wrdata {prefix}_{kind}.dat {' '.join(vectors)}",
+            f"alter {source} acmag=0",
+        ]
+    return lines
+
+
+def deck(top: str, nets: list[str], header: Path, netlist: Path, vdd: float, nodeset: str,
+         devices: list[spice.Hbt]) -> str:
+    """The op with each device's gm, then the LP, BP and HP sweeps, each input alone."""
+    lines = [
+        f"* fit: gm, G1, G2, a C unit and the three responses of {top}",
+        *circuit(top, nets, header, netlist, vdd),
         "* one drawn C unit alone",
         "VCU  CU   0    dc 0 ac 1",
         f"XCU  CU   0    {CAPACITOR} w={UNIT:g}u l={UNIT:g}u",
@@ -323,13 +343,7 @@ def deck(top: str, nets: list[str], header: Path, netlist: Path, vdd: float, nod
     for index, hbt in enumerate(devices):
         lines.append(f"let gm{index} = {probe(hbt)}")
         lines.append(f"print gm{index}")
-    for kind, source in RESPONSES.items():
-        lines += [
-            f"alter {source} acmag=1",
-            f"ac dec {POINTS} {FROM:g} {TO:g}",
-            f"wrdata fit_{kind}.dat {' '.join(VECTORS)}",
-            f"alter {source} acmag=0",
-        ]
+    lines += sweep_lines("fit", VECTORS)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -64,21 +64,7 @@ def deck(run: str, top: str, nets: list[str], header: Path, netlist: Path, vdd: 
     ngspice loads that model before it reads the circuit."""
     lines = [
         f"* va: the LP, BP and HP sweeps of {top}, {run}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {fit.BIAS_SOURCE}",
-        "",
-        f"VDD  VDD  0    {vdd}",
-        "VSS  VSS  0    0",
-        f"VCM  VCM  0    {benches.VCM}",
-        "* I(IOUT) counted into the pin: i(vout) flows from VCM into IOUT",
-        "VOUT VCM  IOUT 0",
-        "XB   IB1 IB2 IB3 IB4 VDD VSS bias_source",
-        f"XDUT {' '.join(nets)} {top}",
-        "IIN1 VCM  IN1  dc 0 ac 0",
-        "IIN2 VCM  IN2  dc 0 ac 0",
-        "IIN3 VCM  IN3  dc 0 ac 0",
-        "",
+        *fit.circuit(top, nets, header, netlist, vdd),
         "* the benches' start",
         f".options rshunt={benches.RSHUNT}",
         f".nodeset {nodeset}",
@@ -88,13 +74,7 @@ def deck(run: str, top: str, nets: list[str], header: Path, netlist: Path, vdd: 
     if osdi is not None:
         lines.append(f"pre_osdi {osdi}")
     lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for kind, source in fit.RESPONSES.items():
-        lines += [
-            f"alter {source} acmag=1",
-            f"ac dec {fit.POINTS} {fit.FROM:g} {fit.TO:g}",
-            f"wrdata va_{run}_{kind}.dat {' '.join(VECTORS)}",
-            f"alter {source} acmag=0",
-        ]
+    lines += fit.sweep_lines(f"va_{run}", VECTORS)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
