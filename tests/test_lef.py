@@ -172,7 +172,7 @@ def test_the_gds_box_in_um(tmp_path):
 
 
 def test_a_missing_garbled_or_two_topped_gds_fails(tmp_path):
-    with pytest.raises(LefError, match="no GDS"):
+    with pytest.raises(LefError, match="no layout .*none.gds"):
         lef.gds_box(tmp_path / "none.gds")
     (tmp_path / "bad.gds").write_bytes(b"not a stream file")
     with pytest.raises(LefError, match="bad.gds"):
@@ -249,7 +249,7 @@ def test_write_without_a_build_fails(tmp_path):
 
 def test_magic_that_writes_nothing_fails(built, monkeypatch):
     root, *_ = built
-    monkeypatch.setattr(lef.subprocess, "run",
+    monkeypatch.setattr(lef.tcl.subprocess, "run",
                         lambda *args, **kwargs: type("Done", (), {"returncode": 0})())
     with pytest.raises(LefError, match="magic wrote no LEF for biquad"):
         lef.write(root)
@@ -259,9 +259,9 @@ def test_magic_past_its_time_fails(built, monkeypatch):
     root, *_ = built
 
     def slow(args, **kwargs):
-        raise lef.subprocess.TimeoutExpired(args, kwargs["timeout"])
+        raise lef.tcl.subprocess.TimeoutExpired(args, kwargs["timeout"])
 
-    monkeypatch.setattr(lef.subprocess, "run", slow)
+    monkeypatch.setattr(lef.tcl.subprocess, "run", slow)
     with pytest.raises(LefError, match="magic took over 300 s on the LEF of biquad"):
         lef.write(root)
 

@@ -165,6 +165,19 @@ def netlist(cell: Cell) -> str:
     return "".join(c.spice.rstrip() + "\n\n" for c in order)
 
 
+def magic(folder: Path, script_name: str, timeout: float) -> int:
+    """Batch Magic on a Tcl script in folder, with the kit's rc file and its log in
+    folder/magic.log; the exit code. A run past `timeout` seconds raises TimeoutExpired."""
+    rc = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic",
+                      "ihp-sg13g2.magicrc")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / "magic.log", "w") as log:
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script_name],
+                              cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env,
+                              stdin=subprocess.DEVNULL, timeout=timeout)
+    return proc.returncode
+
+
 def run(cell: Cell, root: Path) -> Path:
     """Build a cell with batch Magic in its own run folder; return the GDS path.
 
@@ -176,16 +189,10 @@ def run(cell: Cell, root: Path) -> Path:
         shutil.rmtree(rundir)  # load reads an old .mag: a rerun would double instances
     rundir.mkdir(parents=True)
     (rundir / "build.tcl").write_text(script(cell))
-    rc = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic",
-                      "ihp-sg13g2.magicrc")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(rundir / "magic.log", "w") as log:
-        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "build.tcl"],
-                              cwd=rundir, stdout=log, stderr=subprocess.STDOUT, env=env,
-                              stdin=subprocess.DEVNULL, timeout=600)
+    code = magic(rundir, "build.tcl", 600)
     written = rundir / f"{cell.name}.gds"
-    if proc.returncode != 0 or not written.exists():
-        raise LayoutError(f"magic failed for {cell.name} (exit {proc.returncode}); "
+    if code != 0 or not written.exists():
+        raise LayoutError(f"magic failed for {cell.name} (exit {code}); "
                           f"see {rundir / 'magic.log'}")
     try:
         gds.add_extblock(written)

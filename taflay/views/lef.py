@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -12,8 +11,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
 
+from taflay.layout import gds, tcl
 from taflay.netlist import render
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -57,13 +56,7 @@ def subckt_ports(text: str, cell: str = CELL) -> list[str]:
 
 def gds_box(path: Path) -> tuple[float, float, float, float]:
     """The bounding box in um of a GDS file's one top cell."""
-    if not path.is_file():
-        raise LefError(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: {error}") from None
+    layout = gds.read(path, LefError)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise LefError(f"{path} has {len(tops)} top cells, not one")
@@ -115,21 +108,14 @@ def write(root: Path = ROOT, cell: str = CELL,
     (folder / "lef.tcl").write_text(script(cell, box, pins))
 
     # batch Magic
-    magicrc = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic",
-                           "ihp-sg13g2.magicrc")
     log_path = folder / "magic.log"
     try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(
-                ["magic", "-dnull", "-noconsole", "-rcfile", magicrc, "lef.tcl"], cwd=folder,
-                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+        code = tcl.magic(folder, "lef.tcl", 300)
     except subprocess.TimeoutExpired:
         raise LefError(f"magic took over 300 s on the LEF of {cell}; see {log_path}") from None
     written = folder / f"{cell}.lef"
-    if result.returncode != 0 or not written.is_file():
-        raise LefError(f"magic wrote no LEF for {cell} (exit {result.returncode}); "
-                       f"see {log_path}")
+    if code != 0 or not written.is_file():
+        raise LefError(f"magic wrote no LEF for {cell} (exit {code}); see {log_path}")
 
     # generated note
     out = root / "build" / "views" / f"{cell}.lef"
