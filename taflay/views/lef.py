@@ -13,7 +13,7 @@ from pathlib import Path
 
 
 from taflay.layout import gds, tcl
-from taflay.netlist import render
+from taflay.netlist import render, spice
 
 ROOT   = Path(__file__).resolve().parents[2]
 CELL   = render.TOP
@@ -46,12 +46,15 @@ class LefError(ValueError):
 # ------------------------------------------------------------------------------------------
 
 def subckt_ports(text: str, cell: str = CELL) -> list[str]:
-    """The ports of a netlist's .subckt line for `cell`, in order."""
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise LefError(f"no .subckt line for {cell}")
+    """The ports of a netlist's .subckt line for `cell`, in order, spelled as in PINS."""
+    try:
+        cells = spice.parse(text)
+    except spice.NetlistError as error:
+        raise LefError(f"the netlist: {error}") from None
+    if cell.lower() not in cells:
+        raise LefError(f"no .subckt line for {cell}")
+    spelled = {name.lower(): name for name in PINS}
+    return [spelled.get(port, port.upper()) for port in cells[cell.lower()].ports]
 
 
 def gds_box(path: Path) -> tuple[float, float, float, float]:
