@@ -275,7 +275,7 @@ def test_the_abstract_reader(tmp_path):
     assert datasheet.lef_abstract(CASES / "abstract.lef") == (120.0, 80.5, 2)
     garbled = tmp_path / "garbled.lef"
     garbled.write_text((CASES / "abstract.lef").read_text().replace("SIZE 120 BY", "SIZE x BY"))
-    with pytest.raises(datasheet.DatasheetError, match="is not a size"):
+    with pytest.raises(datasheet.DatasheetError, match="not understood: 'SIZE x BY"):
         datasheet.lef_abstract(garbled)
     with pytest.raises(datasheet.DatasheetError, match="no MACRO ota"):
         datasheet.lef_abstract(CASES / "abstract.lef", "ota")

@@ -20,6 +20,7 @@ import numpy as np
 
 from taflay import benches, design, margins, mc
 from taflay.netlist import spice
+from taflay.views import lef
 
 ROOT        = Path(__file__).resolve().parents[2]
 CONFIG      = ROOT / "signoff" / "biquad.toml"
@@ -746,24 +747,18 @@ def views(out: Path) -> dict[str, Path]:
 
 
 def lef_abstract(path: Path, cell: str = "biquad") -> tuple[float, float, int]:
-    """Width and height in um and the count of pins of one MACRO of a LEF."""
-    text = path.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{cell}\s*$(.*?)^\s*END\s+{cell}\s*$", text,
-                      re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise DatasheetError(f"{path}: no MACRO {cell}")
-    size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
-    if len(size) != 1:
-        raise DatasheetError(f"{path}: MACRO {cell} has {len(size)} SIZE lines, not one")
+    """Width and height in um and the count of pins of the LEF's MACRO, which must be cell."""
     try:
-        width, height = float(size[0][0]), float(size[0][1])
-    except ValueError:
-        raise DatasheetError(f"{path}: SIZE {size[0][0]} BY {size[0][1]} is not a "
-                             "size") from None
-    pins = set(re.findall(r"^\s*PIN\s+(\S+)\s*$", macro.group(1), re.MULTILINE))
-    if not pins:
+        abstract = lef.read(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    except lef.LefError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if abstract.name != cell:
+        raise DatasheetError(f"{path}: no MACRO {cell}, MACRO {abstract.name} instead")
+    if not abstract.pins:
         raise DatasheetError(f"{path}: MACRO {cell} has no PIN")
-    return width, height, len(pins)
+    return abstract.size[0], abstract.size[1], len(abstract.pins)
 
 
 def pins(netlist: Path = NETLIST) -> list[str]:
