@@ -294,3 +294,15 @@ def test_picture_of_a_garbled_lef_fails(tmp_path, capsys):
     assert lef.main(["picture", str(bad), str(tmp_path / "bad.png")]) == 1
     assert "line 12: not understood" in capsys.readouterr().err
     assert not (tmp_path / "bad.png").exists()
+
+
+def test_the_symbol_the_lef_and_the_datasheet_give_each_pin_one_direction():
+    from taflay.views import datasheet, symbol
+    sym = {name: direction for name, (_, direction) in symbol.PINS.items()}
+    abstract = {name: {"input": "in", "output": "out", "inout": "inout"}[direction]
+                for name, (direction, _) in lef.PINS.items()}
+    sheet = {name.upper(): direction for name, (direction, _) in datasheet.PIN_ROLES.items()}
+    committed = lef.read((lef.ROOT / "views" / "biquad.lef").read_text())
+    written = {name: pin.direction.lower() for name, pin in committed.pins.items()}
+    assert sym == abstract == sheet
+    assert written == {name: {"in": "input", "out": "output"}.get(d, d) for name, d in sym.items()}

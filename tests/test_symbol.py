@@ -129,8 +129,8 @@ def test_pins_sit_on_their_sides_with_their_directions():
     assert [pins[name].y for name in ("IB1", "IB2", "IB3", "IB4", "VDD")] == [top] * 5
     assert [pins[name].y for name in ("VCM", "VSS")] == [low] * 2
     assert {name: pin.direction for name, pin in pins.items()} == (
-        {"IN1": "in", "IN2": "in", "IN3": "in", "IOUT": "out"}
-        | {name: "inout" for name in ORDER[4:]})
+        {"IN1": "in", "IN2": "in", "IN3": "in", "IOUT": "out", "IB1": "in", "IB2": "in",
+         "IB3": "in", "IB4": "in", "VCM": "inout", "VDD": "inout", "VSS": "inout"})
 
 
 def test_pin_boxes_and_numbers_take_the_subckt_order():

@@ -20,7 +20,7 @@ import numpy as np
 
 from taflay import benches, design, margins, mc
 from taflay.netlist import spice
-from taflay.views import lef
+from taflay.views import DIRECTIONS, lef
 
 ROOT        = Path(__file__).resolve().parents[2]
 CONFIG      = ROOT / "signoff" / "biquad.toml"
@@ -63,19 +63,21 @@ OWN     = "taflay/views"
 # The tables that `check` writes again from runs S and B, and compares
 CHECKED = ("3.2", "3.3", "3.4", "4.1", "8.1", "8.2", "9.1", "9.2", "10.1")
 
-PIN_ROLES = {
-    "in1":  ("in", "signal current input, the HP input, with IN2 the BS, with both the AP"),
-    "in2":  ("in", "signal current input, the LP input"),
-    "in3":  ("in", "signal current input, the inverting BP input"),
-    "iout": ("out", "output current, counted into the pin from a load held at VCM"),
-    "ib1":  ("in", "bias current of gm1, PTAT, scaled by k to tune f0"),
-    "ib2":  ("in", "bias current of gm2, PTAT, scaled by k with IB1"),
-    "ib3":  ("in", "bias current of gm3, VT / R so that gm3 follows G1"),
-    "ib4":  ("in", "bias current of gm4, VT / R so that gm4 follows G2 and sets Q"),
-    "vcm":  ("inout", f"common-mode level of every node, {benches.VCM} V"),
-    "vdd":  ("inout", "supply"),
-    "vss":  ("inout", "ground"),
+# pin -> its function; the direction is the views' own
+ROLES = {
+    "in1":  "signal current input, the HP input, with IN2 the BS, with both the AP",
+    "in2":  "signal current input, the LP input",
+    "in3":  "signal current input, the inverting BP input",
+    "iout": "output current, counted into the pin from a load held at VCM",
+    "ib1":  "bias current of gm1, PTAT, scaled by k to tune f0",
+    "ib2":  "bias current of gm2, PTAT, scaled by k with IB1",
+    "ib3":  "bias current of gm3, VT / R so that gm3 follows G1",
+    "ib4":  "bias current of gm4, VT / R so that gm4 follows G2 and sets Q",
+    "vcm":  f"common-mode level of every node, {benches.VCM} V",
+    "vdd":  "supply",
+    "vss":  "ground",
 }
+PIN_ROLES = {pin: (DIRECTIONS[pin.upper()], role) for pin, role in ROLES.items()}
 
 LABELS = {"lp": "LP (IN2)", "bp": "inverted BP (IN3)", "hp": "HP (IN1)",
           "bs": "BS (IN1 + IN2)", "ap": "AP (IN1 + IN2 + IN3)"}
