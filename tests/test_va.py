@@ -280,6 +280,24 @@ def test_passband_takes_the_worst_response():
     assert f["passband_db"] == pytest.approx(20 * math.log10(1.03), abs=1e-4)
 
 
+@pytest.mark.parametrize("lp, hp", [(1.03, 1.05), (1.05, 1.03)])
+def test_passband_takes_the_greater_of_two_in_either_order(lp, hp):
+    model = sweeps()
+    for kind, gain in (("lp", lp), ("hp", hp)):
+        model[kind] = {"frequency": FREQUENCY, "i(vout)": gain * model[kind]["i(vout)"]}
+    f = report(model, sweeps())
+    assert f["passband_db"] == pytest.approx(20 * math.log10(1.05), abs=1e-4)
+
+
+@pytest.mark.parametrize("lp, hp", [(1.02, 1.04), (1.04, 1.02)])
+def test_f0_takes_the_greater_of_two_in_either_order(lp, hp):
+    model = sweeps()
+    model["lp"] = sweeps(f0=1.6e6 * lp)["lp"]
+    model["hp"] = sweeps(f0=1.6e6 * hp)["hp"]
+    f = report(model, sweeps())
+    assert f["f0_err_pct"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_hp_is_read_at_20_mhz_between_sweep_points():
     data = sweeps()["hp"]
     assert not np.any(np.isclose(FREQUENCY, va_compare.HP_AT, rtol=1e-6))
