@@ -6,7 +6,7 @@ The biquad is a current-mode filter of two VDTAs on SG13G2 with three inputs and
 
 ## 1. Function and pins
 
-Signal currents enter IN1 to IN3 at VCM and their filtered sum leaves through IOUT. IN2 alone gives the low-pass, IN3 alone the inverted band-pass and IN1 alone the high-pass. IN1 and IN2 driven together give the band-stop, all three the all-pass. Figure 1.1 shows the xschem symbol biquad.sym, commit 39ace71.
+Signal currents enter IN1 to IN3 at VCM and their filtered sum leaves through IOUT. IN2 alone gives the low-pass, IN3 alone the inverted band-pass and IN1 alone the high-pass. IN1 and IN2 driven together give the band-stop, all three the all-pass. Figure 1.1 shows the xschem symbol biquad.sym, commit 3edef63.
 
 ![Figure 1.1](biquad_symbol.png)
 
@@ -109,7 +109,7 @@ The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 8f82fc8.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 8213c81.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
@@ -129,7 +129,7 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 8f82fc8.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 8213c81.
 
 ## 6. Mismatch
 
@@ -200,7 +200,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 8f82fc8.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 8213c81.
 
 ## 8. Bias inputs
 
@@ -218,7 +218,7 @@ Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 8f82fc8.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 8213c81.
 
 A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest of Table 3.2 the output stays under the limit.
 
@@ -266,9 +266,9 @@ Table 10.1 gives the va bench's rows from run S, the model against the extracted
 | va_q_err    | %    | at most 10  | tt      | 2.7654 | +72.3 % |
 | va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
 
-In run S the model's three sweeps took 0.157 s of CPU time and the extracted biquad's 4.52 s, 29 times as long. The times vary from run to run and are not compared in CI.
+In run S the model's three sweeps took 0.152 s of CPU time and the extracted biquad's 4.13 s, 27 times as long. The times vary from run to run and are not compared in CI.
 
-The LEF abstract biquad.lef, commit ad06b52, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
+The LEF abstract biquad.lef, commit 3edef63, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
 Table 10.2 gives the abstract's MACRO biquad.
 
@@ -278,11 +278,11 @@ Table 10.2 gives the abstract's MACRO biquad.
 
 ![Figure 10.1](biquad_lef.png)
 
-Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit ad06b52.
+Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 3edef63.
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit 8f82fc8.
+Table 11.1 lists the items of signoff/pending at commit 8213c81.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -310,9 +310,9 @@ Table 12.1 names every run that a figure or table of this datasheet comes from.
 
 | Run | Commit  | Command                                                                                                     | Output or document                               |
 |-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
-| S   | 8f82fc8 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
-| B   | 8f82fc8 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
-| D   | 8f82fc8 | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| S   | 8213c81 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | 8213c81 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | 8213c81 | `make datasheet`                                                                                            | build/datasheet/sim                              |
 | C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
 | N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
 | N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
