@@ -20,6 +20,7 @@ from taflay.netlist import spice
 ROOT      = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "templates"
 CONFIG    = ROOT / "signoff" / "biquad.toml"
+LIMITS    = ROOT / "signoff" / "biquad.limits.toml"
 VCM       = 1.65   # V, the common-mode level of every node
 VCAS      = 2.6    # V, collector cascode gate; the VDTA's replica feeds it in the biquad
 
@@ -44,6 +45,9 @@ NORTON       = "1meg"   # ohm, the previous stage on the driven input
 OPEN         = "1e12"   # ohm, an input left open
 # IB1 = IB2 = k x nominal: 11 points log-spaced from 0.40 to 2.50, k = 1 among them
 TUNING       = tuple(float(f"{0.40 * (2.50 / 0.40) ** (i / 10):.4g}") for i in range(11))
+RANGE_SEARCH = 4        # k <- k x target / f0 steps to each end of the tuning range
+RANGE_TOL    = 0.001    # an end's f0 within 0.1 % of its target
+RANGE_POINTS = 7        # k values from end to end, log-spaced, both ends included
 
 # Operating-point start. ngspice's first Newton step puts every npn13G2 junction at its
 # critical voltage, about 18 mA a device, whose heat sends the thermal nodes to NaN unless
@@ -142,6 +146,23 @@ def ib_per_kelvin(section: str) -> float:
     return design.bias(section, 0.0) / (design.T0)
 
 
+def tuning_range(limits: Path = LIMITS) -> dict:
+    """The ends of the tuning range in MHz from the rows tune_f0_low and tune_f0_high, and
+    the search that finds each end's k from eq. (8)'s f0 at k = 1."""
+    rows = {r["name"]: r for r in tomllib.loads(limits.read_text()).get("spec", [])}
+    try:
+        low, high = float(rows["tune_f0_low"]["max"]), float(rows["tune_f0_high"]["min"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{limits.name}: no tuning range in tune_f0_low's max and "
+                         f"tune_f0_high's min ({error})") from None
+    if not 0 < low < high:
+        raise ValueError(f"{limits.name}: tuning range {low} to {high} MHz is empty")
+    f0 = design.f0() / 1e6
+    return dict(f0_low=f"{low:g}", f0_high=f"{high:g}", k_low_start=f"{low / f0:.4g}",
+                k_high_start=f"{high / f0:.4g}", search=RANGE_SEARCH, tolerance=RANGE_TOL,
+                list_points=RANGE_POINTS)
+
+
 def decks(nodeset: str) -> dict[str, dict]:
     """Each deck's values; the biquad's decks start from `nodeset`."""
     if not nodeset or not nodeset.strip():
@@ -159,6 +180,7 @@ def decks(nodeset: str) -> dict[str, dict]:
         "bp": biquad,
         "tune": biquad | dict(tuning=TUNING),
         "psrr": biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN),
+        "psrr_tune": biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN) | tuning_range(),
         "hp": biquad | dict(hp_at=HP_AT),
         "bs": biquad | dict(notch_points=NOTCH_POINTS, notch_from=f"{design.f0() / 2:.6g}",
                             notch_to=f"{design.f0() * 2:.6g}"),

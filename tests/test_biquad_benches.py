@@ -301,6 +301,90 @@ def test_psrr_of_a_clean_cell_is_nil(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------
+# psrr_tune: the ends of the tuning range, and the greatest peak between them
+# ------------------------------------------------------------------------------------------
+# A coupling from VDD into IN3 of c x x^power, x = IB1 over its nominal, so the peak grows
+# or falls with k as the power says.
+SCALED = "BCOUPLE VDD IN3 I = {c} * pow(v(IB1) / ({{ib1}} * {{rsense}}), {power}) * (v(VDD) - 3.3)"
+RANGE  = benches.tuning_range()
+
+
+def psrr_tune_hand(c: float, power: float, k: float) -> tuple[float, float]:
+    """The psrr peaks in nA at k for the coupling SCALED: gm1 and gm2 follow k."""
+    coupling = c * k ** power
+    values = topology.DESIGN | {"gm1": design.GM1 * k, "gm2": design.GM2 * k}
+    sweep = [10e3 * 10 ** (i / benches.POINTS) for i in range(3 * benches.POINTS + 1)]
+    peaks = []
+    for driven in ("N2", "N4"):
+        loads = {"N4": coupling}
+        loads[driven] = loads.get(driven, 0) + 1e-6
+        peaks.append(max(abs(topology.solve(f, {"IN3": coupling * benches.RIPPLE},
+                                            values=values, loads=loads))
+                         for f in sweep) * 1e9)
+    return peaks[0], peaks[1]
+
+
+def psrr_tune(tmp_path: Path, c: float, power: float) -> tuple[str, dict]:
+    text = output(tmp_path, "psrr_tune", cell(extra=SCALED.format(c=c, power=power)))
+    return text, ngspice.figures(text)
+
+
+def test_psrr_tune_finds_both_ends(tmp_path):
+    _, f = psrr_tune(tmp_path, 0.5e-6, 1)
+    f0 = eq8()[0]
+    assert f["k_low"] == pytest.approx(float(RANGE["f0_low"]) / f0, rel=0.01)
+    assert f["k_high"] == pytest.approx(float(RANGE["f0_high"]) / f0, rel=0.01)
+    assert 0.5 < f["k_low"] < 0.51 and 2.0 < f["k_high"] < 2.02
+
+
+@pytest.mark.parametrize("power, end", [(2, "k_high"), (-2, "k_low")])
+def test_psrr_tune_picks_the_greatest_in_both_orders(tmp_path, power, end):
+    _, f = psrr_tune(tmp_path, 0.5e-6, power)
+    assert f["lp_k"] == f[end] and f["bp_k"] == f[end]
+    lp, bp = psrr_tune_hand(0.5e-6, power, f[end])
+    assert f["lp_na"] == pytest.approx(lp, rel=0.002)
+    assert f["bp_na"] == pytest.approx(bp, rel=0.002)
+
+
+@pytest.mark.parametrize("row", ["psrr_lp_tune", "psrr_bp_tune"])
+def test_psrr_tune_just_past_its_rows(tmp_path, row):
+    # the peak is linear in c: scale it to 20.2 nA at the hand's k for 3.2 MHz
+    index = 0 if row == "psrr_lp_tune" else 1
+    k_high = float(RANGE["f0_high"]) / eq8()[0]
+    c = 0.5e-6 * 20.2 / psrr_tune_hand(0.5e-6, 2, k_high)[index]
+    _, f = psrr_tune(tmp_path, c, 2)
+    figure = ROWS[row]["figure"].split(".")[1]
+    assert f[figure] == pytest.approx(psrr_tune_hand(c, 2, f["k_high"])[index], rel=0.002)
+    assert 20.0 < f[figure] < 20.6
+    assert not inside(row, f[figure])
+
+
+def test_psrr_tune_without_an_end_prints_no_figure(tmp_path):
+    # gm1 that ignores IB1 holds f0 near 1.59 MHz, so no k reaches either end
+    fixed = cell().replace("{gm1} * v(IB1) / ({ib1} * {rsense})", "{gm1}")
+    assert fixed != cell()
+    text = output(tmp_path, "psrr_tune", fixed)
+    assert "psrr_tune: error: f0" in text
+    f = ngspice.figures(text)
+    assert "lp_na" not in f and "bp_na" not in f
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "no tuning range"),
+    ('[[spec]]\nname = "tune_f0_low"\nmax = 0.8\n', "no tuning range"),
+    ('[[spec]]\nname = "tune_f0_low"\nmax = 3.2\n[[spec]]\nname = "tune_f0_high"\n'
+     'min = 0.8\n', "is empty"),
+    ('[[spec]]\nname = "tune_f0_low"\nmax = "low"\n[[spec]]\nname = "tune_f0_high"\n'
+     'min = 3.2\n', "no tuning range"),
+])
+def test_a_missing_or_garbled_tuning_range_fails(tmp_path, text, says):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(ValueError, match=says):
+        benches.tuning_range(limits)
+
+
+# ------------------------------------------------------------------------------------------
 # op: the supply current, counted out of VDD
 # ------------------------------------------------------------------------------------------
 def bias_sum() -> float:
@@ -330,8 +414,8 @@ BROKEN = {
 }
 
 
-@pytest.mark.parametrize("bench", ["op", "lp", "bp", "tune", "psrr", "hp", "bs", "ap",
-                                   "bias_gain", "noise"])
+@pytest.mark.parametrize("bench", ["op", "lp", "bp", "tune", "psrr", "psrr_tune", "hp", "bs",
+                                   "ap", "bias_gain", "noise"])
 @pytest.mark.parametrize("kind", sorted(BROKEN))
 def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
     # no start can be made from these, so the bench gets the bias inputs and filter nodes
@@ -339,7 +423,7 @@ def test_a_missing_or_garbled_cell_fails(tmp_path, bench, kind):
         run(tmp_path, bench, BROKEN[kind], benches.NODESET)
 
 
-@pytest.mark.parametrize("bench", ["bp", "tune"])
+@pytest.mark.parametrize("bench", ["bp", "tune", "psrr_tune"])
 def test_a_response_without_crossings_fails(tmp_path, bench):
     # IOUT from the C2 node: from IN3 that is a low pass, whose peak is its first point
     flat = re.sub(r"^BZ22 .*$", lambda m: m.group(0).replace("v(IN1)", "v(IN2)"), cell(),
@@ -395,7 +479,8 @@ def test_decks_start_from_the_netlist_given(tmp_path):
     case = tmp_path / "flat.spice"
     case.write_text(FLAT)
     assert benches.main([str(case), "--out", str(tmp_path / "decks")]) == 0
-    for bench in ("op", "lp", "bp", "tune", "psrr", "hp", "bs", "ap", "bias_gain"):
+    for bench in ("op", "lp", "bp", "tune", "psrr", "psrr_tune", "hp", "bs", "ap",
+                  "bias_gain"):
         start = deck_start(tmp_path / "decks", bench)
         assert benches.missing(start, FLAT, inner=False) == [], bench
     # the flat extraction's nets, and no node inside a kit device

@@ -99,7 +99,7 @@ copy does.
 | taflay/checks/coupling.py | wiring capacitance of chosen nets of an extracted netlist, to VDD and in total |
 | taflay/standin.py | the extracted VDTAs under the biquad schematic's top, with decks and configurations for the VDTA and biquad layout studies |
 | taflay/margins.py | each row's room at its worst place, from signoff's spec/values.csv |
-| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr, hp, bs, ap, bias_gain, noise, thd; bode, the responses' and bias gains' tables for the studies and the datasheet); the biquad's bias currents IB1 to IB4, and the same with a noiseless low-pass on IB3 and IB4 for the noise bench |
+| benches/templates/, benches/bias_source.sp | ngspice bench decks (ota, ota2, mirror, pair; the biquad's op, lp, bp, tune, psrr, psrr_tune, hp, bs, ap, bias_gain, noise, thd; bode, the responses' and bias gains' tables for the studies and the datasheet); the biquad's bias currents IB1 to IB4, and the same with a noiseless low-pass on IB3 and IB4 for the noise bench |
 | taflay/benches.py | renders the decks from a netlist of the biquad: the tuning list, the PSRR set-up and the operating-point start made of that netlist's nodes |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy: cascode_removed, gm4_tail_doubled, mirror_output_open, zplus_short, metal_spacing_cut, guard_ring_deleted |
 | taflay/checks/klvs.py | `make klvs`: the kit's KLayout LVS deck on every drawn cell, the stand-in of a tool row |
