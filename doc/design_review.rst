@@ -13,7 +13,7 @@ SG13G2") had three reviews. The first, by reading before any code, found DR-1 to
 second read the plan against the first transistor-level sections and found one case, SR-1.
 The third read the layout and extraction step and found DR-18 to DR-22. The fourth read the
 plan for the responses, the stretch benches, mismatch at every corner and release 2 against
-the extracted biquad, and found DR-23 to DR-30.
+the extracted biquad, and found DR-23 to DR-30. FR-1 was found by a measurement after them.
 Each case below keeps its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Where the cover is not built yet, the last column names the
 build step that will add it. tests/test_design_review.py reads this table and fails when a
@@ -310,6 +310,12 @@ by "The Verilog-A model and its agreement". The table follows.
        tests/test_datasheet.py::test_a_copy_under_another_run_name_passes,
        ::test_f0_moved_just_past_its_printed_digits_fails_both_ways and
        ::test_a_table_missing_from_either_side_fails.
+   * - FR-1. At slow_hot near f0 = 3.2 MHz the PMOS reference branch starved its NMOS sink,
+       and psrr reached 32 nA.
+     - high
+     - PMOS units 4 um wide, not 2 (wide_loads).
+     - The bench psrr_tune in every sign-off run;
+       tests/test_biquad_benches.py::test_psrr_tune_picks_the_greatest_in_both_orders.
 
 3. Left to the designers
 ------------------------

@@ -30,12 +30,16 @@ CANDIDATES = {
                     shift_w=0.5, shift_l=8.0),
     "long_tails": Sizing(n_w=8.0, n_l=8.0, p_w=2.0, p_l=4.0, pc_w=2.0, pc_l=1.0, cas_w=2.0,
                          cas_l=0.5, shift_w=0.5, shift_l=8.0),
+    "wide_loads": Sizing(n_w=8.0, n_l=8.0, p_w=4.0, p_l=4.0, pc_w=4.0, pc_l=1.0, cas_w=2.0,
+                         cas_l=0.5, shift_w=0.5, shift_l=8.0),
 }
 
-# small with 8 x 8 um NMOS units: Q's sigma over mismatch falls by 33 to 39 % and the LP
-# gain's by 40 to 44 %, where 8 x 4 um units leave both as they were (the corners and
-# mismatch study, runs M1 and M3)
-CHOSEN = "long_tails"
+# long_tails is small with 8 x 8 um NMOS units: Q's sigma over mismatch falls by 33 to 39 %
+# and the LP gain's by 40 to 44 %, where 8 x 4 um units leave both as they were (the corners
+# and mismatch study, runs M1 and M3). wide_loads doubles the PMOS units' width: the
+# reference branch stacks two PMOS diodes over its NMOS sink, and 2 um units leave the sink
+# under 0.25 V at slow_hot near k = 2.2, out of saturation, so the loads follow VDD.
+CHOSEN = "wide_loads"
 
 
 def chosen() -> Sizing:

@@ -104,7 +104,8 @@ gm, 61.42 uS, as with it).
 
 ## 7. Choice
 
-Candidate **small** (taflay/sizing.py, CHOSEN). Both meet every row with wide margins; small has
+Candidate **small** was chosen here, and taflay/sizing.py names the candidate that the cells
+use now. Both meet every row with wide margins; small has
 a quarter of the gate area and 0.07 ns less delay, and its spreads (gm 1.7 %, ratio 0.9 %)
 leave lp_gain_mc, f0_nominal_mc and q_butterworth_mc their margins: f0 goes as
 sqrt(gm1 gm2) (eq. (8)), about 1.2 % sigma against ±15 %, and Q as (G2/gm4) sqrt(gm1/gm2),
