@@ -61,47 +61,49 @@ Table 3.2 gives each binding row at the five corners from run S, with its worst 
 
 | Row            | Unit | Limits           | tt        | slow_hot  | slow_cold | fast_cold | fast_hot  | Worst     | Room    |
 |----------------|------|------------------|-----------|-----------|-----------|-----------|-----------|-----------|---------|
-| lp_gain        | dB   | -0.5 to 0.5      | -0.022805 | -0.054393 | -0.03297  | -0.010316 | -0.017816 | slow_hot  | +44.6 % |
-| f0_nominal     | MHz  | 1.3532 to 1.8308 | 1.5796    | 1.4126    | 1.4483    | 1.7614    | 1.7147    | slow_hot  | +12.4 % |
-| q_butterworth  |      | 0.6363 to 0.7777 | 0.70314   | 0.72341   | 0.70312   | 0.69163   | 0.70785   | slow_hot  | +38.4 % |
-| tune_f0_low    | MHz  | at most 0.8      | 0.61447   | 0.54915   | 0.56351   | 0.68615   | 0.6678    | fast_cold | +14.2 % |
-| tune_f0_high   | MHz  | at least 3.2     | 4.2326    | 3.6092    | 3.8783    | 4.7203    | 4.5721    | slow_hot  | +12.8 % |
-| tune_q_min     |      | at least 0.6363  | 0.69276   | 0.71778   | 0.69583   | 0.67911   | 0.70317   | fast_cold | +6.7 %  |
-| tune_q_max     |      | at most 0.7777   | 0.70322   | 0.7267    | 0.70347   | 0.69163   | 0.71183   | slow_hot  | +6.6 %  |
-| psrr_lp        | nA   | at most 20       | 6.3021    | 5.5801    | 6.3704    | 6.666     | 6.2295    | fast_cold | +66.7 % |
-| psrr_bp        | nA   | at most 20       | 6.2508    | 5.5028    | 6.3219    | 6.615     | 6.1415    | fast_cold | +66.9 % |
-| supply_current | uA   | at most 80       | 57.127    | 63.899    | 49.148    | 55.72     | 72.383    | fast_hot  | +9.5 %  |
-| vce_max        | V    | at most 1        | 0.5593    | 0.6134    | 0.5065    | 0.5488    | 0.6595    | fast_hot  | +34.1 % |
-| vce_min        | V    | at least 0.3     | 0.4727    | 0.5107    | 0.4432    | 0.4497    | 0.5144    | slow_cold | +47.7 % |
+| lp_gain        | dB   | -0.5 to 0.5      | -0.022766 | -0.054297 | -0.032928 | -0.010291 | -0.017727 | slow_hot  | +44.6 % |
+| f0_nominal     | MHz  | 1.3532 to 1.8308 | 1.5811    | 1.4144    | 1.4499    | 1.7625    | 1.7163    | slow_hot  | +12.8 % |
+| q_butterworth  |      | 0.6363 to 0.7777 | 0.7012    | 0.72139   | 0.70109   | 0.68971   | 0.70613   | fast_cold | +37.8 % |
+| tune_f0_low    | MHz  | at most 0.8      | 0.61434   | 0.54965   | 0.56374   | 0.68489   | 0.66773   | fast_cold | +14.4 % |
+| tune_f0_high   | MHz  | at least 3.2     | 4.2456    | 3.7807    | 3.8931    | 4.7355    | 4.5819    | slow_hot  | +18.1 % |
+| tune_q_min     |      | at least 0.6363  | 0.69221   | 0.71659   | 0.69498   | 0.67817   | 0.7024    | fast_cold | +6.6 %  |
+| tune_q_max     |      | at most 0.7777   | 0.70222   | 0.72507   | 0.70193   | 0.68971   | 0.71065   | slow_hot  | +6.8 %  |
+| psrr_lp        | nA   | at most 20       | 7.2449    | 6.3987    | 7.2126    | 7.7313    | 7.1737    | fast_cold | +61.3 % |
+| psrr_bp        | nA   | at most 20       | 7.1792    | 6.3096    | 7.1477    | 7.6675    | 7.0774    | fast_cold | +61.7 % |
+| psrr_lp_tune   | nA   | at most 20       | 11.375    | 13.423    | 10.578    | 10.823    | 13.483    | fast_hot  | +32.6 % |
+| psrr_bp_tune   | nA   | at most 20       | 11.233    | 13.206    | 10.418    | 10.707    | 13.311    | fast_hot  | +33.4 % |
+| supply_current | uA   | at most 80       | 57.204    | 64.001    | 49.217    | 55.787    | 72.482    | fast_hot  | +9.4 %  |
+| vce_max        | V    | at most 1        | 0.5597    | 0.614     | 0.5068    | 0.5492    | 0.6602    | fast_hot  | +34.0 % |
+| vce_min        | V    | at least 0.3     | 0.4724    | 0.5117    | 0.4432    | 0.4485    | 0.514     | slow_cold | +47.7 % |
 | ota_gm         | uS   | 58.995 to 65.205 | 61.934    | 61.177    | 62.062    | 62.337    | 61.486    | slow_hot  | +35.1 % |
-| ota_delay      | ns   | at most 1.1      | 0.59817   | 0.67447   | 0.63863   | 0.46811   | 0.50246   | slow_hot  | +38.7 % |
+| ota_delay      | ns   | at most 1.1      | 0.60774   | 0.68415   | 0.64807   | 0.47743   | 0.51199   | slow_hot  | +37.8 % |
 | ota_ratio      |      | 0.9441 to 1.0593 | 0.99998   | 0.99999   | 0.99999   | 0.99995   | 0.99994   | fast_hot  | +48.5 % |
-| lp_gain_ratio  |      | 0.9441 to 1.0593 | 0.99733   | 0.9937    | 0.99616   | 0.99878   | 0.99791   | slow_hot  | +43.1 % |
-| fit_f0_err     | %    | at most 5        | 1.0595    | 0.7228    | 0.583     | 1.6341    | 1.9081    | fast_hot  | +61.8 % |
-| fit_q_err      | %    | at most 10       | 2.6393    | 2.0155    | 2.3323    | 3.0061    | 2.96      | fast_cold | +69.9 % |
+| lp_gain_ratio  |      | 0.9441 to 1.0593 | 0.99734   | 0.99372   | 0.99616   | 0.99878   | 0.99792   | slow_hot  | +43.1 % |
+| fit_f0_err     | %    | at most 5        | 0.9638    | 0.6342    | 0.6227    | 1.5375    | 1.8224    | fast_hot  | +63.6 % |
+| fit_q_err      | %    | at most 10       | 2.9526    | 2.3331    | 2.6574    | 3.3044    | 3.2471    | fast_cold | +67.0 % |
 
 Table 3.3 gives the rows of fixed-seed mismatch samples from run S, with the sample of least room.
 
 | Row               | Unit | Limits           | Samples | Least    | Greatest | Worst        | Room    |
 |-------------------|------|------------------|---------|----------|----------|--------------|---------|
-| lp_gain_mc        | dB   | -0.5 to 0.5      | 30      | -0.19913 | 0.062287 | tt sample 7  | +30.1 % |
-| f0_nominal_mc     | MHz  | 1.3532 to 1.8308 | 30      | 1.5348   | 1.6105   | tt sample 25 | +38.0 % |
-| q_butterworth_mc  |      | 0.6363 to 0.7777 | 30      | 0.6799   | 0.71852  | tt sample 26 | +30.8 % |
-| psrr_lp_mc        | nA   | at most 20       | 30      | 5.5802   | 6.8739   | tt sample 18 | +65.6 % |
-| psrr_bp_mc        | nA   | at most 20       | 30      | 5.5333   | 6.8297   | tt sample 18 | +65.9 % |
-| ota_ratio_mc      |      | 0.9441 to 1.0593 | 30      | 0.98429  | 1.0107   | tt sample 8  | +34.9 % |
-| supply_current_mc | uA   | at most 80       | 30      | 56.497   | 57.929   | tt sample 16 | +27.6 % |
+| lp_gain_mc        | dB   | -0.5 to 0.5      | 30      | -0.15275 | 0.050985 | tt sample 16 | +34.7 % |
+| f0_nominal_mc     | MHz  | 1.3532 to 1.8308 | 30      | 1.5396   | 1.61     | tt sample 16 | +39.0 % |
+| q_butterworth_mc  |      | 0.6363 to 0.7777 | 30      | 0.68674  | 0.71753  | tt sample 15 | +35.7 % |
+| psrr_lp_mc        | nA   | at most 20       | 30      | 6.5663   | 8.1596   | tt sample 25 | +59.2 % |
+| psrr_bp_mc        | nA   | at most 20       | 30      | 6.469    | 8.085    | tt sample 25 | +59.6 % |
+| ota_ratio_mc      |      | 0.9441 to 1.0593 | 30      | 0.98324  | 1.0097   | tt sample 15 | +34.0 % |
+| supply_current_mc | uA   | at most 80       | 30      | 56.55    | 57.964   | tt sample 16 | +27.5 % |
 
 Table 3.4 gives the stretch rows from run S, which gate nothing.
 
 | Row           | Unit | Limits          | tt      | slow_hot | slow_cold | fast_cold | fast_hot | Worst     | Room     | Met at |
 |---------------|------|-----------------|---------|----------|-----------|-----------|----------|-----------|----------|--------|
-| thd           | %    | at most 1       | 3.5895  | 1.469    | 6.9142    | 7.6274    | 1.7173   | fast_cold | -662.7 % | 0 of 5 |
-| noise         | nA   | at most 5       | 7.0959  | 7.3952   | 6.5074    | 7.0706    | 8.0508   | fast_hot  | -61.0 %  | 0 of 5 |
-| hp_gain       | dB   | -1 to 1         | 0.557   | 0.29257  | 0.52073   | 0.68675   | 0.51451  | fast_cold | +15.7 %  | 5 of 5 |
-| bs_notch      | dB   | at most -20     | -43.459 | -44.054  | -45.908   | -42.832   | -41.012  | fast_hot  | +105.1 % | 5 of 5 |
-| ap_flatness   | dB   | at most 1       | 1.1165  | 1.0173   | 1.1125    | 1.1876    | 1.116    | fast_cold | -18.8 %  | 0 of 5 |
-| hp_gain_ratio |      | 0.8913 to 1.122 | 1.0453  | 0.99511  | 1.0314    | 1.0715    | 1.0458   | fast_cold | +21.9 %  | 5 of 5 |
+| thd           | %    | at most 1       | 3.5559  | 1.4393   | 6.8616    | 7.7353    | 1.7      | fast_cold | -673.5 % | 0 of 5 |
+| noise         | nA   | at most 5       | 7.3433  | 7.6532   | 6.7369    | 7.3155    | 8.3258   | fast_hot  | -66.5 %  | 0 of 5 |
+| hp_gain       | dB   | -1 to 1         | 0.57291 | 0.3019   | 0.53584   | 0.70396   | 0.52629  | fast_cold | +14.8 %  | 5 of 5 |
+| bs_notch      | dB   | at most -20     | -43.117 | -43.926  | -46.847   | -42.697   | -41.691  | fast_hot  | +108.5 % | 5 of 5 |
+| ap_flatness   | dB   | at most 1       | 1.1487  | 1.0476   | 1.1458    | 1.2193    | 1.1452   | fast_cold | -21.9 %  | 0 of 5 |
+| hp_gain_ratio |      | 0.8913 to 1.122 | 1.046   | 0.99443  | 1.0316    | 1.0728    | 1.0463   | fast_cold | +21.3 %  | 5 of 5 |
 
 ## 4. Tuning
 
@@ -109,17 +111,17 @@ The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 8213c81.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 93bdbba.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
 | Corner    | Slope | Greatest departure |
 |-----------|-------|--------------------|
-| tt        | 1.050 | +7.2 %             |
-| slow_hot  | 1.036 | +3.9 %             |
-| slow_cold | 1.050 | +7.1 %             |
-| fast_cold | 1.049 | +7.2 %             |
-| fast_hot  | 1.047 | +6.7 %             |
+| tt        | 1.052 | +7.4 %             |
+| slow_hot  | 1.050 | +6.9 %             |
+| slow_cold | 1.052 | +7.4 %             |
+| fast_cold | 1.052 | +7.5 %             |
+| fast_hot  | 1.049 | +6.8 %             |
 
 A slope of 1 is f0 in proportion to k.
 
@@ -129,7 +131,7 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 8213c81.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 93bdbba.
 
 ## 6. Mismatch
 
@@ -200,7 +202,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 8213c81.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 93bdbba.
 
 ## 8. Bias inputs
 
@@ -208,17 +210,17 @@ Table 8.1 gives the peak of |I(IOUT) / I(IBn)| over 10 kHz to 10 MHz for each bi
 
 | Corner    | IB1     | IB2    | IB3    | IB4     | IB3 peak (MHz) |
 |-----------|---------|--------|--------|---------|----------------|
-| tt        | 0.80785 | 1.3814 | 2.7546 | 0.93224 | 1.2589         |
-| slow_hot  | 0.83854 | 1.4653 | 2.7957 | 0.96704 | 1.2589         |
-| slow_cold | 0.81932 | 1.4288 | 2.7583 | 0.93188 | 1.2589         |
-| fast_cold | 0.77842 | 1.2947 | 2.6869 | 0.9049  | 1.4125         |
-| fast_hot  | 0.7933  | 1.3405 | 2.7273 | 0.93918 | 1.4125         |
+| tt        | 0.80843 | 1.3738 | 2.668  | 0.89302 | 1.4125         |
+| slow_hot  | 0.8364  | 1.4537 | 2.7173 | 0.92222 | 1.2589         |
+| slow_cold | 0.81408 | 1.4173 | 2.6786 | 0.8936  | 1.2589         |
+| fast_cold | 0.77879 | 1.2879 | 2.6115 | 0.87145 | 1.4125         |
+| fast_hot  | 0.79647 | 1.3333 | 2.6523 | 0.90406 | 1.4125         |
 
 Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 8213c81.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 93bdbba.
 
 A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest of Table 3.2 the output stays under the limit.
 
@@ -226,10 +228,10 @@ Table 8.2 gives each bias input's greatest gain over the corners of run B and th
 
 | Input | Greatest gain | Corner   | Ripple (nA) | Ripple (% of IB at 27 °C) |
 |-------|---------------|----------|-------------|---------------------------|
-| IB1   | 0.83854       | slow_hot | 2.39        | 0.145                     |
-| IB2   | 1.4653        | slow_hot | 1.36        | 0.0831                    |
-| IB3   | 2.7957        | slow_hot | 0.715       | 0.0352                    |
-| IB4   | 0.96704       | slow_hot | 2.07        | 0.107                     |
+| IB1   | 0.8364        | slow_hot | 2.39        | 0.146                     |
+| IB2   | 1.4537        | slow_hot | 1.38        | 0.0838                    |
+| IB3   | 2.7173        | slow_hot | 0.736       | 0.0362                    |
+| IB4   | 0.92222       | slow_hot | 2.17        | 0.112                     |
 
 ## 9. Noise, distortion, area and supply
 
@@ -239,19 +241,19 @@ Table 9.1 gives the power, the input-referred noise of run S, the 1 % THD input 
 
 | Corner    | P (uW) | in_na (nA) | 1 % THD peak (uA) | DR (dB) | P / (N f0 DR) (fJ) |
 |-----------|--------|------------|-------------------|---------|--------------------|
-| tt        | 188.5  | 7.115      | 1.518             | 43.6    | 396                |
-| slow_hot  | 210.9  | 7.442      | 1.812             | 44.7    | 434                |
-| slow_cold | 162.2  | 6.532      | 1.398             | 43.6    | 370                |
-| fast_cold | 183.9  | 7.079      | 1.319             | 42.4    | 396                |
-| fast_hot  | 238.9  | 8.067      | 1.741             | 43.7    | 456                |
+| tt        | 188.8  | 7.363      | 1.518             | 43.3    | 409                |
+| slow_hot  | 211.2  | 7.701      | 1.812             | 44.4    | 449                |
+| slow_cold | 162.4  | 6.762      | 1.398             | 43.3    | 383                |
+| fast_cold | 184.1  | 7.324      | 1.319             | 42.1    | 410                |
+| fast_hot  | 239.2  | 8.343      | 1.741             | 43.4    | 472                |
 
-The 1 % peaks are read from section 6 of the study "The biquad's noise, distortion and input range", runs N1 and N2, at the commit of section 12, and are not measured again here. At the thd bench's input, the THD of run S lies +0.9 % to +16.3 % from run N1's at the same corners.
+The 1 % peaks are read from section 6 of the study "The biquad's noise, distortion and input range", runs N1 and N2, at the commit of section 12, and are not measured again here. At the thd bench's input, the THD of run S lies -1.1 % to +18.0 % from run N1's at the same corners.
 
 Table 9.2 gives the layout's stretch rows from run S.
 
 | Row  | Unit | Limits        | Value | Room     |
 |------|------|---------------|-------|----------|
-| area | um2  | at most 30000 | 69287 | -131.0 % |
+| area | um2  | at most 30000 | 70917 | -136.4 % |
 
 ## 10. Model and abstract
 
@@ -261,36 +263,36 @@ Table 10.1 gives the va bench's rows from run S, the model against the extracted
 
 | Row         | Unit | Limits      | Corners | Value  | Room    |
 |-------------|------|-------------|---------|--------|---------|
-| va_passband | dB   | at most 0.5 | tt      | 0.3615 | +27.7 % |
-| va_f0_err   | %    | at most 5   | tt      | 2.282  | +54.4 % |
-| va_q_err    | %    | at most 10  | tt      | 2.7654 | +72.3 % |
+| va_passband | dB   | at most 0.5 | tt      | 0.3774 | +24.5 % |
+| va_f0_err   | %    | at most 5   | tt      | 2.1705 | +56.6 % |
+| va_q_err    | %    | at most 10  | tt      | 3.0996 | +69.0 % |
 | va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
 
-In run S the model's three sweeps took 0.152 s of CPU time and the extracted biquad's 4.13 s, 27 times as long. The times vary from run to run and are not compared in CI.
+In run S the model's three sweeps took 0.181 s of CPU time and the extracted biquad's 6.23 s, 34 times as long. The times vary from run to run and are not compared in CI.
 
-The LEF abstract biquad.lef, commit 3edef63, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
+The LEF abstract biquad.lef, commit 316446d, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
 Table 10.2 gives the abstract's MACRO biquad.
 
 | Width (um) | Height (um) | Pins |
 |------------|-------------|------|
-| 200.24     | 346.02      | 11   |
+| 200.24     | 354.16      | 11   |
 
 ![Figure 10.1](biquad_lef.png)
 
-Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 3edef63.
+Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 316446d.
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit 8213c81.
+Table 11.1 lists the items of signoff/pending at commit 93bdbba.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| taflay:stretch:area            | 69,287 um2 against at most 30,000, a layout figure and so the same at every corner (run C2 of the study of corners and mismatch together, section 11): the 8 x 8 um NMOS bias units that hold Q and the LP gain over mismatch took it from run L7's 48,273 (the biquad layout study, sections 13 and 15), where the VDTAs and the array alone took 42,000 um2 and three attempts reached 48,075 at best                                                                                                                                                                                           |
+| taflay:stretch:area            | 70,917 um2 against at most 30,000, a layout figure and so the same at every corner (make signoff at 316446d). Run L7 of the biquad layout study (sections 13 and 15) drew 48,273, where the VDTAs and the array alone took 42,000 um2 and three attempts reached 48,075 at best. The 8 x 8 um NMOS bias units that hold Q and the LP gain over mismatch took it to 69,287 (run C2 of the study of corners and mismatch together, section 11), and the 4 um PMOS units that hold psrr over the tuning range to 70,917                                                                              |
 | taflay:stretch:cap_array_area  | 18,857 um2 against at most 18,000 for cap_c1c2 in the 13 rows that keep the array within the VDTAs' width, a layout figure and so the same at every corner (run L7 of the biquad layout study, section 13); 17,672 in 9 rows, which widens the biquad                                                                                                                                                                                                                                                                                                                                             |
-| taflay:stretch:ap_flatness     | 1.017 dB at best (slow_hot) against at most 1.0, worst 1.188 dB at fast_cold, missed at all five corners (run C2 of the study of corners and mismatch together, section 11). Run R1 of the study of the biquad's responses (section 5) found the poles 4.6 to 6.4 % above the notch, and an ideal all-pass so made reaches 1.0 dB at 4.9 %                                                                                                                                                                                                                                                        |
-| taflay:stretch:noise           | 6.507 nA at best (slow_cold) against at most 5.0, worst 8.051 nA at fast_hot, missed at all five corners (run C2 of the study of corners and mismatch together, section 11). Run N1 of the study of the biquad's noise, distortion and input range (section 4) found 5.59 nA from the HBTs with R1 and R2 alone at tt, and 51 % of the power from the MOS devices                                                                                                                                                                                                                                 |
-| taflay:stretch:thd             | 1.469 % at best (slow_hot) against at most 1.0, worst 7.627 % at fast_cold, missed at all five corners (run C2 of the study of corners and mismatch together, section 11). Run N1 of the study of the biquad's noise, distortion and input range (section 6) found the gm1 and gm4 sections carrying 1.87 times the input, against plain pairs' range of half their tail                                                                                                                                                                                                                          |
+| taflay:stretch:ap_flatness     | 1.048 dB at best (slow_hot) against at most 1.0, worst 1.219 dB at fast_cold, missed at all five corners (make signoff at 316446d). Run R1 of the study of the biquad's responses (section 5) found the poles 4.6 to 6.4 % above the notch, and an ideal all-pass so made reaches 1.0 dB at 4.9 %                                                                                                                                                                                                                                                                                                 |
+| taflay:stretch:noise           | 6.737 nA at best (slow_cold) against at most 5.0, worst 8.326 nA at fast_hot, missed at all five corners (make signoff at 316446d). Run N1 of the study of the biquad's noise, distortion and input range (section 4) found 5.59 nA from the HBTs with R1 and R2 alone at tt, and 51 % of the power from the MOS devices                                                                                                                                                                                                                                                                          |
+| taflay:stretch:thd             | 1.439 % at best (slow_hot) against at most 1.0, worst 7.735 % at fast_cold, missed at all five corners (make signoff at 316446d). Run N1 of the study of the biquad's noise, distortion and input range (section 6) found the gm1 and gm4 sections carrying 1.87 times the input, against plain pairs' range of half their tail                                                                                                                                                                                                                                                                   |
 | taflay:tool:kit_lvs            | tool: signoff's LVS is Magic's extraction with netgen, not the kit's KLayout LVS deck. Run as given on ota, the deck kept an empty schematic (it reads devices from M, Q, R and C lines only, and purges the X lines' empty subcircuits), named each net after every label below the top (D\|G\|S\|VSS), so OP and ON paired at random and its port check failed, and purged shorted dummies on the layout side only. make klvs gives it a CDL copy of each schematic without shorted dummies and a GDS copy with labels in the top cell only. Cells that mismatch through the deck's fault: none |
 | taflay:cell:ptat_reference     | the PTAT current reference is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                       |
 | taflay:cell:bias_dac           | the four binary-weighted sg13_hv mirror DACs are not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
@@ -310,9 +312,9 @@ Table 12.1 names every run that a figure or table of this datasheet comes from.
 
 | Run | Commit  | Command                                                                                                     | Output or document                               |
 |-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
-| S   | 8213c81 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
-| B   | 8213c81 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
-| D   | 8213c81 | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| S   | 93bdbba | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | 93bdbba | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | 93bdbba | `make datasheet`                                                                                            | build/datasheet/sim                              |
 | C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
 | N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
 | N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
