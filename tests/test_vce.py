@@ -155,12 +155,12 @@ def test_biquad_against_direct_probes(tmp_path, header):
     high, high_name, low, low_name = passed(run, figures)
     # five ota pairs of four, ota2's two pairs of eight, two replicas of four
     assert COUNT.search(run.stdout).groups() == ("36", "0")
-    # the replica's pair in VDTA2 and VDTA1's section 2, side 1
-    assert (high_name, low_name) == ("x2.xqra", "x1.x2.xq1a")
+    # the replica's pair in VDTA2 and VDTA1's section 1, side 2
+    assert (high_name, low_name) == ("x2.xqra", "x1.x1.xq2a")
 
     deck = (tmp_path / "run" / vce.DECK).read_text()
     probes = ("let high = v(xdut.x2.cr) - v(xdut.x2.er)\n"
-              "let low = v(xdut.x1.x2.c1) - v(xdut.x1.x2.e1)\nprint high low\n")
+              "let low = v(xdut.x1.x1.c2) - v(xdut.x1.x1.e1)\nprint high low\n")
     deck = deck[:deck.index("op\n") + 3] + probes + ".endc\n.end\n"
     (tmp_path / "direct").mkdir()
     (tmp_path / "direct" / "direct.sp").write_text(deck)

@@ -1,9 +1,9 @@
 # ==========================================================================================
 # tests/cases/datasheet/biquad.toml: the rows of the datasheet fixture's run
 # ==========================================================================================
-# signoff/biquad.toml's own rows as they stood when tests/fixtures/datasheet was run, so
-# that rows added to the project later leave these tests alone.
-include = "signoff/biquad.limits.toml"
+# signoff/biquad.toml's own rows and the specification as they stood when
+# tests/fixtures/datasheet was run, so that rows added later leave these tests alone.
+include = "tests/fixtures/datasheet/biquad.limits.toml"
 
 [[spec]]
 name = "ota_gm"
