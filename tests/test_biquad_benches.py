@@ -254,18 +254,19 @@ def test_lp_just_past_its_rows(tmp_path, gain_db):
 # ------------------------------------------------------------------------------------------
 # psrr: a known coupling from VDD against its nodal solve
 # ------------------------------------------------------------------------------------------
-def psrr_hand(coupling: float, node: str) -> tuple[float, float]:
+def psrr_hand(coupling: float, node: str, k: float = 1.0) -> tuple[float, float]:
     """Peak |I(IOUT)| in nA over the bench's sweep for a conductance from VDD into `node`,
-    inputs set up for LP (1 Mohm on IN2) and for BP (1 Mohm on IN3)."""
+    inputs set up for LP (1 Mohm on IN2) and for BP (1 Mohm on IN3), gm1 and gm2 at k."""
     table_node = {"IN1": "N3", "IN2": "N2", "IN3": "N4"}[node]
     norton = 1 / 1e6
+    values = topology.DESIGN | {"gm1": design.GM1 * k, "gm2": design.GM2 * k}
     sweep = [10e3 * 10 ** (i / benches.POINTS) for i in range(3 * benches.POINTS + 1)]
     peaks = []
     for driven in ("N2", "N4"):
         loads = {table_node: coupling}
         loads[driven] = loads.get(driven, 0) + norton
         peaks.append(max(abs(topology.solve(f, {node: coupling * benches.RIPPLE},
-                                            loads=loads)) for f in sweep) * 1e9)
+                                            values=values, loads=loads)) for f in sweep) * 1e9)
     return peaks[0], peaks[1]
 
 
@@ -310,18 +311,8 @@ RANGE  = benches.tuning_range()
 
 
 def psrr_tune_hand(c: float, power: float, k: float) -> tuple[float, float]:
-    """The psrr peaks in nA at k for the coupling SCALED: gm1 and gm2 follow k."""
-    coupling = c * k ** power
-    values = topology.DESIGN | {"gm1": design.GM1 * k, "gm2": design.GM2 * k}
-    sweep = [10e3 * 10 ** (i / benches.POINTS) for i in range(3 * benches.POINTS + 1)]
-    peaks = []
-    for driven in ("N2", "N4"):
-        loads = {"N4": coupling}
-        loads[driven] = loads.get(driven, 0) + 1e-6
-        peaks.append(max(abs(topology.solve(f, {"IN3": coupling * benches.RIPPLE},
-                                            values=values, loads=loads))
-                         for f in sweep) * 1e9)
-    return peaks[0], peaks[1]
+    """The psrr peaks in nA at k for the coupling SCALED."""
+    return psrr_hand(c * k ** power, "IN3", k)
 
 
 def psrr_tune(tmp_path: Path, c: float, power: float) -> tuple[str, dict]:

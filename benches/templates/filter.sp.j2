@@ -26,3 +26,10 @@ meas ac fu when m=edge fall=1
 let f0_mhz = sqrt(fl * fu) / 1e6
 let q = sqrt(fl * fu) / (fu - fl)
 {%- endmacro %}
+
+{#- The peak |I(IOUT)| over the supply sweep, 10 kHz to 10 MHz, as meas `name` -#}
+{%- macro supply_peak(name) %}
+ac dec {{ points }} 10k 10meg
+let m = mag(i(vout))
+meas ac {{ name }} max m
+{%- endmacro %}
