@@ -360,6 +360,17 @@ def test_psrr_tune_without_an_end_prints_no_figure(tmp_path):
     assert "lp_na" not in f and "bp_na" not in f
 
 
+@pytest.mark.parametrize("search, fails", [(0, True), (1, False)])
+def test_psrr_tune_ends_just_past_their_tolerance(tmp_path, monkeypatch, search, fails):
+    # with no step the ends stay at eq. (8)'s k, where the crossings read f0 0.12 % and
+    # 0.11 % high, just past RANGE_TOL; one step brings both within it
+    monkeypatch.setattr(benches, "RANGE_SEARCH", search)
+    text = output(tmp_path, "psrr_tune", cell())
+    f = ngspice.figures(text)
+    assert (text.count("is not within") == 2) == fails
+    assert ("lp_na" not in f and "bp_na" not in f) == fails
+
+
 @pytest.mark.parametrize("text, says", [
     ("", "no tuning range"),
     ('[[spec]]\nname = "tune_f0_low"\nmax = 0.8\n', "no tuning range"),
