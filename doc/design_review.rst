@@ -316,6 +316,11 @@ by "The Verilog-A model and its agreement". The table follows.
      - PMOS units 4 um wide, not 2 (wide_loads).
      - The bench psrr_tune in every sign-off run;
        tests/test_biquad_benches.py::test_psrr_tune_picks_the_greatest_in_both_orders.
+   * - FR-2. The datasheet left out the conditions under which its rows hold.
+     - medium
+     - Sections 1, 3, 8 and 9 give VCM's source, the input sources and the conditions of
+       supply_current, bs_notch, noise and the bias ripple.
+     - tests/test_datasheet.py::test_the_committed_datasheet_states_the_conditions_of_its_rows.
 
 3. Left to the designers
 ------------------------

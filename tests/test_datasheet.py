@@ -189,6 +189,48 @@ def test_the_greatest_gain_in_either_order(places):
     assert datasheet.greatest(places) == ("slow", 2.8)
 
 
+def supply_rows(order: list[str]) -> datasheet.Inputs:
+    specs = {"psrr_lp": {"name": "psrr_lp", "figure": "psrr.lp_na", "max": 20.0},
+             "psrr_lp_tune": {"name": "psrr_lp_tune", "figure": "psrr_tune.lp_na", "max": 20.0},
+             "psrr_bp_tune": {"name": "psrr_bp_tune", "figure": "psrr_tune.bp_na", "max": 20.0}}
+    values = {"psrr_lp": [("tt", 7.2), ("fast", 7.7)],
+              "psrr_lp_tune": [("tt", 11.4), ("fast", 13.5)],
+              "psrr_bp_tune": [("tt", 11.2), ("fast", 13.3)]}
+    return datasheet.Inputs(Path("run"), Path("bias"), [specs[name] for name in order],
+                            [{"name": "tt"}, {"name": "fast"}], values)
+
+
+@pytest.mark.parametrize("order", [["psrr_lp", "psrr_lp_tune", "psrr_bp_tune"],
+                                   ["psrr_bp_tune", "psrr_lp_tune", "psrr_lp"]])
+def test_the_greatest_supply_peak_of_each_bench_in_either_order(order):
+    inputs = supply_rows(order)
+    assert datasheet.psrr_worst(inputs) == 7.7
+    assert datasheet.psrr_worst(inputs, "psrr_tune") == 13.5
+
+
+def test_a_supply_bench_without_a_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="psrr_tune"):
+        datasheet.psrr_worst(supply_rows(["psrr_lp"]), "psrr_tune")
+
+
+def test_the_bias_inputs_fit_beside_the_biquad_just_short_of_the_limit():
+    # four inputs at 10 % of 20 nA take 8 nA, which leaves 12 nA
+    assert datasheet.fits(20.0, 11.99)
+    assert not datasheet.fits(20.0, 12.01)
+
+
+@pytest.mark.parametrize("value, text", [("1meg", "1 Mohm"), ("4.7k", "4.7 kohm"),
+                                         ("50", "50 ohm")])
+def test_a_bench_resistance_is_written_out(value, text):
+    assert datasheet.ohms(value) == text
+
+
+@pytest.mark.parametrize("value", ["", "1e6", "1 meg", "1m", "meg"])
+def test_a_garbled_bench_resistance_fails(value):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.ohms(value)
+
+
 # ------------------------------------------------------------------------------------------
 # Hand calculations
 # ------------------------------------------------------------------------------------------
@@ -390,3 +432,17 @@ def test_the_va_times_are_read_and_a_missing_one_fails(tmp_path):
     log.write_text("passband_db = 0.3615\nmodel_s = 0.171\n")
     with pytest.raises(datasheet.DatasheetError, match="extracted_s"):
         datasheet.va_times(tmp_path)
+
+
+# ------------------------------------------------------------------------------------------
+# The committed view
+# ------------------------------------------------------------------------------------------
+
+def test_the_committed_datasheet_states_the_conditions_of_its_rows():
+    text = " ".join((ROOT / "views" / "datasheet.md").read_text().split())
+    written = [datasheet.VCM_SOURCE,
+               datasheet.INPUT_SOURCES.format(norton=datasheet.ohms(datasheet.benches.NORTON)),
+               datasheet.SUPPLY_CONDITION, datasheet.NOTCH_CONDITION,
+               datasheet.NOISE_CONDITION.format(
+                   study=datasheet.study_title(datasheet.NOISE_STUDY))]
+    assert [paragraph[:40] for paragraph in written if paragraph not in text] == []

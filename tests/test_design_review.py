@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc" / "design_review.rst"
 HEADER = ["Case", "Severity", "Fix, or why none", "Covered by"]
 CASES = ([f"DR-{n}" for n in range(1, 18)] + ["SR-1"] + [f"DR-{n}" for n in range(18, 31)]
-         + ["FR-1"])
+         + ["FR-1", "FR-2"])
 SEVERITIES = {"high", "medium", "low"}
 COVER = re.compile(r"tests/test_\w+\.py|::\w+|\bruns? [SBVQLRN]\d|Build steps? \d|own rows? |"
                    r"every (CI|sign-off) run")

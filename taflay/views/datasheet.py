@@ -79,6 +79,32 @@ ROLES = {
 }
 PIN_ROLES = {pin: (DIRECTIONS[pin.upper()], role) for pin, role in ROLES.items()}
 
+# the conditions under which the rows hold, each where a reader looks for it
+VCM_SOURCE = (
+    "VCM must come from a low-impedance source referred to VSS and quiet against it. C1 and "
+    "C2 return to VSS, while R1, R2 and every section are referred to VCM, so any voltage "
+    "between VCM and VSS is signal. A VCM derived from VDD, such as a divider, carries the "
+    "supply ripple to IOUT past the psrr rows, and VCM's source resistance moves f0 and Q. "
+    "Every row is measured with an ideal source on VCM.")
+INPUT_SOURCES = (
+    "IN1 to IN3 are nodes of the filter, not virtual grounds. The rows are measured with an "
+    "ideal current source on the driven input, the psrr rows with {norton} from it to VCM, "
+    "and with an unused input left open. A driver's capacitance adds to the filter's nodes "
+    "and moves f0 and Q, and on IN3 it can take f0 past its limit at fast_cold.")
+SUPPLY_CONDITION = (
+    "supply_current is the draw at k = 1 with the four bias currents included, which the "
+    "bias source takes from VDD. IB1, IB2 and the gm1 and gm2 sections scale with k, so the "
+    "draw rises toward the top of the tuning range.")
+NOTCH_CONDITION = (
+    "bs_notch is the depth at the notch, which lies below f0 (Table 11.1, ap_flatness). At "
+    "f0 itself |BS| does not reach the row's limit.")
+NOISE_CONDITION = (
+    "The noise figures are with noiseless bias currents. The noise bench drives IB1 and IB2 "
+    "from ideal sources and passes IB3 and IB4 through a noiseless low-pass (section 3 of "
+    "the study {study}), so the noise row and Table 9.1's in_na, DR and figure of merit are "
+    "the biquad's own. The noise of whatever drives IB1 to IB4 adds through the gains of "
+    "Table 8.1 and Figure 8.1.")
+
 LABELS = {"lp": "LP (IN2)", "bp": "inverted BP (IN3)", "hp": "HP (IN1)",
           "bs": "BS (IN1 + IN2)", "ap": "AP (IN1 + IN2 + IN3)"}
 
@@ -170,6 +196,21 @@ def ripple(limit_na: float, gain: float) -> float:
     if gain <= 0:
         raise DatasheetError(f"a bias gain of {gain} gives no ripple bound")
     return RIPPLE_SHARE * limit_na / gain
+
+
+def fits(limit_na: float, own_na: float) -> bool:
+    """Whether the four bias inputs, each at RIPPLE_SHARE of the limit and in phase, and the
+    biquad's own response stay under the limit together."""
+    return 4 * RIPPLE_SHARE * limit_na + own_na < limit_na
+
+
+def ohms(value: str) -> str:
+    """A SPICE resistance of the benches as the text writes it."""
+    found = re.fullmatch(r"(\d+(?:\.\d+)?)(meg|k)?", value.strip().lower())
+    if not found:
+        raise DatasheetError(f"{value!r} is not a resistance in ohm, k or meg")
+    prefix = {"meg": "M", "k": "k", None: ""}[found[2]]
+    return f"{found[1]} {prefix}ohm"
 
 
 def greatest(places: list[tuple[str, float]]) -> tuple[str, float]:
@@ -566,11 +607,14 @@ def psrr_limit(inputs: Inputs) -> float:
     return min(found)
 
 
-def psrr_worst(inputs: Inputs) -> float:
-    """The greatest value of the binding psrr rows at any corner, in nA."""
-    return max(value for spec in inputs.specs if bench(spec) == "psrr"
-               and not spec.get("stretch") and not spec.get("samples")
-               for value in at_corners(inputs, spec).values())
+def psrr_worst(inputs: Inputs, name: str = "psrr") -> float:
+    """The greatest value of the binding rows of a supply bench at any corner, in nA."""
+    found = [value for spec in inputs.specs if bench(spec) == name
+             and not spec.get("stretch") and not spec.get("samples")
+             for value in at_corners(inputs, spec).values()]
+    if not found:
+        raise DatasheetError(f"no binding row of the bench {name}")
+    return max(found)
 
 
 def ripple_table(inputs: Inputs, gains: dict[str, dict[str, float]]) -> Table:
@@ -1036,6 +1080,7 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
 
     limit = psrr_limit(inputs)
     worst_own = psrr_worst(inputs)
+    worst_tuned = psrr_worst(inputs, "psrr_tune")
     laws = bias_laws()
     width, height, pin_count = lef_abstract(found[LEF])
     tables = {table.number: table for table in checked_tables(inputs)}
@@ -1045,7 +1090,6 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
     histograms = sorted(STUDIES.glob("corners_mc_*.png"))
     if not histograms:
         raise DatasheetError(f"no histogram {STUDIES}/corners_mc_*.png")
-    together = 4 * RIPPLE_SHARE * limit + worst_own
 
     # the thd row then and now
     thd = at_corners(inputs, [spec for spec in inputs.specs if spec["figure"] == "thd.thd_pct"
@@ -1056,7 +1100,8 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         raise DatasheetError(f"{NOISE_STUDY}, section 6: no thd_pct at any corner")
     moved = (f"At the thd bench's input, the THD of run S lies {percent(min(shifts))} to "
              f"{percent(max(shifts))} from run N1's at the same corners.")
-    room = "stays under" if together < limit else "does not stay under"
+    room = "stays under" if fits(limit, worst_own) else "does not stay under"
+    tuned = "at least" if fits(limit, worst_tuned) else "less than"
 
     text = [
         "Generated by taflay/views/datasheet.py through `make datasheet`. Edits are lost at "
@@ -1079,6 +1124,10 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         *picture("1.1", SYMBOL_PICTURE, f"The symbol, drawn from {found[SYMBOL].name} by "
                  f"taflay/views/symbol.py, {file_commit(found[SYMBOL_PICTURE])}."),
         *render(pin_table(pins())),
+        VCM_SOURCE,
+        "",
+        INPUT_SOURCES.format(norton=ohms(benches.NORTON)),
+        "",
         "## 2. Bias interface",
         "",
         "Each section's gm is IT / 4VT of its tail, and each tail mirrors its bias input "
@@ -1098,12 +1147,16 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "",
         "The specification judges every row at five corners of signoff/biquad.limits.toml. "
         "The room of a value is its distance to the nearer limit, as a share of the band or of "
-        "a lone limit, and negative past it.",
+        "a lone limit, and negative past it. Every row holds with the sources of section 1.",
         "",
         *render(corner_table(inputs)),
         *render(tables["3.2"]),
+        SUPPLY_CONDITION,
+        "",
         *render(tables["3.3"]),
         *render(tables["3.4"]),
+        NOTCH_CONDITION,
+        "",
         "## 4. Tuning",
         "",
         "The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band-pass "
@@ -1156,8 +1209,11 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "A bias source carries ripple from its own supply onto its output current. The four "
         "inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so "
         f"each input may take {100 * RIPPLE_SHARE:g} % of it. All four at that ripple and in "
-        f"phase take {400 * RIPPLE_SHARE:g} %, and with the biquad's own greatest of Table 3.2 "
-        f"the output {room} the limit.",
+        f"phase take {400 * RIPPLE_SHARE:g} %, and with the biquad's own greatest at k = 1, "
+        f"that of psrr_lp and psrr_bp in Table 3.2, the output {room} the limit. Over the "
+        "tuning range the biquad's own greatest is that of psrr_lp_tune and psrr_bp_tune, "
+        f"which leaves the four inputs together {tuned} {400 * RIPPLE_SHARE:g} % of the "
+        "limit. Table 8.1 gives the gains at k = 1 only, and so Table 8.2 holds there.",
         "",
         *render(tables["8.2"]),
         "## 9. Noise, distortion, area and supply",
@@ -1171,6 +1227,8 @@ def document(inputs: Inputs, runs: dict[str, Run], out: Path, found: dict[str, P
         "and f0 from Table 3.2.",
         "",
         *render(tables["9.1"]),
+        NOISE_CONDITION.format(study=study_title(NOISE_STUDY)),
+        "",
         f"The 1 % peaks are read from section 6 of the study {study_title(NOISE_STUDY)}, runs N1 "
         "and N2, "
         "at the commit of section 12, and are not measured again here. "
