@@ -92,12 +92,12 @@ INPUT_SOURCES = (
     "and with an unused input left open. A driver's capacitance adds to the filter's nodes "
     "and moves f0 and Q, and on IN3 it can take f0 past its limit at fast_cold.")
 SUPPLY_CONDITION = (
-    "supply_current is the draw at k = 1 with the four bias currents included, which the "
-    "bias source takes from VDD. IB1, IB2 and the gm1 and gm2 sections scale with k, so the "
-    "draw rises toward the top of the tuning range.")
+    "The row supply_current is the draw at k = 1 with the four bias currents included, "
+    "which the bias source takes from VDD. IB1, IB2 and the gm1 and gm2 sections scale with "
+    "k, so the draw rises toward the top of the tuning range.")
 NOTCH_CONDITION = (
-    "bs_notch is the depth at the notch, which lies below f0 (Table 11.1, ap_flatness). At "
-    "f0 itself |BS| does not reach the row's limit.")
+    "The row bs_notch is the depth at the notch, which lies below f0 (Table 11.1, "
+    "ap_flatness). At f0 itself |BS| does not reach the row's limit.")
 NOISE_CONDITION = (
     "The noise figures are with noiseless bias currents. The noise bench drives IB1 and IB2 "
     "from ideal sources and passes IB3 and IB4 through a noiseless low-pass (section 3 of "
