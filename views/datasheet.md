@@ -28,6 +28,10 @@ Table 1.1 gives the pins in the order of the biquad's .subckt line.
 | VDD  | inout     | supply                                                                |
 | VSS  | inout     | ground                                                                |
 
+VCM must come from a low-impedance source referred to VSS and quiet against it. C1 and C2 return to VSS, while R1, R2 and every section are referred to VCM, so any voltage between VCM and VSS is signal. A VCM derived from VDD, such as a divider, carries the supply ripple to IOUT past the psrr rows, and VCM's source resistance moves f0 and Q. Every row is measured with an ideal source on VCM.
+
+IN1 to IN3 are nodes of the filter, not virtual grounds. The rows are measured with an ideal current source on the driven input, the psrr rows with 1 Mohm from it to VCM, and with an unused input left open. A driver's capacitance adds to the filter's nodes and moves f0 and Q, and on IN3 it can take f0 past its limit at fast_cold.
+
 ## 2. Bias interface
 
 Each section's gm is IT / 4VT of its tail, and each tail mirrors its bias input 1 : 4. The bias source pushes each current into its pin from VDD, and benches/bias_source.sp is the benches' ideal one. IB1 and IB2 are PTAT, so gm1 and gm2 keep their value at every temperature, and k scales both together from 0.40 to 2.50 to tune f0. IB3 and IB4 are VT over a resistor of R1's kind and size, so gm3 follows G1 and gm4 follows G2 over the sheet's corners. Each law carries 1 / 0.97792, the kit's npn13G2 pair's gm against IT / 4VT at tt.
@@ -45,7 +49,7 @@ These are hand values of taflay/design.py, not simulated, with R at 1 / G1. The 
 
 ## 3. Sign-off rows
 
-The specification judges every row at five corners of signoff/biquad.limits.toml. The room of a value is its distance to the nearer limit, as a share of the band or of a lone limit, and negative past it.
+The specification judges every row at five corners of signoff/biquad.limits.toml. The room of a value is its distance to the nearer limit, as a share of the band or of a lone limit, and negative past it. Every row holds with the sources of section 1.
 
 Table 3.1 gives the five corners.
 
@@ -82,6 +86,8 @@ Table 3.2 gives each binding row at the five corners from run S, with its worst 
 | fit_f0_err     | %    | at most 5        | 0.9638    | 0.6342    | 0.6227    | 1.5375    | 1.8224    | fast_hot  | +63.6 % |
 | fit_q_err      | %    | at most 10       | 2.9526    | 2.3331    | 2.6574    | 3.3044    | 3.2471    | fast_cold | +67.0 % |
 
+The row supply_current is the draw at k = 1 with the four bias currents included, which the bias source takes from VDD. IB1, IB2 and the gm1 and gm2 sections scale with k, so the draw rises toward the top of the tuning range.
+
 Table 3.3 gives the rows of fixed-seed mismatch samples from run S, with the sample of least room.
 
 | Row               | Unit | Limits           | Samples | Least    | Greatest | Worst        | Room    |
@@ -105,13 +111,15 @@ Table 3.4 gives the stretch rows from run S, which gate nothing.
 | ap_flatness   | dB   | at most 1       | 1.1487  | 1.0476   | 1.1458    | 1.2193    | 1.1452   | fast_cold | -21.9 %  | 0 of 5 |
 | hp_gain_ratio |      | 0.8913 to 1.122 | 1.046   | 0.99443  | 1.0316    | 1.0728    | 1.0463   | fast_cold | +21.3 %  | 5 of 5 |
 
+The row bs_notch is the depth at the notch, which lies below f0 (Table 11.1, ap_flatness). At f0 itself |BS| does not reach the row's limit.
+
 ## 4. Tuning
 
 The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band-pass at each k of the tuning list. Figure 4.1 gives both at the five corners from the tune bench's lines of run S, with eq. (8) times k in grey. Table 3.2 holds the tuning rows.
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 93bdbba.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit d37c6e9.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
@@ -131,7 +139,7 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 93bdbba.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit d37c6e9.
 
 ## 6. Mismatch
 
@@ -202,7 +210,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 93bdbba.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit d37c6e9.
 
 ## 8. Bias inputs
 
@@ -220,9 +228,9 @@ Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 93bdbba.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit d37c6e9.
 
-A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest of Table 3.2 the output stays under the limit.
+A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest at k = 1, that of psrr_lp and psrr_bp in Table 3.2, the output stays under the limit. Over the tuning range the biquad's own greatest is that of psrr_lp_tune and psrr_bp_tune, which leaves the four inputs together less than 40 % of the limit. Table 8.1 gives the gains at k = 1 only, and so Table 8.2 holds there.
 
 Table 8.2 gives each bias input's greatest gain over the corners of run B and the ripple current on that input whose output takes 10 % of the psrr rows' 20 nA.
 
@@ -247,6 +255,8 @@ Table 9.1 gives the power, the input-referred noise of run S, the 1 % THD input 
 | fast_cold | 184.1  | 7.324      | 1.319             | 42.1    | 410                |
 | fast_hot  | 239.2  | 8.343      | 1.741             | 43.4    | 472                |
 
+The noise figures are with noiseless bias currents. The noise bench drives IB1 and IB2 from ideal sources and passes IB3 and IB4 through a noiseless low-pass (section 3 of the study "The biquad's noise, distortion and input range"), so the noise row and Table 9.1's in_na, DR and figure of merit are the biquad's own. The noise of whatever drives IB1 to IB4 adds through the gains of Table 8.1 and Figure 8.1.
+
 The 1 % peaks are read from section 6 of the study "The biquad's noise, distortion and input range", runs N1 and N2, at the commit of section 12, and are not measured again here. At the thd bench's input, the THD of run S lies -1.1 % to +18.0 % from run N1's at the same corners.
 
 Table 9.2 gives the layout's stretch rows from run S.
@@ -268,7 +278,7 @@ Table 10.1 gives the va bench's rows from run S, the model against the extracted
 | va_q_err    | %    | at most 10  | tt      | 3.0996 | +69.0 % |
 | va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
 
-In run S the model's three sweeps took 0.181 s of CPU time and the extracted biquad's 6.23 s, 34 times as long. The times vary from run to run and are not compared in CI.
+In run S the model's three sweeps took 0.265 s of CPU time and the extracted biquad's 5.89 s, 22 times as long. The times vary from run to run and are not compared in CI.
 
 The LEF abstract biquad.lef, commit 316446d, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
@@ -284,7 +294,7 @@ Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit 93bdbba.
+Table 11.1 lists the items of signoff/pending at commit d37c6e9.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -312,9 +322,9 @@ Table 12.1 names every run that a figure or table of this datasheet comes from.
 
 | Run | Commit  | Command                                                                                                     | Output or document                               |
 |-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
-| S   | 93bdbba | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
-| B   | 93bdbba | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
-| D   | 93bdbba | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| S   | d37c6e9 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | d37c6e9 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | d37c6e9 | `make datasheet`                                                                                            | build/datasheet/sim                              |
 | C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
 | N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
 | N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
