@@ -168,6 +168,7 @@ def decks(nodeset: str) -> dict[str, dict]:
     if not nodeset or not nodeset.strip():
         raise ValueError("the biquad's decks need a start")
     biquad = dict(vcm=VCM, rshunt=RSHUNT, nodeset=nodeset, points=POINTS)
+    supply = biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN)
     return {
         "ota": dict(cell="ota", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm1")),
         "ota2": dict(cell="ota2", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm3")),
@@ -179,8 +180,8 @@ def decks(nodeset: str) -> dict[str, dict]:
         "lp": biquad | dict(lp_at=LP_AT),
         "bp": biquad,
         "tune": biquad | dict(tuning=TUNING),
-        "psrr": biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN),
-        "psrr_tune": biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN) | tuning_range(),
+        "psrr": supply,
+        "psrr_tune": supply | tuning_range(),
         "hp": biquad | dict(hp_at=HP_AT),
         "bs": biquad | dict(notch_points=NOTCH_POINTS, notch_from=f"{design.f0() / 2:.6g}",
                             notch_to=f"{design.f0() * 2:.6g}"),

@@ -189,7 +189,7 @@ def test_the_greatest_gain_in_either_order(places):
     assert datasheet.greatest(places) == ("slow", 2.8)
 
 
-def supply_rows(order: list[str]) -> datasheet.Inputs:
+def supply_inputs(order: list[str]) -> datasheet.Inputs:
     specs = {"psrr_lp": {"name": "psrr_lp", "figure": "psrr.lp_na", "max": 20.0},
              "psrr_lp_tune": {"name": "psrr_lp_tune", "figure": "psrr_tune.lp_na", "max": 20.0},
              "psrr_bp_tune": {"name": "psrr_bp_tune", "figure": "psrr_tune.bp_na", "max": 20.0}}
@@ -203,14 +203,14 @@ def supply_rows(order: list[str]) -> datasheet.Inputs:
 @pytest.mark.parametrize("order", [["psrr_lp", "psrr_lp_tune", "psrr_bp_tune"],
                                    ["psrr_bp_tune", "psrr_lp_tune", "psrr_lp"]])
 def test_the_greatest_supply_peak_of_each_bench_in_either_order(order):
-    inputs = supply_rows(order)
+    inputs = supply_inputs(order)
     assert datasheet.psrr_worst(inputs) == 7.7
     assert datasheet.psrr_worst(inputs, "psrr_tune") == 13.5
 
 
 def test_a_supply_bench_without_a_row_fails():
     with pytest.raises(datasheet.DatasheetError, match="psrr_tune"):
-        datasheet.psrr_worst(supply_rows(["psrr_lp"]), "psrr_tune")
+        datasheet.psrr_worst(supply_inputs(["psrr_lp"]), "psrr_tune")
 
 
 def test_the_bias_inputs_fit_beside_the_biquad_just_short_of_the_limit():
@@ -219,13 +219,13 @@ def test_the_bias_inputs_fit_beside_the_biquad_just_short_of_the_limit():
     assert not datasheet.fits(20.0, 12.01)
 
 
-@pytest.mark.parametrize("value, text", [("1meg", "1 Mohm"), ("4.7k", "4.7 kohm"),
-                                         ("50", "50 ohm")])
+@pytest.mark.parametrize("value, text", [("1meg", "1 Mohm"), ("1e6", "1 Mohm"),
+                                         ("4.7k", "4.7 kohm"), ("50", "50 ohm")])
 def test_a_bench_resistance_is_written_out(value, text):
     assert datasheet.ohms(value) == text
 
 
-@pytest.mark.parametrize("value", ["", "1e6", "1 meg", "1m", "meg"])
+@pytest.mark.parametrize("value", ["", "1 meg", "meg", "-5", "0"])
 def test_a_garbled_bench_resistance_fails(value):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.ohms(value)

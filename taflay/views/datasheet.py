@@ -19,6 +19,7 @@ import jinja2
 import numpy as np
 
 from taflay import benches, design, margins, mc
+from taflay.checks import coupling
 from taflay.netlist import spice
 from taflay.views import DIRECTIONS, lef
 
@@ -204,13 +205,18 @@ def fits(limit_na: float, own_na: float) -> bool:
     return 4 * RIPPLE_SHARE * limit_na + own_na < limit_na
 
 
-def ohms(value: str) -> str:
+def ohms(text: str) -> str:
     """A SPICE resistance of the benches as the text writes it."""
-    found = re.fullmatch(r"(\d+(?:\.\d+)?)(meg|k)?", value.strip().lower())
-    if not found:
-        raise DatasheetError(f"{value!r} is not a resistance in ohm, k or meg")
-    prefix = {"meg": "M", "k": "k", None: ""}[found[2]]
-    return f"{found[1]} {prefix}ohm"
+    try:
+        resistance = coupling.value(text, 0)
+    except coupling.CouplingError:
+        raise DatasheetError(f"{text!r} is not a SPICE number") from None
+    if resistance <= 0:
+        raise DatasheetError(f"{text!r} is not a resistance")
+    for scale, prefix in ((1e6, "M"), (1e3, "k")):
+        if resistance >= scale:
+            return f"{resistance / scale:g} {prefix}ohm"
+    return f"{resistance:g} ohm"
 
 
 def greatest(places: list[tuple[str, float]]) -> tuple[str, float]:
@@ -598,10 +604,15 @@ def gains_table(inputs: Inputs, gains: dict[str, dict[str, float]]) -> Table:
                  ["Corner", "IB1", "IB2", "IB3", "IB4", "IB3 peak (MHz)"], rows)
 
 
+def supply_rows(inputs: Inputs, name: str) -> list[dict]:
+    """The binding rows of a supply bench at the corners."""
+    return [spec for spec in inputs.specs if bench(spec) == name
+            and not spec.get("stretch") and not spec.get("samples")]
+
+
 def psrr_limit(inputs: Inputs) -> float:
     """The least limit of the binding psrr rows, in nA."""
-    found = [spec["max"] for spec in inputs.specs if bench(spec) == "psrr"
-             and not spec.get("stretch") and not spec.get("samples") and "max" in spec]
+    found = [spec["max"] for spec in supply_rows(inputs, "psrr") if "max" in spec]
     if not found:
         raise DatasheetError("no binding psrr row with a limit")
     return min(found)
@@ -609,8 +620,7 @@ def psrr_limit(inputs: Inputs) -> float:
 
 def psrr_worst(inputs: Inputs, name: str = "psrr") -> float:
     """The greatest value of the binding rows of a supply bench at any corner, in nA."""
-    found = [value for spec in inputs.specs if bench(spec) == name
-             and not spec.get("stretch") and not spec.get("samples")
+    found = [value for spec in supply_rows(inputs, name)
              for value in at_corners(inputs, spec).values()]
     if not found:
         raise DatasheetError(f"no binding row of the bench {name}")
