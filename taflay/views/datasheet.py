@@ -98,7 +98,8 @@ SUPPLY_CONDITION = (
     "k, so the draw rises toward the top of the tuning range.")
 NOTCH_CONDITION = (
     "The row bs_notch is the depth at the notch, which lies below f0 (Table 11.1, "
-    "ap_flatness). At f0 itself |BS| does not reach the row's limit.")
+    "ap_flatness). At f0 itself |BS| does not reach the row's limit, and no sign-off bench "
+    "reads it there (Table 11.1, bs_notch).")
 NOISE_CONDITION = (
     "The noise figures are with noiseless bias currents. The noise bench drives IB1 and IB2 "
     "from ideal sources and passes IB3 and IB4 through a noiseless low-pass (section 3 of "
