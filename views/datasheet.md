@@ -111,7 +111,7 @@ Table 3.4 gives the stretch rows from run S, which gate nothing.
 | ap_flatness   | dB   | at most 1       | 1.1487  | 1.0476   | 1.1458    | 1.2193    | 1.1452   | fast_cold | -21.9 %  | 0 of 5 |
 | hp_gain_ratio |      | 0.8913 to 1.122 | 1.046   | 0.99443  | 1.0316    | 1.0728    | 1.0463   | fast_cold | +21.3 %  | 5 of 5 |
 
-The row bs_notch is the depth at the notch, which lies below f0 (Table 11.1, ap_flatness). At f0 itself |BS| does not reach the row's limit.
+The row bs_notch is the depth at the notch, which lies below f0 (Table 11.1, ap_flatness). At f0 itself |BS| does not reach the row's limit, and no sign-off bench reads it there (Table 11.1, bs_notch).
 
 ## 4. Tuning
 
@@ -119,7 +119,7 @@ The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit d37c6e9.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit d262a10.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
@@ -139,7 +139,7 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit d37c6e9.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit d262a10.
 
 ## 6. Mismatch
 
@@ -210,7 +210,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit d37c6e9.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit d262a10.
 
 ## 8. Bias inputs
 
@@ -228,7 +228,7 @@ Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit d37c6e9.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit d262a10.
 
 A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest at k = 1, that of psrr_lp and psrr_bp in Table 3.2, the output stays under the limit. Over the tuning range the biquad's own greatest is that of psrr_lp_tune and psrr_bp_tune, which leaves the four inputs together less than 40 % of the limit. Table 8.1 gives the gains at k = 1 only, and so Table 8.2 holds there.
 
@@ -278,7 +278,7 @@ Table 10.1 gives the va bench's rows from run S, the model against the extracted
 | va_q_err    | %    | at most 10  | tt      | 3.0996 | +69.0 % |
 | va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
 
-In run S the model's three sweeps took 0.265 s of CPU time and the extracted biquad's 5.89 s, 22 times as long. The times vary from run to run and are not compared in CI.
+In run S the model's three sweeps took 0.179 s of CPU time and the extracted biquad's 7.5 s, 42 times as long. The times vary from run to run and are not compared in CI.
 
 The LEF abstract biquad.lef, commit 316446d, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
@@ -294,7 +294,7 @@ Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit d37c6e9.
+Table 11.1 lists the items of signoff/pending at commit d262a10.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -303,6 +303,7 @@ Table 11.1 lists the items of signoff/pending at commit d37c6e9.
 | taflay:stretch:ap_flatness     | 1.048 dB at best (slow_hot) against at most 1.0, worst 1.219 dB at fast_cold, missed at all five corners (make signoff at 316446d). Run R1 of the study of the biquad's responses (section 5) found the poles 4.6 to 6.4 % above the notch, and an ideal all-pass so made reaches 1.0 dB at 4.9 %                                                                                                                                                                                                                                                                                                 |
 | taflay:stretch:noise           | 6.737 nA at best (slow_cold) against at most 5.0, worst 8.326 nA at fast_hot, missed at all five corners (make signoff at 316446d). Run N1 of the study of the biquad's noise, distortion and input range (section 4) found 5.59 nA from the HBTs with R1 and R2 alone at tt, and 51 % of the power from the MOS devices                                                                                                                                                                                                                                                                          |
 | taflay:stretch:thd             | 1.439 % at best (slow_hot) against at most 1.0, worst 7.735 % at fast_cold, missed at all five corners (make signoff at 316446d). Run N1 of the study of the biquad's noise, distortion and input range (section 6) found the gm1 and gm4 sections carrying 1.87 times the input, against plain pairs' range of half their tail                                                                                                                                                                                                                                                                   |
+| taflay:stretch:bs_notch        | the row reads the BS depth at f0, and the bs bench reads the least \|BS\| about eq. (8)'s f0, which is the notch below f0. Its worst, -41.691 dB at fast_hot (make signoff at d37c6e9), is the notch's. No bench reads the depth at f0 yet                                                                                                                                                                                                                                                                                                                                                        |
 | taflay:tool:kit_lvs            | tool: signoff's LVS is Magic's extraction with netgen, not the kit's KLayout LVS deck. Run as given on ota, the deck kept an empty schematic (it reads devices from M, Q, R and C lines only, and purges the X lines' empty subcircuits), named each net after every label below the top (D\|G\|S\|VSS), so OP and ON paired at random and its port check failed, and purged shorted dummies on the layout side only. make klvs gives it a CDL copy of each schematic without shorted dummies and a GDS copy with labels in the top cell only. Cells that mismatch through the deck's fault: none |
 | taflay:cell:ptat_reference     | the PTAT current reference is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                       |
 | taflay:cell:bias_dac           | the four binary-weighted sg13_hv mirror DACs are not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
@@ -322,9 +323,9 @@ Table 12.1 names every run that a figure or table of this datasheet comes from.
 
 | Run | Commit  | Command                                                                                                     | Output or document                               |
 |-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
-| S   | d37c6e9 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
-| B   | d37c6e9 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
-| D   | d37c6e9 | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| S   | d262a10 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | d262a10 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | d262a10 | `make datasheet`                                                                                            | build/datasheet/sim                              |
 | C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
 | N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
 | N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
