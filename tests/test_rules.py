@@ -141,7 +141,11 @@ def _pair(layer, width, run, space, neighbour, left=0.0):
 
 
 @pytest.mark.parametrize("rule, layer, width, run, limit, neighbour", WIDE)
-def test_space_just_inside_and_just_past_the_limit(rule, layer, width, run, limit, neighbour):
+@pytest.mark.parametrize("wide_neighbour", [False, True], ids=["narrow", "wide"])
+def test_space_just_inside_and_just_past_the_limit(rule, layer, width, run, limit, neighbour,
+                                                   wide_neighbour):
+    if wide_neighbour:
+        neighbour = width + 0.01
     for space, good in ((limit, True), (round(limit - 0.005, 3), False)):
         layers = _layers(_pair(layer, width + 0.01, run + 0.01, space, neighbour))
         worst = rules.worst_space(layers, DBU)
@@ -163,6 +167,14 @@ def test_width_and_run_must_both_pass_their_thresholds(rule, layer, width, run, 
     assert found(width, run + 0.01) is None         # not wider than the threshold
     assert found(width + 0.01, run) is None         # a run not longer than the threshold
     assert found(width + 0.01, run + 0.005)[0] == pytest.approx(space, abs=1e-6)
+
+
+def test_two_wide_lines_are_measured_against_each_other():
+    plate = [("Metal2", 0, 0, 1.85, 1.555)]
+    riser = [("Metal2", 0.225, -4.15, 1.625, -0.235)]
+    worst = rules.worst_space(_layers(plate + riser), DBU)
+    assert (worst.rule, worst.space) == ("M2.e", pytest.approx(0.235, abs=1e-6))
+    assert (worst.x, worst.y) == pytest.approx((0.925, -0.117), abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -287,3 +299,6 @@ def test_the_case_file_records_the_kit_deck():
     # the deck misses an N+ strip that comes within 20 um of a tie somewhere
     partial = next(c for c in CASES if c["name"] == "lu_b_partial")
     assert partial["deck"] == [] and partial["verdict"] == "FAIL"
+    # and two wide lines closer than M2.e
+    wide = next(c for c in CASES if c["name"] == "m2_space_wide")
+    assert wide["deck"] == [] and wide["verdict"] == "FAIL"

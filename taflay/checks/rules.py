@@ -1,10 +1,10 @@
 # ==========================================================================================
 # taflay/checks/rules.py: LU.b and wide-metal space, measured apart from the kit
 # ==========================================================================================
-"""The kit's deck passes an N+ area that reaches 20 um of a tie anywhere, and reports a
-wide-metal space only below its limit. Here each cell gets the figures themselves: the
-greatest distance from N+ Activ outside a well to a substrate tie, and the least space
-beside wide metal, each with its place."""
+"""The kit's deck passes an N+ area that reaches 20 um of a tie anywhere, never measures
+the space between two wide lines, and reports a wide-metal space only below its limit.
+Here each cell gets the figures themselves: the greatest distance from N+ Activ outside a
+well to a substrate tie, and the least space beside wide metal, each with its place."""
 from __future__ import annotations
 
 import argparse
@@ -191,8 +191,11 @@ def wide_space(metal: db.Region, width: float, run: float, search: float,
     if wide.is_empty():
         return None
 
+    # Shielding is off. With it on, KLayout takes a wide line's own copy in `wide`, which
+    # lies on its edge in `metal`, as standing between that edge and a wide neighbour, so
+    # two wide lines are never measured. The kit deck's wide-metal rules run so.
     pairs = metal.separation_check(wide, _dbu(search, dbu), False, db.Region.Projection,
-                                   None, _dbu(run, dbu) + 1, None)
+                                   None, _dbu(run, dbu) + 1, None, False)
     best = None
     for pair in pairs.each():
         key = (pair.distance(), *_centre(pair.bbox()))

@@ -34,7 +34,7 @@ box 9.45 7.76 10.65 7.96
 paint via1
 box 9.55 11.01 10.55 11.21
 paint via2
-box 9.35 1.8 10.75 5.71
+box 9.35 1.8 10.75 5.705
 paint metal2
 box 9.45 5.49 10.65 5.69
 paint via1
@@ -50,7 +50,7 @@ box 16.15 7.76 17.35 7.96
 paint via1
 box 16.25 11.81 17.25 12.01
 paint via2
-box 16.05 1.0 17.45 5.71
+box 16.05 1.0 17.45 5.705
 paint metal2
 box 16.15 5.49 17.35 5.69
 paint via1
@@ -66,7 +66,7 @@ box 22.85 7.76 24.05 7.96
 paint via1
 box 22.95 11.81 23.95 12.01
 paint via2
-box 22.75 1.0 24.15 5.71
+box 22.75 1.0 24.15 5.705
 paint metal2
 box 22.85 5.49 24.05 5.69
 paint via1
@@ -82,7 +82,7 @@ box 29.55 7.76 30.75 7.96
 paint via1
 box 29.65 11.01 30.65 11.21
 paint via2
-box 29.45 1.8 30.85 5.71
+box 29.45 1.8 30.85 5.705
 paint metal2
 box 29.55 5.49 30.75 5.69
 paint via1

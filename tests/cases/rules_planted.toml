@@ -40,6 +40,16 @@ space       = 0.23
 rule        = "M2.e"
 verdict     = "FAIL"
 
+# The deck measures no space between two wide lines
+[[case]]
+name        = "m2_space_wide"
+description = "two 1 um wide Metal2 lines 0.235 um apart, over a 5 um run"
+boxes       = [["Metal2", 0, 0, 5, 1], ["Metal2", 0, 1.235, 5, 2.235]]
+deck        = []
+space       = 0.235
+rule        = "M2.e"
+verdict     = "FAIL"
+
 # TM2.bR is a recommended rule; the deck checks it unless given --no_recommended
 [[case]]
 name        = "tm2_space"

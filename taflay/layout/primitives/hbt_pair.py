@@ -14,10 +14,14 @@ NAMES = "ABCDEFGH"  # a side's devices, Q1A, Q1B, ... in the order of the row
 DEV_X0, DEV_Y0, DEV_X1, DEV_Y1 = -3.35, -3.33, 3.35, 3.78
 DEV_W = snap(DEV_X1 - DEV_X0)
 PSD_B = 0.31  # the cell's pSD ring reaches its box: abut two, or keep them pSD.b apart
-# Terminals of the kit cell, from its origin (read from sg13g2_pr.gds); the emitter is a
-# Metal2 plate (-0.925, -0.785)..(0.925, 0.77) between the two pads.
+# Terminals of the kit cell, from its origin (read from sg13g2_pr.gds)
 C_PAD = (-0.925, 1.01, 0.925, 1.25)  # Metal1
 B_PAD = (-0.975, -1.26, 0.975, -1.02)  # Metal1
+E_PLATE = (-0.925, -0.785, 0.925, 0.77)  # Metal2, between the two pads
+# The plate and a riser are both wider than 0.39 um and face each other over 1.4 um, so
+# they need M2.e's 0.24 um, not M2.b's 0.21 um. The kit deck does not report a short space
+# between two wide lines.
+M2_E = 0.24
 
 # The drawn emitter, 0.07 x 0.90 um (the cell's Ae label), as the kit's LVS format writes it.
 # The model ignores le and we and signoff's LVS compares only the emitter count (m x Nx),
@@ -153,9 +157,9 @@ def _wires(ox: float, oy: float, c: Rect, b: Rect, e: Rect) -> list[Rect]:
     x0, x1 = snap(ox - RISER), snap(ox + RISER)
     return [
         # collector: Metal2 from its pad up to its strap
-        Rect("metal2", x0, snap(oy + C_PAD[1]), x1, c.y1), via1(C_PAD), via2(c),
+        Rect("metal2", x0, snap(oy + E_PLATE[3] + M2_E), x1, c.y1), via1(C_PAD), via2(c),
         # base: the same, downwards
-        Rect("metal2", x0, b.y0, x1, snap(oy + B_PAD[3])), via1(B_PAD), via2(b),
+        Rect("metal2", x0, b.y0, x1, snap(oy + E_PLATE[1] - M2_E)), via1(B_PAD), via2(b),
         # emitter: Metal3 from its Metal2 down to the E strap, the nearest one
         Rect("metal3", snap(ox - E_RISER), e.y0, snap(ox + E_RISER),
              snap(oy + E_VIA[3] + STRAP_IN)),

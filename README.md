@@ -33,6 +33,8 @@ copy does.
 - `make rules`, taflay's own measure of two of the kit's rules on every built GDS: the
   greatest distance from N+ Activ outside a well to a substrate tie (LU.b) and the least
   space beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), a line a cell with its place.
+  The kit's deck, and so signoff's drc, measures no space between two wide lines. This
+  measure takes such pairs too.
 - `make check-rings`, taflay's guard-ring check on the built biquad: every npn13G2 in a
   contacted p-tap ring outside NWell, that ring inside a contacted n-tap ring in NWell, and
   every MIM in a p-tap ring. Rings inside kit cells do not count. It prints a line a device

@@ -115,8 +115,7 @@ falls to 0.087 dB. Nothing else moves by more than the sample spread, apart from
 device now carries half the current and sits closer to the ideal Ic/2VT. f0 goes as
 sqrt(gm3/G1) and rises 0.36 % at tt, so gm3 rose about 0.7 %. f0 at fast_cold rises from
 1.8011 (Q0) to 1.8072 MHz (Q1). ota2 grows from 4,243 to 5,188 um^2 and vdta2 from 10,240 to
-12,523 um^2 (signoff's figures). Both stay clean in signoff's DRC and LVS, in make klvs and
-in make rules.
+12,523 um^2 (signoff's figures). Both stay clean in signoff's DRC and LVS and in make klvs.
 
 ## 6. Margins
 
