@@ -54,17 +54,19 @@ RANGE_POINTS = 7        # k values from end to end, log-spaced, both ends includ
 # the nodeset holds them at zero rise, and a cascode whose gate VCAS starts under its
 # collector leaves that collector floating. The start holds the bias diodes, the filter
 # nodes, the HBT terminals, their thermal nodes and VCAS near their levels, with a leak of
-# 1 Tohm from every node. It names only nodes of the netlist that it is made from.
-RSHUNT   = "1e12"
-VBE      = 0.68    # V, an npn13G2 at 1.6 uA, tt, 27 C
-VCE      = 0.5     # V, the collector over its emitter, as the VCAS replica sets it
-VCAS_AT  = 2.45    # V, the replica's VCAS at tt
-NODESET  = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
-                    [f"v(in{n})={VCM}" for n in range(1, 4)])
-SUPPLIES = ("0", "vdd", "vss", "vcm")
-THERMAL  = "t"     # the kit's npn13G2 subcircuit names its thermal node t
-VCAS_NET = re.compile(r"(^|.*[._])vcas$")
-TERM     = re.compile(r"v\(([^()\s]+)\)=[-+0-9.eE]+")
+# 1 Tohm from every node. It names only nodes of the netlist that it is made from. The
+# decks go to gmin stepping from it at once; NEWTON_FIRST tries Newton from it before.
+RSHUNT       = "1e12"
+NEWTON_FIRST = False
+VBE          = 0.68    # V, an npn13G2 at 1.6 uA, tt, 27 C
+VCE          = 0.5     # V, the collector over its emitter, as the VCAS replica sets it
+VCAS_AT      = 2.45    # V, the replica's VCAS at tt
+NODESET      = " ".join([f"v(ib{n})=0.8" for n in range(1, 5)] +
+                       [f"v(in{n})={VCM}" for n in range(1, 4)])
+SUPPLIES     = ("0", "vdd", "vss", "vcm")
+THERMAL      = "t"     # the kit's npn13G2 subcircuit names its thermal node t
+VCAS_NET     = re.compile(r"(^|.*[._])vcas$")
+TERM         = re.compile(r"v\(([^()\s]+)\)=[-+0-9.eE]+")
 
 
 def hbt_start(hbts) -> str:
@@ -167,7 +169,8 @@ def decks(nodeset: str) -> dict[str, dict]:
     """Each deck's values; the biquad's decks start from `nodeset`."""
     if not nodeset or not nodeset.strip():
         raise ValueError("the biquad's decks need a start")
-    biquad = dict(vcm=VCM, rshunt=RSHUNT, nodeset=nodeset, points=POINTS)
+    biquad = dict(vcm=VCM, rshunt=RSHUNT, newton_first=NEWTON_FIRST, nodeset=nodeset,
+                  points=POINTS)
     supply = biquad | dict(ripple=RIPPLE, norton=NORTON, open=OPEN)
     return {
         "ota": dict(cell="ota", vcm=VCM, vcas=VCAS, ib_per_kelvin=ib_per_kelvin("gm1")),

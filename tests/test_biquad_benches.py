@@ -305,8 +305,10 @@ def test_psrr_of_a_clean_cell_is_nil(tmp_path):
 # psrr_tune: the ends of the tuning range, and the greatest peak between them
 # ------------------------------------------------------------------------------------------
 # A coupling from VDD into IN3 of c x x^power, x = IB1 over its nominal, so the peak grows
-# or falls with k as the power says.
-SCALED = "BCOUPLE VDD IN3 I = {c} * pow(v(IB1) / ({{ib1}} * {{rsense}}), {power}) * (v(VDD) - 3.3)"
+# or falls with k as the power says. Gmin stepping passes IB1 near zero, so x has a floor
+# of 0.01; at the operating point it lies between 0.4 and 2.5.
+SCALED = ("BCOUPLE VDD IN3 I = {c} * pow(max(v(IB1) / ({{ib1}} * {{rsense}}), 0.01), {power}) "
+          "* (v(VDD) - 3.3)")
 RANGE  = benches.tuning_range()
 
 
@@ -455,6 +457,45 @@ def test_supply_of_the_schematic_is_the_hand_sum(tmp_path):
     assert f["idd_ua"] == pytest.approx(hand_supply(), rel=0.01)
     # within 10 mV of VCM at every input: no section latched with its DC loop positive
     assert all(abs(f[f"in{n}_mv"]) < 10 for n in (1, 2, 3))
+
+
+BIQUAD_DECKS = ("op", "lp", "bp", "tune", "psrr", "psrr_tune", "hp", "bs", "ap", "bias_gain",
+                "noise", "thd")
+OPTIONS      = re.compile(r"^\.options .*$", re.MULTILINE)
+
+
+def test_decks_go_to_gmin_stepping_at_once_unless_newton_first(tmp_path):
+    benches.write_all(tmp_path, benches.NODESET)
+    for bench in BIQUAD_DECKS:
+        text = (tmp_path / f"{bench}.sp").read_text()
+        assert OPTIONS.findall(text) == [".options rshunt=1e12 noopiter"], bench
+    values = benches.decks(benches.NODESET)["op"] | dict(newton_first=True)
+    assert OPTIONS.findall(benches.render("op", values)) == [".options rshunt=1e12"]
+
+
+def op_log(tmp_path: Path, cell_text: str, newton_first: bool) -> str:
+    folder = tmp_path / ("newton" if newton_first else "gmin")
+    folder.mkdir()
+    values = benches.decks(start_of(cell_text))["op"] | dict(newton_first=newton_first)
+    deck = benches.render("op", values).replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
+    (folder / "cell.sp").write_text(cell_text)
+    deck = deck.replace(".control", f"{ngspice.header('tt', 27)}\n.include cell.sp\n.control", 1)
+    return ngspice.output(folder, deck)
+
+
+def test_both_ways_from_the_start_reach_one_operating_point(tmp_path):
+    from taflay.netlist import render
+    text = render.render_biquad()
+    stepped, direct = (op_log(tmp_path, text, first) for first in (False, True))
+    # Newton converges from the schematic's start in tens of iterations, gmin stepping in
+    # a thousand or more
+    steps = [int(re.search(r"^Total iterations = (\d+)$", log, re.MULTILINE).group(1))
+             for log in (stepped, direct)]
+    assert steps[0] > 500 and steps[1] < 100
+    a, b = ngspice.figures(stepped), ngspice.figures(direct)
+    assert a["idd_ua"] == pytest.approx(b["idd_ua"], rel=1e-4)
+    for n in (1, 2, 3):
+        assert a[f"in{n}_mv"] == pytest.approx(b[f"in{n}_mv"], abs=0.01)
 
 
 def test_start_names_every_emitter_of_the_schematic():

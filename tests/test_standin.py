@@ -116,8 +116,9 @@ def test_a_netlist_without_hbts_has_no_start():
 # ------------------------------------------------------------------------------------------
 def operating_point(folder: Path, netlist: str, nodeset: str, corner: str = "tt",
                     temp: float = 27, seed: int | None = None) -> str:
-    """The op bench on netlist from nodeset, as signoff runs it at one corner or sample."""
-    deck = benches.render("op", benches.decks(nodeset)["op"])
+    """The op bench on netlist from nodeset at one corner or sample, as signoff runs it but
+    with Newton tried from the start first."""
+    deck = benches.render("op", benches.decks(nodeset)["op"] | dict(newton_first=True))
     deck = deck.replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
     (folder / "cell.sp").write_text(netlist)
     deck = deck.replace(".control", f"{ngspice.header(corner, temp, seed)}\n.include cell.sp\n"

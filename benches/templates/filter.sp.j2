@@ -11,8 +11,15 @@ XB   IB1 IB2 IB3 IB4 VDD VSS {{ bias }}
 XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad
 .include $ROOT/benches/bias_source.sp
 
-* from ngspice's own start the op needs gmin stepping; from this one Newton converges
+{%- if newton_first %}
+* Newton from the start, then ngspice's own ladder
 .options rshunt={{ rshunt }}
+{%- else %}
+* Gmin stepping from the start at once. On the extracted biquad Newton from it converges
+* only at the cold corners, and after its failed run every method failed at k = 1.80113,
+* fast_hot, where gmin stepping from the start converges.
+.options rshunt={{ rshunt }} noopiter
+{%- endif %}
 .nodeset {{ nodeset }}
 {%- endmacro %}
 
