@@ -69,13 +69,13 @@ Table 3.2 gives each binding row at the five corners from run S, with its worst 
 | f0_nominal     | MHz  | 1.3532 to 1.8308 | 1.5811    | 1.4144    | 1.4499    | 1.7625    | 1.7163    | slow_hot  | +12.8 % |
 | q_butterworth  |      | 0.6363 to 0.7777 | 0.7012    | 0.72139   | 0.70109   | 0.68971   | 0.70613   | fast_cold | +37.8 % |
 | tune_f0_low    | MHz  | at most 0.8      | 0.61434   | 0.54965   | 0.56374   | 0.68489   | 0.66773   | fast_cold | +14.4 % |
-| tune_f0_high   | MHz  | at least 3.2     | 4.2456    | 3.7807    | 3.8931    | 4.7355    | 4.5819    | slow_hot  | +18.1 % |
+| tune_f0_high   | MHz  | at least 3.2     | 4.2455    | 3.7807    | 3.8931    | 4.7354    | 4.5818    | slow_hot  | +18.1 % |
 | tune_q_min     |      | at least 0.6363  | 0.69221   | 0.71659   | 0.69498   | 0.67817   | 0.7024    | fast_cold | +6.6 %  |
 | tune_q_max     |      | at most 0.7777   | 0.70222   | 0.72507   | 0.70193   | 0.68971   | 0.71065   | slow_hot  | +6.8 %  |
-| psrr_lp        | nA   | at most 20       | 7.2449    | 6.3987    | 7.2126    | 7.7313    | 7.1737    | fast_cold | +61.3 % |
-| psrr_bp        | nA   | at most 20       | 7.1792    | 6.3096    | 7.1477    | 7.6675    | 7.0774    | fast_cold | +61.7 % |
+| psrr_lp        | nA   | at most 20       | 7.2449    | 6.3988    | 7.2126    | 7.7313    | 7.1738    | fast_cold | +61.3 % |
+| psrr_bp        | nA   | at most 20       | 7.1792    | 6.3097    | 7.1477    | 7.6675    | 7.0774    | fast_cold | +61.7 % |
 | psrr_lp_tune   | nA   | at most 20       | 11.375    | 13.423    | 10.578    | 10.823    | 13.483    | fast_hot  | +32.6 % |
-| psrr_bp_tune   | nA   | at most 20       | 11.233    | 13.206    | 10.418    | 10.707    | 13.311    | fast_hot  | +33.4 % |
+| psrr_bp_tune   | nA   | at most 20       | 11.233    | 13.206    | 10.417    | 10.707    | 13.311    | fast_hot  | +33.4 % |
 | supply_current | uA   | at most 80       | 57.204    | 64.001    | 49.217    | 55.787    | 72.482    | fast_hot  | +9.4 %  |
 | vce_max        | V    | at most 1        | 0.5597    | 0.614     | 0.5068    | 0.5492    | 0.6602    | fast_hot  | +34.0 % |
 | vce_min        | V    | at least 0.3     | 0.4724    | 0.5117    | 0.4432    | 0.4485    | 0.514     | slow_cold | +47.7 % |
@@ -83,8 +83,8 @@ Table 3.2 gives each binding row at the five corners from run S, with its worst 
 | ota_delay      | ns   | at most 1.1      | 0.60774   | 0.68415   | 0.64807   | 0.47743   | 0.51199   | slow_hot  | +37.8 % |
 | ota_ratio      |      | 0.9441 to 1.0593 | 0.99998   | 0.99999   | 0.99999   | 0.99995   | 0.99994   | fast_hot  | +48.5 % |
 | lp_gain_ratio  |      | 0.9441 to 1.0593 | 0.99734   | 0.99372   | 0.99616   | 0.99878   | 0.99792   | slow_hot  | +43.1 % |
-| fit_f0_err     | %    | at most 5        | 0.9638    | 0.6342    | 0.6227    | 1.5375    | 1.8224    | fast_hot  | +63.6 % |
-| fit_q_err      | %    | at most 10       | 2.9526    | 2.3331    | 2.6574    | 3.3044    | 3.2471    | fast_cold | +67.0 % |
+| fit_f0_err     | %    | at most 5        | 0.964     | 0.6344    | 0.6224    | 1.5377    | 1.8226    | fast_hot  | +63.5 % |
+| fit_q_err      | %    | at most 10       | 2.9526    | 2.333     | 2.6573    | 3.3043    | 3.2471    | fast_cold | +67.0 % |
 
 The row supply_current is the draw at k = 1 with the four bias currents included, which the bias source takes from VDD. IB1, IB2 and the gm1 and gm2 sections scale with k, so the draw rises toward the top of the tuning range.
 
@@ -105,11 +105,11 @@ Table 3.4 gives the stretch rows from run S, which gate nothing.
 | Row           | Unit | Limits          | tt      | slow_hot | slow_cold | fast_cold | fast_hot | Worst     | Room     | Met at |
 |---------------|------|-----------------|---------|----------|-----------|-----------|----------|-----------|----------|--------|
 | thd           | %    | at most 1       | 3.5559  | 1.4393   | 6.8616    | 7.7353    | 1.7      | fast_cold | -673.5 % | 0 of 5 |
-| noise         | nA   | at most 5       | 7.3433  | 7.6532   | 6.7369    | 7.3155    | 8.3258   | fast_hot  | -66.5 %  | 0 of 5 |
-| hp_gain       | dB   | -1 to 1         | 0.57291 | 0.3019   | 0.53584   | 0.70396   | 0.52629  | fast_cold | +14.8 %  | 5 of 5 |
-| bs_notch      | dB   | at most -20     | -43.117 | -43.926  | -46.847   | -42.697   | -41.691  | fast_hot  | +108.5 % | 5 of 5 |
-| ap_flatness   | dB   | at most 1       | 1.1487  | 1.0476   | 1.1458    | 1.2193    | 1.1452   | fast_cold | -21.9 %  | 0 of 5 |
-| hp_gain_ratio |      | 0.8913 to 1.122 | 1.046   | 0.99443  | 1.0316    | 1.0728    | 1.0463   | fast_cold | +21.3 %  | 5 of 5 |
+| noise         | nA   | at most 5       | 7.3433  | 7.6532   | 6.7369    | 7.3154    | 8.3258   | fast_hot  | -66.5 %  | 0 of 5 |
+| hp_gain       | dB   | -1 to 1         | 0.57294 | 0.30197  | 0.53589   | 0.70397   | 0.52631  | fast_cold | +14.8 %  | 5 of 5 |
+| bs_notch      | dB   | at most -20     | -43.119 | -43.929  | -46.844   | -42.698   | -41.689  | fast_hot  | +108.4 % | 5 of 5 |
+| ap_flatness   | dB   | at most 1       | 1.1487  | 1.0475   | 1.1457    | 1.2193    | 1.1451   | fast_cold | -21.9 %  | 0 of 5 |
+| hp_gain_ratio |      | 0.8913 to 1.122 | 1.046   | 0.99446  | 1.0316    | 1.0728    | 1.0463   | fast_cold | +21.3 %  | 5 of 5 |
 
 The row bs_notch is the depth at the notch, which lies below f0 (Table 11.1, ap_flatness). At f0 itself |BS| does not reach the row's limit, and no sign-off bench reads it there (Table 11.1, bs_notch).
 
@@ -119,7 +119,7 @@ The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit d262a10.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 4ec63d9.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
@@ -139,7 +139,7 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit d262a10.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 4ec63d9.
 
 ## 6. Mismatch
 
@@ -210,7 +210,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit d262a10.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 4ec63d9.
 
 ## 8. Bias inputs
 
@@ -219,16 +219,16 @@ Table 8.1 gives the peak of |I(IOUT) / I(IBn)| over 10 kHz to 10 MHz for each bi
 | Corner    | IB1     | IB2    | IB3    | IB4     | IB3 peak (MHz) |
 |-----------|---------|--------|--------|---------|----------------|
 | tt        | 0.80843 | 1.3738 | 2.668  | 0.89302 | 1.4125         |
-| slow_hot  | 0.8364  | 1.4537 | 2.7173 | 0.92222 | 1.2589         |
+| slow_hot  | 0.83639 | 1.4537 | 2.7173 | 0.92222 | 1.2589         |
 | slow_cold | 0.81408 | 1.4173 | 2.6786 | 0.8936  | 1.2589         |
-| fast_cold | 0.77879 | 1.2879 | 2.6115 | 0.87145 | 1.4125         |
-| fast_hot  | 0.79647 | 1.3333 | 2.6523 | 0.90406 | 1.4125         |
+| fast_cold | 0.77879 | 1.2879 | 2.6115 | 0.87144 | 1.4125         |
+| fast_hot  | 0.79647 | 1.3333 | 2.6522 | 0.90406 | 1.4125         |
 
 Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit d262a10.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 4ec63d9.
 
 A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest at k = 1, that of psrr_lp and psrr_bp in Table 3.2, the output stays under the limit. Over the tuning range the biquad's own greatest is that of psrr_lp_tune and psrr_bp_tune, which leaves the four inputs together less than 40 % of the limit. Table 8.1 gives the gains at k = 1 only, and so Table 8.2 holds there.
 
@@ -236,7 +236,7 @@ Table 8.2 gives each bias input's greatest gain over the corners of run B and th
 
 | Input | Greatest gain | Corner   | Ripple (nA) | Ripple (% of IB at 27 °C) |
 |-------|---------------|----------|-------------|---------------------------|
-| IB1   | 0.8364        | slow_hot | 2.39        | 0.146                     |
+| IB1   | 0.83639       | slow_hot | 2.39        | 0.146                     |
 | IB2   | 1.4537        | slow_hot | 1.38        | 0.0838                    |
 | IB3   | 2.7173        | slow_hot | 0.736       | 0.0362                    |
 | IB4   | 0.92222       | slow_hot | 2.17        | 0.112                     |
@@ -273,12 +273,12 @@ Table 10.1 gives the va bench's rows from run S, the model against the extracted
 
 | Row         | Unit | Limits      | Corners | Value  | Room    |
 |-------------|------|-------------|---------|--------|---------|
-| va_passband | dB   | at most 0.5 | tt      | 0.3774 | +24.5 % |
-| va_f0_err   | %    | at most 5   | tt      | 2.1705 | +56.6 % |
+| va_passband | dB   | at most 0.5 | tt      | 0.3775 | +24.5 % |
+| va_f0_err   | %    | at most 5   | tt      | 2.1707 | +56.6 % |
 | va_q_err    | %    | at most 10  | tt      | 3.0996 | +69.0 % |
 | va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
 
-In run S the model's three sweeps took 0.179 s of CPU time and the extracted biquad's 7.5 s, 42 times as long. The times vary from run to run and are not compared in CI.
+In run S the model's three sweeps took 0.199 s of CPU time and the extracted biquad's 5.61 s, 28 times as long. The times vary from run to run and are not compared in CI.
 
 The LEF abstract biquad.lef, commit 316446d, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
@@ -294,7 +294,7 @@ Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit d262a10.
+Table 11.1 lists the items of signoff/pending at commit 4ec63d9.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -323,9 +323,9 @@ Table 12.1 names every run that a figure or table of this datasheet comes from.
 
 | Run | Commit  | Command                                                                                                     | Output or document                               |
 |-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
-| S   | d262a10 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
-| B   | d262a10 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
-| D   | d262a10 | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| S   | 4ec63d9 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | 4ec63d9 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | 4ec63d9 | `make datasheet`                                                                                            | build/datasheet/sim                              |
 | C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
 | N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
 | N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
