@@ -26,6 +26,8 @@ the ihp-sg13g2 models on this machine.
 | L7 | commit ad5acdf, the array in its substrate ring and six faults | the signoff and rings stages of run B12 |
 | B11 | commit 76c385b, whose netlists and layouts are L4's | `.ci/run` on a clean clone under `taskset -c 0,1` ("CI budget") |
 | B12 | commit ad5acdf | `.ci/run` on a clean clone under `taskset -c 0,1` ("CI budget") |
+| L8 | commit 3a1134d, the pairs' base risers 0.24 um from the emitter plate | `make signoff` and `make rules` on 8 cores |
+| L9 | commit 4ec63d9, L8 with the benches' noopiter | `make signoff` and `make rules` on 8 cores |
 
 Sections 5 to 12 are of runs L4 and L5, before the array had its substrate ring. The ring
 moves every part above the array up by 2.22 um. Sections 3 and 4 describe the cell with the
@@ -77,9 +79,14 @@ Every port is a label on metal in the top cell, at the cell's edge.
 The VSS rail joins both VDTAs' VSS spines, the array's right TopMetal1 VSS spine and, by a
 Metal1 riser from its top right corner, the array's substrate ring. R1's and R2's substrate
 rings reach vdta1's VSS spine on Metal1. The biquad is clean in signoff's DRC and LVS (161
-devices and 11 ports match, runs L4 and L7), in `make klvs` and in `make rules` (runs B11
-and B12). The schematic holds R1 and R2 as the same rppd segments and dummies; the array's
-dummies are shorted, which both LVS runs drop.
+devices and 11 ports match, runs L4 and L7), in `make klvs` (runs B11 and B12) and in
+`make rules` (run L9). The schematic holds R1 and R2 as the same rppd segments and dummies;
+the array's dummies are shorted, which both LVS runs drop.
+
+Each npn13G2's emitter is a Metal2 plate 1.85 um wide, with the collector and base risers,
+1.4 um wide, above and below it. Both risers end 0.24 um from the plate, the space of M2.e
+for lines wider than 0.39 um facing over more than 1 um. The kit's deck does not measure
+the space between two wide lines, so `make rules` stands in for it there.
 
 ## 5. Extracted capacitance of the filter nodes
 
@@ -260,6 +267,25 @@ thermal node, and the dummies' own, at zero rise through the extracted names cha
 nothing; a Newton limit of 500 or 2,000 iterations and source stepping did not help either.
 The dummies stay, for the reason given there, and the case stays a listed miss.
 
+Since run L9 the benches go to gmin stepping from the start at once (ngspice's option
+noopiter). In run L8 the pairs' new base risers moved the high end of the psrr_tune bench
+at fast_hot from k = 1.80112 to 1.80113. There Newton from the start failed, and after it
+dynamic and true gmin stepping, source stepping and the transient op, so the bench gave no
+value. Gmin stepping from the start converged at that k. Probes on run L8's deck at
+fast_hot, not kept, ran the op at 140 values of k from 1.80080 to 1.80150 in steps of
+0.000005. With Newton first only 1.80113 failed, and with noopiter none did. Over 200
+random k from 0.45 to 1.85 at each of fast_cold and tt and 400 at fast_hot, neither way
+failed. Newton from the start still converges at the cold corners, and the benches no
+longer use it there. The op bench's runs in run L9 follow.
+
+| corner | how | iterations |
+|---|---|---|
+| tt | true gmin stepping | 2,115 |
+| slow_hot | true gmin stepping | 1,919 |
+| slow_cold | true gmin stepping | 1,775 |
+| fast_cold | true gmin stepping | 1,773 |
+| fast_hot | dynamic gmin stepping | 813 |
+
 ## 13. Area
 
 The stretch row area asks at most 30,000 um^2. vdta1, vdta2 and the array alone take
@@ -359,10 +385,10 @@ cell below it. The faults and signoff's verdicts in run L7 follow.
 With them the faults check passed 6 of 6 in run L7, the two schematic faults of section 11
 included. guard_ring_deleted keeps LVS and DRC clean, so only the ring check can catch it.
 
-`make rules` on a copy with metal_spacing_cut passes. The facing run of spine and rail is
-the spine's width, 1.0 um, and the wide-metal rules of "taflay/checks/rules.py" need a run
-over 1 um. The 0.1 um space is the kit's basic rule M1.b, which the kit's deck reports and
-the own script does not measure. `make check-rings` passes on that copy too.
+`make rules` on a copy with metal_spacing_cut fails, in a probe on commit 4ec63d9: M1.e,
+0.100 um at (38.960, 150.280) against 0.22 um. The Metal1 along each VDTA's lower edge and
+the rail are both wide and face each other over 73.9 and 110.3 um. `make check-rings`
+passes on that copy.
 
 ## 17. CI time
 
