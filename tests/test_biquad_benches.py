@@ -492,10 +492,10 @@ def test_both_ways_from_the_start_reach_one_operating_point(tmp_path):
     steps = [int(re.search(r"^Total iterations = (\d+)$", log, re.MULTILINE).group(1))
              for log in (stepped, direct)]
     assert steps[0] > 500 and steps[1] < 100
-    a, b = ngspice.figures(stepped), ngspice.figures(direct)
-    assert a["idd_ua"] == pytest.approx(b["idd_ua"], rel=1e-4)
+    gmin_op, newton_op = ngspice.figures(stepped), ngspice.figures(direct)
+    assert gmin_op["idd_ua"] == pytest.approx(newton_op["idd_ua"], rel=1e-4)
     for n in (1, 2, 3):
-        assert a[f"in{n}_mv"] == pytest.approx(b[f"in{n}_mv"], abs=0.01)
+        assert gmin_op[f"in{n}_mv"] == pytest.approx(newton_op[f"in{n}_mv"], abs=0.01)
 
 
 def test_start_names_every_emitter_of_the_schematic():

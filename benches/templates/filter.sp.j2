@@ -15,9 +15,9 @@ XDUT IN1 IN2 IN3 IOUT IB1 IB2 IB3 IB4 VCM VDD VSS biquad
 * Newton from the start, then ngspice's own ladder
 .options rshunt={{ rshunt }}
 {%- else %}
-* Gmin stepping from the start at once. On the extracted biquad Newton from it converges
-* only at the cold corners, and after its failed run every method failed at k = 1.80113,
-* fast_hot, where gmin stepping from the start converges.
+* Gmin stepping from the start at once. On the extracted biquad Newton from the start fails
+* at 27 C and over, and at a rare bias the methods after its failed run can all fail, while
+* gmin stepping from the start converges.
 .options rshunt={{ rshunt }} noopiter
 {%- endif %}
 .nodeset {{ nodeset }}
