@@ -119,7 +119,7 @@ The tune bench scales IB1 and IB2 together by k and reads f0 and Q from the band
 
 ![Figure 4.1](datasheet_tuning.png)
 
-Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit 4ec63d9.
+Figure 4.1. f0 and Q against k, run S, `signoff run signoff/biquad.toml` at commit b24b1f5.
 
 Table 4.1 gives, at each corner of run S, the slope of log f0 against log k over the tuning list and the greatest departure of f0 from k times its value at k = 1.
 
@@ -139,7 +139,7 @@ Figure 5.1 gives the five responses of the extracted biquad at tt from sweep D, 
 
 ![Figure 5.1](datasheet_responses.png)
 
-Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit 4ec63d9.
+Figure 5.1. The five responses at tt, sweep D, `make datasheet` at commit b24b1f5.
 
 ## 6. Mismatch
 
@@ -210,7 +210,7 @@ The psrr rows hold the peak |I(IOUT)| for 10 mV on VDD over 10 kHz to 10 MHz. Fi
 
 ![Figure 7.1](datasheet_supply.png)
 
-Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit 4ec63d9.
+Figure 7.1. |I(IOUT)| for 10 mV on VDD at tt, sweep D, `make datasheet` at commit b24b1f5.
 
 ## 8. Bias inputs
 
@@ -228,7 +228,7 @@ Figure 8.1 gives each input's gain against frequency at tt from sweep D.
 
 ![Figure 8.1](datasheet_bias.png)
 
-Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit 4ec63d9.
+Figure 8.1. |I(IOUT) / I(IBn)| at tt, sweep D, `make datasheet` at commit b24b1f5.
 
 A bias source carries ripple from its own supply onto its output current. The four inputs and the biquad's own response to VDD share the psrr rows' limit at IOUT, so each input may take 10 % of it. All four at that ripple and in phase take 40 %, and with the biquad's own greatest at k = 1, that of psrr_lp and psrr_bp in Table 3.2, the output stays under the limit. Over the tuning range the biquad's own greatest is that of psrr_lp_tune and psrr_bp_tune, which leaves the four inputs together less than 40 % of the limit. Table 8.1 gives the gains at k = 1 only, and so Table 8.2 holds there.
 
@@ -278,7 +278,7 @@ Table 10.1 gives the va bench's rows from run S, the model against the extracted
 | va_q_err    | %    | at most 10  | tt      | 3.0996 | +69.0 % |
 | va_sense    |      | at least 3  | tt      | 3      | +0.0 %  |
 
-In run S the model's three sweeps took 0.199 s of CPU time and the extracted biquad's 5.61 s, 28 times as long. The times vary from run to run and are not compared in CI.
+In run S the model's three sweeps took 0.2 s of CPU time and the extracted biquad's 6.64 s, 33 times as long. The times vary from run to run and are not compared in CI.
 
 The LEF abstract biquad.lef, commit 316446d, holds the biquad as one block. Table 10.2 gives its size and pins, and Figure 10.1 draws it.
 
@@ -294,7 +294,7 @@ Figure 10.1. The abstract, drawn from biquad.lef by taflay/views/lef.py, commit 
 
 ## 11. Open items
 
-Table 11.1 lists the items of signoff/pending at commit 4ec63d9.
+Table 11.1 lists the items of signoff/pending at commit b24b1f5.
 
 | Item                           | What is open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 |--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -323,9 +323,9 @@ Table 12.1 names every run that a figure or table of this datasheet comes from.
 
 | Run | Commit  | Command                                                                                                     | Output or document                               |
 |-----|---------|-------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
-| S   | 4ec63d9 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
-| B   | 4ec63d9 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
-| D   | 4ec63d9 | `make datasheet`                                                                                            | build/datasheet/sim                              |
+| S   | b24b1f5 | `signoff run signoff/biquad.toml`                                                                           | build/signoff/biquad                             |
+| B   | b24b1f5 | `make bias-gain`                                                                                            | build/signoff/bias_gain                          |
+| D   | b24b1f5 | `make datasheet`                                                                                            | build/datasheet/sim                              |
 | C1  | dcc9891 | `make mc`                                                                                                   | "Corners and mismatch together"                  |
 | N1  | 4a1de48 | `doc/studies/noise_thd.sh`, its `signoff sim` of noise and thd and `taflay.checks.noise_sum` at each corner | "The biquad's noise, distortion and input range" |
 | N2  | 4a1de48 | the same script's `thd_range.py` and `thd_remedies.py`                                                      | "The biquad's noise, distortion and input range" |
