@@ -67,11 +67,15 @@ def output(tmp_path: Path, bench: str, cell_text: str, nodeset: str | None = Non
     """Render the bench with `nodeset`, by default the cell's own start, fill {vdd} and $ROOT
     as signoff would, add the kit's tt models and the cell, run ngspice."""
     benches.write_all(tmp_path, nodeset or start_of(cell_text))
-    deck = (tmp_path / f"{bench}.sp").read_text()
+    return simulate(tmp_path, (tmp_path / f"{bench}.sp").read_text(), cell_text)
+
+
+def simulate(folder: Path, deck: str, cell_text: str) -> str:
+    """A rendered deck with {vdd} and $ROOT filled, the kit's tt models and the cell."""
     deck = deck.replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
-    (tmp_path / "cell.sp").write_text(cell_text)
+    (folder / "cell.sp").write_text(cell_text)
     deck = deck.replace(".control", f"{ngspice.header('tt', 27)}\n.include cell.sp\n.control", 1)
-    return ngspice.output(tmp_path, deck)
+    return ngspice.output(folder, deck)
 
 
 def run(tmp_path: Path, bench: str, cell_text: str,
@@ -477,10 +481,7 @@ def op_log(tmp_path: Path, cell_text: str, newton_first: bool) -> str:
     folder = tmp_path / ("newton" if newton_first else "gmin")
     folder.mkdir()
     values = benches.decks(start_of(cell_text))["op"] | dict(newton_first=newton_first)
-    deck = benches.render("op", values).replace("{vdd}", str(VDD)).replace("$ROOT", str(ROOT))
-    (folder / "cell.sp").write_text(cell_text)
-    deck = deck.replace(".control", f"{ngspice.header('tt', 27)}\n.include cell.sp\n.control", 1)
-    return ngspice.output(folder, deck)
+    return simulate(folder, benches.render("op", values), cell_text)
 
 
 def test_both_ways_from_the_start_reach_one_operating_point(tmp_path):
